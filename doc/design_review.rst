@@ -1,0 +1,209 @@
+=============
+Design review
+=============
+
+The plan for pindo was reviewed before any design work by reviewers who had
+no part in it and received only the statement of work and the plan. Each row
+below is a failing case worked through the plan, with the fix made in the
+pindo specification (its sections are cited by number) and the test or run
+that must confirm it on the real cells. Figures come from schematic ngspice
+probes with devices sized by the plan's rules, unless a row says otherwise.
+N1 was found while drawing the first cell, and C1 to C3 are the cases of a
+second review. "The thesis" is *Clock Logic Domino Circuits for High-Speed and
+Energy Efficient Microprocessor Pipelines*. The findings are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 18 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R1
+     - high
+     - HR.S measured ``dyn`` diffusion to any other net. Every ``dyn`` device
+       has its own source 0.13 um away across the gate, so the deck flagged
+       every cell (three violations in pindo_dombuf_1 alone).
+     - HR.S is measured between Activ islands with the ring excluded. The
+       source across a ``dyn`` device's own gate is exempt (section 3.3).
+     - Rule-deck tests with layouts just inside and just past 0.60 um, and a
+       ``dyn`` device whose own source must not count
+     - not built yet
+   * - R2
+     - high
+     - Operands were allowed to change once Φ1 fell (T/2), but the partial
+       sum is static and S is valid only when Φ2 falls (3T/4). Changing
+       A = 0x0F, B = 0x01 to zero at T/2 + 0.1 ns gives S = 0x1E instead of
+       0x10.
+     - Operands and mode change only while both phases are low (3T/4 to T),
+       and the benches drive them only in that window (section 6.1).
+     - Icarus bench and the extracted 20-vector run, both driving inputs only
+       in that window. A bench case that changes them at T/2 must fail and is
+       kept as a listed check of the bench.
+     - not built yet
+   * - R3
+     - high
+     - The Φ2 fix-up level read the even bits' g and p from Φ1 PG cells,
+       which precharge at T/2. At 500 MHz and ss the path through the
+       multiplexer, PG, span 1, span 2 and span 4 reaches the fix-up about
+       190 ps after those inputs have gone.
+     - Every Φ1 signal enters a Φ2 gate at the span-2 level, and the even
+       bits' g and p are carried on Φ2 dynamic buffers. A budget per window
+       states what must finish by T/2 and by 3T/4 (section 6.2).
+     - Extracted block at ss, 20 vectors, including carries into bits 6 and 7
+       (A = 0x7F, B = 0x01)
+     - not built yet
+   * - R4
+     - high
+     - With the keeper gate cut, the floating gate settles near VDD and the
+       keeper is off. With data at 0 V the precharge PMOS leaks ``dyn`` up
+       faster than the stack pulls it down (``dyn`` stays at 1.03 V at ss),
+       so the hold test passes and the fault is not caught.
+     - Hold part 1 holds every data input at the 0.30 V input noise level.
+       In probes an intact keeper keeps X below 0.1 mV, and a cut keeper lets
+       X rise to VDD at tt, ss, ff and fh (sections 5.3 and 7).
+     - [[fault]] keeper_gate_cut must fail the hold row at ss on the
+       extracted cell
+     - not built yet
+   * - R5
+     - high
+     - After evaluation with inputs fallen and CLK high, a state that every
+       skew-tolerant pipeline reaches, ``dyn`` floats low under a half
+       keeper. A probe upset it with 3 to 4 fC, below the 10 fC limit.
+     - The upset bench runs four windows including this one, all under the
+       10 fC row. The floating-low window is a listed miss for release 1's
+       half keepers, and release 2's full keepers are the fix (sections 5.3
+       and 7).
+     - Upset bench, floating-low window, every cell. The miss stays on the
+       pending list with its reason.
+     - not built yet
+   * - R6
+     - high
+     - HR.P allowed 0.96 um, which is the gap that one missing contact leaves
+       at the kit's 0.48 um pitch, so the ring-tap fault passed the deck.
+     - HR.P is at most 0.60 um, with ring contacts drawn at 0.48 um
+       (section 3.3).
+     - [[fault]] ring_tap_removed must fail the rule deck, and a deck test
+       with one contact removed
+     - not built yet
+   * - R7
+     - medium
+     - signoff's logic check drives CLK = CLK2 = 0 with B1 = 1 on
+       pindo_domao21u_1. The stack fights the precharge PMOS (96 uA of
+       crowbar current) and X goes high, while the model says X = 0.
+     - ``legal = "CLK | CLK2 | !(B1 | A1 & A2)"``, and the same condition in
+       the ``when`` of the precharge arcs (section 1.3).
+     - signoff logic and arcs checks on pindo_domao21u_1 at tt and ss
+     - not built yet
+   * - R8
+     - medium
+     - A spec row at corner fh stops ``signoff validate`` with SIGNOFF ERROR
+       (no such corner), and declaring fh would make signoff judge Liberty
+       there.
+     - Sign-off corners are tt and ss. ff and fh are run by the project's own
+       benches in ``make check``, with their own tests (section 5.1).
+     - Own hold bench at fh, with a test just past its limit
+     - not built yet
+   * - R9
+     - medium
+     - Guard rings in the 3.78 um row cap one finger at about 0.64 um (NMOS)
+       and 1.36 um (PMOS). With those widths, precharge and evaluate take 205
+       to 237 ps at tt, so the first fmax limit of 2.5 GHz failed before any
+       parasitics. The template's pSD band also covered the lower side of the
+       n+ ring.
+     - Two or more fingers are allowed. The fmax limits are 2.0 and 1.0 GHz
+       for footed cells and 1.0 and 0.5 GHz for the unfooted cell (tt and
+       ss). pSD is cut back around n+ rings (sections 2.1, 3.1 and 7).
+
+       Added note: the kit's rules pSD.j (pSD 0.30 um from an NFET gate) and
+       pSD.i (pSD enclosing a PFET gate by 0.30 um) also bind at the top and
+       bottom edges of the channel, where the p+ ring's pSD must stay
+       0.30 um away. In the project's own layout rules this caps one finger
+       inside a ring at 0.40 um (NMOS) and 0.68 um (PMOS), not 0.64 and
+       1.36 um. Release 1 cells therefore use more fingers or accept narrower
+       devices, and the fmax rows will show the cost.
+     - fmax spec rows on the extracted cells, and the kit DRC of each cell
+     - not built yet
+   * - R10
+     - medium
+     - The CI budget counted each bench once, but signoff re-runs every bench
+       that has a spec row. Characterisation is 2,646 transients, far more
+       than the 8 minutes planned, and abutment might mean 288 junctions of
+       kit DRC.
+     - Benches run once inside signoff, and the project's tables read
+       report.json. The block row runs at ss only, and characterisation is
+       budgeted by count. A later probe of signoff on two kit cells measured
+       7 s for drc and 8 s for abutment (34 junctions in one array), so
+       abutment is not a cost risk (section 9).
+     - CI time split recorded in doc/library.rst, section 5, with its run
+     - not built yet
+   * - R11
+     - high
+     - With the internal precharge removed, the worst droop of
+       pindo_domao22_1 is only about 90 mV. A 150 mV margin over V_M (about
+       0.45 V available) can never fail, so the required fault is not
+       caught.
+     - The binding row is droop of at most 50 mV at tt and ss. The margin
+       over V_M is printed in the datasheet (section 7).
+     - [[fault]] no_internal_precharge must fail the droop row
+     - not built yet
+   * - R12
+     - medium
+     - The sharing bench asked equations (2.5) and (2.6) of the thesis to
+       agree with the simulated droop within 30%. The equations have no
+       keeper term and predict 0.55 to 0.63 V against 26 mV simulated.
+     - The comparison is printed with no pass limit. C_Int and C_Dyn are
+       checked against a second method (small-signal capacitance) within
+       25%, and the equations against a hand calculation in a unit test
+       (section 5.3).
+     - Sharing study output, and unit tests of the capacitance and equation
+       code
+     - not built yet
+   * - N1
+     - high
+     - Found in the layout geometry of pindo_dombuf_1. The top bar of the
+       NMOS p+ ring sits 0.24 um below the NWell edge (NW.f), so its pSD
+       ends 0.22 um below the template's PMOS pSD band at y = 1.76 um. The
+       gap breaks pSD.b (0.31 um).
+     - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
+       PMOS band.
+     - Kit DRC of every cell (signoff drc)
+     - pindo_dombuf_1: see doc/library.rst, section on the first sign-off
+       run. Other cells not built yet.
+   * - C1
+     - high
+     - No signal can cross a guard ring. From the layout geometry, ring
+       contacts at 0.48 um pitch leave 0.32 um between their Metal1, and a
+       Metal1 wire needs 0.16 + 2 × 0.18 = 0.52 um.
+     - Signals cross a ring on short Metal2 jumpers with Via1 at both ends,
+       drawn inside the cell and listed in the LEF as Metal2 obstructions.
+       The ring rules are unchanged. This is an architecture change to
+       section 3.4, which kept cells below Metal2.
+     - signoff drc, lvs and lef on pindo_dombuf_1
+     - see doc/library.rst, section on the first sign-off run
+   * - C2
+     - high
+     - The user of the adder cannot see the edge at which the sum is valid.
+       S is valid when Φ2 falls, but Φ2 is made inside pindo_hc8 and is not
+       a port.
+     - The block's description gains the rule that the second phase is an
+       output port (PHI2). S is captured and operands are launched at the
+       falling edge of PHI2, with a setup time before Φ1 rises.
+     - Testbench of pindo_hc8. The case stays on the pending list until the
+       block and its testbench exist.
+     - not built yet
+   * - C3
+     - high
+     - The upset test accepts output pulses that can falsely trigger the next
+       domino gate. A pulse on X that stays below 50% of VDD but rises above
+       the next gate's input noise level is not counted as an upset.
+     - The bench's description gains the rule that, in windows where X
+       should be low, an upset is X rising above the input noise level of
+       0.30 V. The 10 fC limit is unchanged.
+     - Upset bench, every cell and window. The case stays on the pending list
+       until the bench exists.
+     - not built yet

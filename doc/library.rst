@@ -1,0 +1,329 @@
+=============
+pindo library
+=============
+
+1 Library
+---------
+
+pindo is a radiation-tolerant library of footed and unfooted domino cells for
+the IHP SG13G2 PDK. The cells follow the Clock Logic (CL) domino method of
+*Clock Logic Domino Circuits for High-Speed and Energy Efficient
+Microprocessor Pipelines*, re-sized for 1.2 V on sg13_lv_nmos and
+sg13_lv_pmos devices with L = 0.13 um. Every device on a dynamic node is
+enclosed by a guard ring and kept at a wide spacing from other diffusion.
+The cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite and abut
+sg13g2_stdcell cells.
+
+The library is specified at the corners in the table below. tt and ss are the
+sign-off corners and carry Liberty. ff and fh are run only by the project's
+own benches in ``make check`` and never appear in sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+     - Use
+     - Liberty
+   * - tt
+     - mos_tt
+     - 1.20 V
+     - 25 °C
+     - sign-off
+     - lib/pindo_tt_1p20V_25C.lib
+   * - ss
+     - mos_ss
+     - 1.08 V
+     - 125 °C
+     - sign-off
+     - lib/pindo_ss_1p08V_125C.lib
+   * - ff
+     - mos_ff
+     - 1.32 V
+     - −40 °C
+     - own race and precharge benches
+     - none
+   * - fh
+     - mos_ff
+     - 1.32 V
+     - 125 °C
+     - own hold bench (worst leakage)
+     - none
+
+Neither Liberty file has been generated yet.
+
+2 Cells
+-------
+
+Release 1 contains the cells in the table below. Every cell has one dynamic
+node (``dyn``), a high-skewed output inverter and a PMOS half keeper whose
+gate is driven by the output. A footed cell precharges while CLK is low and
+evaluates while CLK is high. The unfooted pindo_domao21u_1 has no clocked foot
+and precharges only while CLK and CLK2 are both low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function while evaluating
+     - Clock pins
+     - Nearest kit cell
+     - Status
+   * - pindo_dombuf_1
+     - X = A
+     - CLK
+     - sg13g2_buf_1
+     - drawn, signoff drawn checks
+   * - pindo_domor2_1
+     - X = A + B
+     - CLK
+     - sg13g2_or2_1
+     - not built yet
+   * - pindo_domand2_1
+     - X = A·B
+     - CLK
+     - sg13g2_and2_1
+     - not built yet
+   * - pindo_domao21_1
+     - X = B1 + A1·A2
+     - CLK
+     - sg13g2_a21o_1
+     - not built yet
+   * - pindo_domao21u_1
+     - X = B1 + A1·A2
+     - CLK, CLK2
+     - sg13g2_a21o_1
+     - not built yet
+   * - pindo_domao22_1
+     - X = A1·A2 + B1·B2
+     - CLK
+     - sg13g2_a22oi_1
+     - not built yet
+
+The carry-merge cells use the kit's pin names, so the Han-Carlson merge
+G = Gh + Ph·Gl maps to B1 = Gh, A1 = Ph and A2 = Gl. pindo_domao22_1 also
+precharges its internal stack nodes against charge sharing. An evaluated high
+output is held when the inputs fall while CLK is still high, and the Verilog
+models keep that state.
+
+Release 2 adds the CL-domino clocking variants (AND-evaluate and
+OR-precharge), full keepers, the 5:1 domino shifter multiplexer and the PSUM
+and SUM cells.
+
+3 Physical design
+-----------------
+
+3.1 Row template
+~~~~~~~~~~~~~~~~
+
+Every cell copies the kit's row template, read from sg13g2_inv_1 and
+sg13g2_a21o_1, as listed in the table below. Coordinates are in um from the
+lower left corner of the prBoundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature
+     - Layer
+     - Extent
+   * - Cell outline
+     - prBoundary (189/4)
+     - height 3.78, width a multiple of 0.48
+   * - VSS rail
+     - Metal1 (8/0), pin 8/2
+     - y −0.22 to 0.22, full width
+   * - VDD rail
+     - Metal1 (8/0), pin 8/2
+     - y 3.56 to 4.00, full width
+   * - Substrate tie strip
+     - Activ (1/0) under pSD (14/0)
+     - Activ y −0.15 to 0.15, pSD y −0.18 to 0.18 and 0.07 past each side
+   * - Well tie strip
+     - Activ (1/0), no pSD
+     - y 3.63 to 3.93
+   * - Tie contacts
+     - Cont (6/0), 0.16 square
+     - x = 0.16 + 0.48·k on both strips
+   * - NWell
+     - NWell (31/0)
+     - y 1.75 to 4.17, 0.24 past each side
+   * - PMOS implant
+     - pSD (14/0)
+     - y 1.76 to 3.60, 0.07 past each side, cut back around every n+ ring
+   * - Pins
+     - Metal1 pin (8/2) shape and label
+     - every port, in the top cell, and a plain text label (8/25) on ``dyn``
+
+Every cell carries its own well and substrate ties in the two strips, because
+the kit has no tap cell.
+
+3.2 Hardening
+~~~~~~~~~~~~~
+
+Every device whose drain is ``dyn`` is enclosed by a guard ring. NMOS devices
+get a p+ ring (Activ under pSD) tied to VSS, and PMOS devices get an n+ ring
+(Activ in NWell) tied to VDD. A tie strip can form one side of a ring. Poly
+never crosses a ring, so gates inside a ring are contacted inside it. The pSD
+of an NMOS ring is drawn up to y = 1.76 um, where it merges with the PMOS
+implant to avoid a pSD.b gap (design review, N1). Inside a ring the implant
+rules limit the width of one finger, so wide devices are split into more
+fingers (design review, R9).
+
+The ring contacts leave no room for a Metal1 wire between them, so signals
+cross a ring on short Metal2 jumpers with Via1 at both ends (design review,
+C1). The jumpers are drawn inside the cell. The LEF (CLASS CORE, SITE
+CoreSite, SYMMETRY X Y) gives the pins on Metal1 as drawn, the rails as
+``SHAPE ABUTMENT``, and every other Metal1 shape and every jumper as
+obstructions, so a router must not use Metal2 over a ring crossing.
+
+3.3 Hardening rules
+~~~~~~~~~~~~~~~~~~~
+
+The project's own rules are listed in the table below. They are recorded in
+rules/hardening.toml and checked by rules/hardening_deck.py beside the kit's
+DRC deck. The deck finds ``dyn`` by connectivity from its text label in the
+layout, never from coordinates handed over by the generator. Each rule gets
+a test layout just inside and just past its value in tests/cases/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Meaning
+     - Value
+     - Status
+   * - HR.W
+     - guard ring Activ width
+     - ≥ 0.30 um
+     - rule deck not built yet
+   * - HR.C
+     - ring closed around every ``dyn`` diffusion
+     - no gap
+     - rule deck not built yet
+   * - HR.P
+     - tie contact pitch along the ring, centre to centre (drawn at 0.48 um)
+     - ≤ 0.60 um
+     - rule deck not built yet
+   * - HR.T
+     - ring contacts reach their rail on Metal1 (p+ to VSS, n+ to VDD)
+     - connected
+     - rule deck not built yet
+   * - HR.S
+     - Activ island holding ``dyn`` diffusion to any other Activ island, ring
+       excluded (the source across a ``dyn`` device's own gate lies in the
+       same island)
+     - ≥ 0.60 um
+     - rule deck not built yet
+   * - HR.N
+     - ``dyn`` diffusion to the NWell edge (NMOS) or to the well edge (PMOS)
+     - ≥ 0.50 um
+     - rule deck not built yet
+
+4 Build flow
+------------
+
+``make`` builds every cell from source and refreshes the committed views (LEF,
+Verilog, Liberty and datasheets). ``make check`` runs pytest on the project's
+own code and then ``signoff run signoff/pindo.toml``, whose last line is the
+verdict. The steps of a cell build are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Tool
+     - Output
+   * - Devices
+     - Python writes Magic Tcl, Magic 8.3 generates sg13_lv devices in batch
+     - device GDS
+   * - Placement and wiring
+     - klayout.db with the cell's recipe cells/NAME/NAME.py
+     - cell GDS
+   * - Hardening rules
+     - rules/hardening_deck.py
+     - rule report
+   * - Extraction
+     - ``signoff extract signoff/pindo.toml NAME``
+     - extracted netlist
+   * - Characterisation
+     - pindo/characterise with ngspice 45, on the extracted netlist
+     - Liberty per corner
+   * - Views
+     - pindo/views
+     - cells/NAME/NAME.lef, cells/NAME/NAME.v, merged Liberty in lib/
+   * - Datasheet
+     - pindo/datasheet.py
+     - doc/datasheets/NAME.rst
+
+Every cell is built in its own run folder under build/. GDS, extraction
+output, waveforms and routed results stay under build/ and are never
+committed. signoff writes its report to build/signoff/pindo/report.json, and
+the project's tables (fmax beside the kit cell, critical charge beside
+spacing) are printed from that report.
+
+5 Run budget
+------------
+
+CI must finish within 60 minutes on a two-core machine. The planned split is
+given in the table below. Each step prints its time, and the measured column
+is filled in from a CI run, named with that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Count
+     - Planned minutes
+     - Measured
+   * - Python dependencies
+     -
+     - 2
+     - no CI run recorded yet
+   * - Generate cells (Magic and klayout.db)
+     - 6 cells
+     - 3
+     - no CI run recorded yet
+   * - Rule deck
+     - 6 cells
+     - 1
+     - no CI run recorded yet
+   * - Characterise
+     - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per
+       arc and corner
+     - 12
+     - no CI run recorded yet
+   * - Block place and route
+     - about 150 instances
+     - 5
+     - no CI run recorded yet
+   * - pytest and own benches at ff and fh
+     -
+     - 4
+     - no CI run recorded yet
+   * - ``signoff run``, whole
+     - upset bench 4 windows × about 23 nodes × 2 corners, 10 steps each
+     - 28
+     - no CI run recorded yet
+   * - Margin
+     -
+     - 6
+     - no CI run recorded yet
+   * - Total
+     -
+     - 61
+     - no CI run recorded yet
+
+The planned minutes add up to 61, one more than the limit, when the margin is
+counted in full. This stays open until a CI run gives measured times. If the
+measured sum passes 60 minutes, the characterisation grid or the upset
+resolution is coarsened, never a check, a window or a limit, and the change
+is written in this section.
+
+6 First sign-off run
+--------------------
+
+No sign-off run of the library has been recorded yet. The verdict of the
+first run on pindo_dombuf_1 and the state of its drawn checks are recorded in
+this section, with the run that made them.

@@ -1,0 +1,260 @@
+# ---------------------------------------------------------------------------
+# cell.py  row template, guard rings and wiring primitives
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from pindo import tech
+
+NM = 1000
+
+
+def nm(value_um: float) -> int:
+    return int(round(value_um * NM))
+
+
+def box(x0, y0, x1, y1) -> db.Box:
+    return db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+class CellBuilder:
+    def __init__(self, name: str, width: float):
+        sites = width / tech.SITE_WIDTH
+        if abs(sites - round(sites)) > 1e-9:
+            raise LayoutError(f"{name}: width {width} um is not a whole number of sites")
+        self.name = name
+        self.width = width
+        self.layout = db.Layout()
+        self.layout.dbu = tech.DBU
+        self.top = self.layout.create_cell(name)
+        self.regions = {}
+        self.texts = []
+        self.nmos_rings = []
+        self.pmos_rings = []
+        self._row()
+
+    # -----------------------------------------------------------------------
+    # shapes
+    # -----------------------------------------------------------------------
+
+    def region(self, layer) -> db.Region:
+        return self.regions.setdefault(layer, db.Region())
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.region(layer).insert(box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def centred(self, layer, x, y, width, height):
+        self.add(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def contact(self, x, y):
+        self.centred(tech.CONT, x, y, tech.CNT_SIZE, tech.CNT_SIZE)
+
+    # -----------------------------------------------------------------------
+    # row template
+    # -----------------------------------------------------------------------
+
+    def _row(self):
+        width = self.width
+        self.add(tech.METAL1, 0, tech.VSS_RAIL[0], width, tech.VSS_RAIL[1])
+        self.add(tech.METAL1, 0, tech.VDD_RAIL[0], width, tech.VDD_RAIL[1])
+        self.add(tech.ACTIV, 0, tech.SUB_TIE[0], width, tech.SUB_TIE[1])
+        self.add(tech.ACTIV, 0, tech.WELL_TIE[0], width, tech.WELL_TIE[1])
+        self.add(tech.PSD, -tech.PSD_SIDE, tech.SUB_TIE_PSD[0], width + tech.PSD_SIDE,
+                 tech.SUB_TIE_PSD[1])
+        self.add(tech.NWELL, -tech.NWELL_SIDE, tech.NWELL_Y[0], width + tech.NWELL_SIDE,
+                 tech.NWELL_Y[1])
+        y_sub = sum(tech.SUB_TIE) / 2
+        y_well = sum(tech.WELL_TIE) / 2
+        x = tech.TIE_FIRST_X
+        while x + tech.TIE_CONT <= width + 1e-9:
+            self.contact(x + tech.TIE_CONT / 2, y_sub)
+            self.contact(x + tech.TIE_CONT / 2, y_well)
+            x += tech.TIE_PITCH
+        self.pin("VSS", 0, tech.VSS_RAIL[0], width, tech.VSS_RAIL[1])
+        self.pin("VDD", 0, tech.VDD_RAIL[0], width, tech.VDD_RAIL[1])
+        self.add(tech.PR_BOUNDARY, 0, 0, width, tech.ROW_HEIGHT)
+
+    # -----------------------------------------------------------------------
+    # guard rings
+    # -----------------------------------------------------------------------
+
+    def _ring_contacts(self, start, stop, pitch):
+        count = max(1, math.ceil((stop - start) / pitch - 1e-9))
+        step = (stop - start) / count
+        return [round((start + i * step) / 0.005) * 0.005 for i in range(count + 1)]
+
+    def _ring(self, x_left, x_right, y_bottom, y_top, ring_width, open_side):
+        # The tie strip closes the ring on the open side, so that side gets no
+        # bar of its own and keeps the template's contact positions.
+        half = ring_width / 2
+        xs = (x_left + half, x_right - half)
+        ys = (y_bottom + half, y_top - half)
+        bars = {
+            "left": (x_left, y_bottom, x_left + ring_width, y_top),
+            "right": (x_right - ring_width, y_bottom, x_right, y_top),
+            "bottom": (x_left, y_bottom, x_right, y_bottom + ring_width),
+            "top": (x_left, y_top - ring_width, x_right, y_top),
+        }
+        for side, bar in bars.items():
+            if side != open_side:
+                self.add(tech.ACTIV, *bar)
+        pitch = tech.TIE_PITCH
+        closed_y = ys[1] if open_side == "bottom" else ys[0]
+        tie_y = sum(tech.SUB_TIE) / 2 if open_side == "bottom" else sum(tech.WELL_TIE) / 2
+        for x in self._ring_contacts(xs[0], xs[1], pitch):
+            self.contact(x, closed_y)
+        for x in xs:
+            low, high = sorted((tie_y, closed_y))
+            for y in self._ring_contacts(low, high, pitch)[1:-1]:
+                self.contact(x, y)
+        # Corner contacts take their Metal1 endcap (M1.c1) from the side
+        # strips, which run past the closed bar.
+        m1 = tech.CNT_SIZE / 2
+        end = m1 + tech.M1_ENDCAP
+        beyond = closed_y + end if closed_y > tie_y else closed_y - end
+        self.add(tech.METAL1, xs[0] - m1, closed_y - m1, xs[1] + m1, closed_y + m1)
+        for x in xs:
+            self.add(tech.METAL1, x - m1, tie_y, x + m1, beyond)
+        return {"x": xs, "closed_y": closed_y}
+
+    def nmos_ring(self, x_left, x_right, y_top, ring_width=0.30):
+        """p+ ring tied to VSS, closed at the bottom by the substrate tie strip."""
+        if x_right - x_left < 2 * ring_width:
+            raise LayoutError("nmos ring narrower than its bars")
+        y_bottom = tech.SUB_TIE[0]
+        ring = self._ring(x_left, x_right, y_bottom, y_top, ring_width, "bottom")
+        self.nmos_rings.append((x_left, x_right, y_top, ring_width))
+        return ring
+
+    def pmos_ring(self, x_left, x_right, y_bottom, ring_width=0.30):
+        """n+ ring tied to VDD, closed at the top by the well tie strip."""
+        y_top = tech.WELL_TIE[1]
+        ring = self._ring(x_left, x_right, y_bottom, y_top, ring_width, "top")
+        self.pmos_rings.append((x_left, x_right, y_bottom, ring_width))
+        return ring
+
+    # -----------------------------------------------------------------------
+    # devices
+    # -----------------------------------------------------------------------
+
+    def place(self, gds_path, x, y, mirror=False):
+        """Flatten one generated device, centred at (x, y), into the cell."""
+        source = db.Layout()
+        source.read(str(gds_path))
+        devices = [cell for cell in source.each_cell() if cell.name.startswith("sg13_")]
+        if len(devices) != 1:
+            raise LayoutError(f"{gds_path}: expected one generated device, found {len(devices)}")
+        device = devices[0]
+        transform = db.Trans(db.Vector(nm(x), nm(y))) * db.Trans(db.Trans.M90 if mirror else db.Trans.R0)
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            key = (info.layer, info.datatype)
+            if key == tech.METAL1_TEXT:
+                continue
+            shapes = db.Region(device.begin_shapes_rec(index))
+            if shapes.is_empty():
+                continue
+            self.region(key).insert(shapes.transformed(transform))
+
+    # -----------------------------------------------------------------------
+    # wiring
+    # -----------------------------------------------------------------------
+
+    def poly(self, x0, y0, x1, y1):
+        self.add(tech.GATPOLY, x0, y0, x1, y1)
+
+    def gate_pad(self, x, y, via=True):
+        """Poly contact with Metal1, and Via1 stacked on it for a Metal2 jumper."""
+        pad = tech.CNT_SIZE + 2 * tech.CNT_IN_GAT
+        self.centred(tech.GATPOLY, x, y, pad, pad)
+        self.contact(x, y)
+        if via:
+            self.via1(x, y)
+        else:
+            self.centred(tech.METAL1, x, y, tech.CNT_SIZE + 2 * tech.M1_ENDCAP, tech.CNT_SIZE)
+
+    def via1(self, x, y, vertical=True):
+        size = tech.VIA1_SIZE
+        self.centred(tech.VIA1, x, y, size, size)
+        side_m1, end_m1 = size + 2 * tech.VIA1_IN_M1, size + 2 * tech.VIA1_END_M1
+        side_m2, end_m2 = 0.20, size + 2 * tech.VIA1_END_M2
+        if vertical:
+            self.centred(tech.METAL1, x, y, side_m1, end_m1)
+            self.centred(tech.METAL2, x, y, side_m2, end_m2)
+        else:
+            self.centred(tech.METAL1, x, y, end_m1, side_m1)
+            self.centred(tech.METAL2, x, y, end_m2, side_m2)
+
+    def m1(self, x0, y0, x1, y1):
+        self.add(tech.METAL1, x0, y0, x1, y1)
+
+    def m2(self, x0, y0, x1, y1):
+        self.add(tech.METAL2, x0, y0, x1, y1)
+
+    def m2_path(self, points, width=tech.M2_WIDTH):
+        """Manhattan Metal2 path through points, square ends past each point."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise LayoutError("Metal2 paths are Manhattan")
+            self.m2(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def pin(self, name, x0, y0, x1, y1):
+        self.add(tech.METAL1, x0, y0, x1, y1)
+        self.add(tech.METAL1_PIN, x0, y0, x1, y1)
+        self.texts.append((tech.METAL1_PIN, name, (x0 + x1) / 2, (y0 + y1) / 2))
+
+    def net_label(self, name, x, y):
+        self.texts.append((tech.METAL1_TEXT, name, x, y))
+
+    # -----------------------------------------------------------------------
+    # implants and output
+    # -----------------------------------------------------------------------
+
+    def _implants(self):
+        psd = self.region(tech.PSD)
+        for x_left, x_right, y_top, ring_width in self.nmos_rings:
+            grow = tech.PSD_ENC_PWELL
+            outer = db.Region(box(x_left - grow, tech.SUB_TIE_PSD[0], x_right + grow, y_top + grow))
+            inner = db.Region(box(x_left + ring_width + grow, tech.SUB_TIE_PSD[1],
+                                  x_right - ring_width - grow, y_top - ring_width - grow))
+            psd.insert(outer - inner)
+            # Carry the ring's pSD up into the PMOS band, because a gap below
+            # 0.31 um between them breaks pSD.b.  The bridge runs 0.31 um past
+            # the n+ ring cut on each side to avoid a narrow corner (pSD.a).
+            margin = tech.PSD_SPACE + tech.PSD_TO_NACT_NW
+            psd.insert(box(max(0.0, x_left - margin), y_top, min(self.width, x_right + margin),
+                           tech.PSD_PMOS_Y[0] + 0.01))
+        band = db.Region(box(-tech.PSD_SIDE, tech.PSD_PMOS_Y[0], self.width + tech.PSD_SIDE,
+                             tech.PSD_PMOS_Y[1]))
+        for x_left, x_right, y_bottom, ring_width in self.pmos_rings:
+            grow = tech.PSD_TO_NACT_NW
+            outer = db.Region(box(x_left - grow, y_bottom - grow, x_right + grow, tech.ROW_HEIGHT))
+            inner = db.Region(box(x_left + ring_width + grow, y_bottom + ring_width + grow,
+                                  x_right - ring_width - grow, tech.WELL_TIE[0] - grow))
+            band -= outer - inner
+        psd.insert(band)
+
+    def finish(self) -> db.Cell:
+        self._implants()
+        for key, region in self.regions.items():
+            index = self.layout.layer(*key)
+            self.top.shapes(index).insert(region.merged())
+        for key, text, x, y in self.texts:
+            index = self.layout.layer(*key)
+            self.top.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+        return self.top
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(path), options)

@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# test_tech.py  row template and kit paths against the installed kit
+# ---------------------------------------------------------------------------
+
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from pindo import tech
+from pindo.template_check import RowTemplate, compare_template
+
+REFERENCE_CELLS = ["sg13g2_inv_1", "sg13g2_a21o_1"]
+STEP = 0.005
+
+# ---------------------------------------------------------------------------
+# fixtures
+# ---------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def kit_layout():
+    layout = db.Layout()
+    layout.read(str(tech.stdcell_gds()))
+    return layout
+
+
+def copy_cell(layout, name):
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    target = copy.create_cell(name)
+    target.copy_tree(layout.cell(name))
+    return copy, target
+
+
+def moved_templates():
+    base = RowTemplate.from_tech()
+    for name in base.field_names():
+        value = getattr(base, name)
+        for sign in (+1, -1):
+            if isinstance(value, tuple):
+                for index in range(len(value)):
+                    moved = list(value)
+                    moved[index] = round(moved[index] + sign * STEP, 6)
+                    label = f"{name}[{index}]{'+' if sign > 0 else '-'}"
+                    template = dataclasses.replace(base, **{name: tuple(moved)})
+                    yield pytest.param(name, template, id=label)
+            else:
+                label = f"{name}{'+' if sign > 0 else '-'}"
+                template = dataclasses.replace(base, **{name: round(value + sign * STEP, 6)})
+                yield pytest.param(name, template, id=label)
+
+
+def named(mismatches):
+    return {word for message in mismatches
+            for word in message.split(":")[0].replace("/", " ").split()}
+
+
+# ---------------------------------------------------------------------------
+# kit paths
+# ---------------------------------------------------------------------------
+
+
+def test_unknown_kit_name():
+    with pytest.raises(tech.KitError):
+        tech.kit_dir("nokit")
+
+
+def test_unset_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(tech.KitError):
+        tech.kit_dir()
+    with pytest.raises(tech.KitError):
+        tech.stdcell_gds()
+
+
+def test_empty_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(tech.KitError):
+        tech.kit_dir()
+
+
+def test_kit_missing_under_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tech.KitError):
+        tech.kit_dir()
+
+
+def test_stdcell_gds_present():
+    assert tech.stdcell_gds().is_file()
+
+
+# ---------------------------------------------------------------------------
+# row template
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("cell_name", REFERENCE_CELLS)
+def test_template_matches_kit(kit_layout, cell_name):
+    assert compare_template(kit_layout.cell(cell_name)) == []
+
+
+@pytest.mark.parametrize("field, template", list(moved_templates()))
+def test_moved_number_fails(kit_layout, field, template):
+    mismatches = compare_template(kit_layout.cell("sg13g2_inv_1"), template)
+    assert field in named(mismatches), mismatches
+
+
+def test_vdd_rail_bottom_just_past(kit_layout):
+    template = dataclasses.replace(RowTemplate.from_tech(), vdd_rail=(3.565, 4.00))
+    mismatches = compare_template(kit_layout.cell("sg13g2_inv_1"), template)
+    assert mismatches == ["vdd_rail: layout 3.56..4, template 3.565..4"]
+
+
+# ---------------------------------------------------------------------------
+# altered copies of the kit cell
+# ---------------------------------------------------------------------------
+
+
+def test_missing_tie_contact(kit_layout):
+    layout, cell = copy_cell(kit_layout, "sg13g2_inv_1")
+    contacts = cell.shapes(layout.find_layer(*tech.CONT))
+    doomed = [shape for shape in contacts.each()
+              if shape.box.left == 640 and shape.box.bottom == 3700]
+    assert doomed
+    for shape in doomed:
+        contacts.erase(shape)
+    mismatches = compare_template(cell)
+    assert len(mismatches) == 1 and "well_tie" in mismatches[0], mismatches
+
+
+def test_oversized_tie_contact(kit_layout):
+    layout, cell = copy_cell(kit_layout, "sg13g2_inv_1")
+    cell.shapes(layout.find_layer(*tech.CONT)).insert(db.Box(160, -80, 330, 80))
+    assert "tie_cont" in named(compare_template(cell))
+
+
+def test_psd_on_well_tie(kit_layout):
+    layout, cell = copy_cell(kit_layout, "sg13g2_inv_1")
+    cell.shapes(layout.find_layer(*tech.PSD)).insert(db.Box(0, 3700, 480, 3860))
+    assert "well_tie" in named(compare_template(cell))
+
+
+def test_short_rail(kit_layout):
+    layout, cell = copy_cell(kit_layout, "sg13g2_inv_1")
+    metal1 = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.METAL1)))
+    metal1 -= db.Region(db.Box(1400, -220, 1440, 220))
+    cell.shapes(layout.find_layer(*tech.METAL1)).clear()
+    cell.shapes(layout.find_layer(*tech.METAL1)).insert(metal1)
+    assert "vss_rail" in named(compare_template(cell))
+
+
+def test_missing_boundary(kit_layout):
+    layout, cell = copy_cell(kit_layout, "sg13g2_inv_1")
+    cell.shapes(layout.find_layer(*tech.PR_BOUNDARY)).clear()
+    assert "height" in named(compare_template(cell))

@@ -300,18 +300,29 @@ def write_lef(gds_path, cell_name, ports, out_path):
 # ---------------------------------------------------------------------------
 
 
+def definition_ports(path):
+    from pindo.cell import read_definition
+
+    definition = read_definition(path)
+    kinds = {"VDD": "power", "VSS": "ground", definition.output: "output"}
+    return [(port, kinds.get(port, "input")) for port in definition.ports]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pindo.views.lef",
                                      description="Write the LEF abstract of one row cell.")
     parser.add_argument("gds", help="flat GDS of the cell")
     parser.add_argument("cell", help="top cell name")
     parser.add_argument("out", help="LEF file to write")
-    parser.add_argument("--ports", required=True,
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--ports",
                         help='ports in .subckt order, e.g. "X:output A:input VDD:power VSS:ground"')
+    source.add_argument("--definition", help="cells/NAME/definition.toml, for its ports")
     args = parser.parse_args(argv)
     try:
-        write_lef(args.gds, args.cell, args.ports, args.out)
-    except LefError as error:
+        ports = args.ports if args.ports else definition_ports(args.definition)
+        write_lef(args.gds, args.cell, ports, args.out)
+    except (LefError, ValueError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

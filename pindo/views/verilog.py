@@ -155,7 +155,7 @@ def write_verilog(definition, out_path, delays=None, command=None):
         definition = read_definition(definition)
     out_path = Path(out_path)
     if command is None and delays is None:
-        command = f"{COMMAND} {display_path(definition.path)} {display_path(out_path)}"
+        command = f"{COMMAND} from {display_path(definition.path)}"
     text = render_verilog(definition, delays, command)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     with out_path.open("w", newline="\n") as stream:

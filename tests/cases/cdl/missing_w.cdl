@@ -1,0 +1,4 @@
+* deliberately garbled: a device without W
+.SUBCKT garbled_missing_w X A VDD VSS
+MN0 X A VSS VSS sg13_lv_nmos m=1 l=130.00n ng=1
+.ENDS

@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------
+# test_layout.py  cell generator and the first drawn cell
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pindo import tech
+from pindo.layout import build
+from pindo.layout.cell import CellBuilder, LayoutError
+from pindo.template_check import compare_template
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def dombuf(tmp_path_factory):
+    out = build.build_cell("pindo_dombuf_1", tmp_path_factory.mktemp("build"))
+    layout = db.Layout()
+    layout.read(str(out))
+    return layout, layout.top_cell()
+
+
+def texts(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    return sorted(shape.text_string for shape in cell.shapes(index).each() if shape.is_text())
+
+
+# ---------------------------------------------------------------------------
+# built cell
+# ---------------------------------------------------------------------------
+
+def test_one_flat_top_cell(dombuf):
+    layout, top = dombuf
+    assert top.name == "pindo_dombuf_1"
+    assert layout.cells() == 1
+
+
+def test_ports_and_dyn_label(dombuf):
+    layout, top = dombuf
+    assert texts(layout, top, tech.METAL1_PIN) == ["A", "CLK", "VDD", "VSS", "X"]
+    # the generator's own D and S labels must not reach the cell
+    assert texts(layout, top, tech.METAL1_TEXT) == ["dyn"]
+
+
+def test_follows_row_template(dombuf):
+    # The PMOS pSD band is cut around every n+ ring, so only its edges match
+    # the kit's, and the abutment check of sign-off judges those.
+    _, top = dombuf
+    mismatches = [line for line in compare_template(top) if not line.startswith("psd_")]
+    assert mismatches == []
+
+
+def test_nothing_above_metal2(dombuf):
+    layout, top = dombuf
+    allowed = {tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.METAL1_PIN, tech.METAL1_TEXT,
+               tech.PSD, tech.VIA1, tech.METAL2, tech.NWELL, tech.PR_BOUNDARY}
+    drawn = {(layout.get_info(index).layer, layout.get_info(index).datatype)
+             for index in layout.layer_indexes() if not top.shapes(index).is_empty()}
+    assert drawn <= allowed
+
+
+def test_ring_contacts_on_grid(dombuf):
+    layout, top = dombuf
+    for shape in top.shapes(layout.find_layer(*tech.CONT)).each():
+        box = shape.box
+        assert box.width() == box.height() == 160
+        assert box.left % 5 == 0 and box.bottom % 5 == 0
+
+
+# ---------------------------------------------------------------------------
+# generator errors
+# ---------------------------------------------------------------------------
+
+def test_width_off_site_grid():
+    with pytest.raises(LayoutError, match="whole number of sites"):
+        CellBuilder("off_grid", 4.80 + 0.005)
+
+
+def test_diagonal_metal2():
+    cell = CellBuilder("diagonal", 4.80)
+    with pytest.raises(LayoutError, match="Manhattan"):
+        cell.m2_path([(1.0, 1.0), (2.0, 2.0)])
+
+
+def test_ring_narrower_than_bars():
+    cell = CellBuilder("narrow", 4.80)
+    with pytest.raises(LayoutError, match="narrower"):
+        cell.nmos_ring(1.0, 1.5, 1.51)
+
+
+def test_place_without_device(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("not_a_device")
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    cell = CellBuilder("host", 4.80)
+    with pytest.raises(LayoutError, match="one generated device"):
+        cell.place(path, 1.0, 1.0)
+
+
+def test_wrong_kit(tmp_path):
+    with pytest.raises(tech.KitError, match="nokit"):
+        build.build_cell("pindo_dombuf_1", tmp_path, kit="nokit")
+
+
+def test_schematic_name_mismatch(tmp_path):
+    folder = tmp_path / "cells" / "pindo_other_1"
+    folder.mkdir(parents=True)
+    source = ROOT / "cells" / "pindo_dombuf_1"
+    (folder / "pindo_other_1.cdl").write_text((source / "pindo_dombuf_1.cdl").read_text())
+    (folder / "pindo_other_1.py").write_text((source / "pindo_dombuf_1.py").read_text())
+    with pytest.raises(LayoutError, match="defines pindo_dombuf_1"):
+        build.build_cell("pindo_other_1", tmp_path / "build", cells_dir=tmp_path / "cells")
+
+
+def test_missing_recipe(tmp_path):
+    folder = tmp_path / "cells" / "pindo_dombuf_1"
+    folder.mkdir(parents=True)
+    source = ROOT / "cells" / "pindo_dombuf_1" / "pindo_dombuf_1.cdl"
+    (folder / "pindo_dombuf_1.cdl").write_text(source.read_text())
+    with pytest.raises(LayoutError, match="recipe .* does not exist"):
+        build.build_cell("pindo_dombuf_1", tmp_path / "build", cells_dir=tmp_path / "cells")
+
+
+def test_command_line_reports_errors(tmp_path, capsys):
+    assert build.main(["pindo_dombuf_1", "--build", str(tmp_path), "--kit", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err

@@ -86,6 +86,7 @@ PSD_SPACE      = 0.31   # pSD.b
 NW_ENC_PACT    = 0.31   # NW.c
 NW_ENC_NTIE    = 0.24   # NW.e
 NW_TO_PTIE     = 0.24   # NW.f
+NW_NOTCH       = 0.62   # NW.b
 
 
 class KitError(RuntimeError):

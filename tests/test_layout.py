@@ -130,3 +130,19 @@ def test_missing_recipe(tmp_path):
 def test_command_line_reports_errors(tmp_path, capsys):
     assert build.main(["pindo_dombuf_1", "--build", str(tmp_path), "--kit", "nokit"]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+def test_recess_inside_cell():
+    cell = CellBuilder("recess", 4.80)
+    with pytest.raises(LayoutError, match="inside the cell"):
+        cell.nwell_recess(0.20, 3.0, 2.05)
+    with pytest.raises(LayoutError, match="NW.b"):
+        cell.nwell_recess(1.0, 1.0 + 0.615, 2.05)
+
+
+def test_recess_raises_nwell(dombuf):
+    layout, top = dombuf
+    nwell = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.NWELL)))
+    # template edge at the cell sides, raised edge over the rings
+    assert nwell.interacting(db.Region(db.Box(100, 1800, 110, 1810))).count() == 1
+    assert (nwell & db.Region(db.Box(1000, 1800, 3000, 2000))).is_empty()

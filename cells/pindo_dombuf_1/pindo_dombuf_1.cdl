@@ -7,8 +7,8 @@
 MP0 dyn CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP1 dyn X VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * evaluate stack inside the p+ ring, foot at the bottom
-MN0 dyn A foot VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
-MN1 foot CLK VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
+MN0 dyn A foot VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MN1 foot CLK VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 * high-skewed output inverter, P:N = 4:1
 MP2 X dyn VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MN2 X dyn VSS VSS sg13_lv_nmos m=1 w=280.00n l=130.00n ng=1

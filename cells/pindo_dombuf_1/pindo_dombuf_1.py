@@ -4,26 +4,37 @@
 
 WIDTH = 5.28
 
-# ring frame, shared by the p+ and n+ rings
-RING_LEFT   = 0.57
-RING_RIGHT  = 3.75
-NRING_TOP   = 1.51
-PRING_BOTTOM = 1.99
+# ---------------------------------------------------------------------------
+# floorplan, um
+# ---------------------------------------------------------------------------
 
-# evaluate stack and precharge island, one column each side of the gates
-ISLAND_LEFT = 1.37
-NMOS_Y      = 0.68
-PMOS_Y      = 2.77
-PITCH       = 0.51
+# The NWell edge is raised to 2.05 over the rings, so that the p+ ring holds
+# a 0.70 um evaluate stack.  The n+ ring keeps room for 0.38 um devices.
+RING_LEFT    = 0.62
+RING_RIGHT   = 3.75
+NWELL_RAISED = 2.05
+NRING_TOP    = 1.81
+PRING_BOTTOM = 2.29
 
-# output inverter
-INV_X       = 4.71
-INV_N_Y     = 0.70
-INV_P_Y     = 2.72
+ISLAND_LEFT  = RING_LEFT + 0.80
+PITCH        = 0.51
+NMOS_Y       = 0.83
+PMOS_Y       = 3.07
 
-# gate pads beside the islands
-PAD_LEFT    = ISLAND_LEFT - 0.28
-PAD_RIGHT   = ISLAND_LEFT + 2 * PITCH + 0.81 + 0.28 - PITCH
+PAD_LEFT     = ISLAND_LEFT - 0.28
+PAD_RIGHT    = ISLAND_LEFT + PITCH + 0.81 + 0.30
+PAD_CLK_N    = 0.56
+PAD_A        = 1.29
+VIA_A        = 1.05
+PAD_P        = 3.235
+
+INV_X        = 4.71
+INV_N_Y      = 0.70
+INV_P_Y      = 2.72
+INV_PAD      = (INV_X - 0.30, 1.75)
+
+CLK_PIN      = (0.14, 0.40)
+A_PIN        = (3.86, 4.10)
 
 
 def build(cell, devices):
@@ -31,8 +42,10 @@ def build(cell, devices):
     c1 = c0 + PITCH
     dyn_n = c1 + 0.255
     dyn_p = c0 + 0.255
+    vdd_left, vdd_right = c0 - 0.255, c1 + 0.255
 
     # ---------------------------------------------------------------- rings
+    cell.nwell_recess(RING_LEFT - 0.24, RING_RIGHT + 0.24, NWELL_RAISED)
     cell.nmos_ring(RING_LEFT, RING_RIGHT, NRING_TOP)
     cell.pmos_ring(RING_LEFT, RING_RIGHT, PRING_BOTTOM)
 
@@ -40,68 +53,64 @@ def build(cell, devices):
     cell.place(devices["MN1"], c0, NMOS_Y)
     cell.place(devices["MN0"], c1, NMOS_Y)
     cell.m1(c0 - 0.385, 0.0, c0 - 0.125, NMOS_Y)
-    cell.m1(c0 + 0.125, 0.40, c0 + 0.385, 0.81)
-    cell.m1(dyn_n - 0.13, 0.40, dyn_n + 0.13, 0.81)
 
     # CLK under the stack, A over it
     cell.poly(PAD_LEFT - 0.15, 0.22, c0 + 0.065, 0.41)
-    cell.poly(PAD_LEFT - 0.15, 0.22, PAD_LEFT + 0.15, 0.71)
-    cell.gate_pad(PAD_LEFT, 0.56)
-    cell.m1(PAD_LEFT - 0.105, 0.415, PAD_LEFT + 0.105, 0.845)
-    pad_a = 0.955
-    cell.poly(c1 - 0.065, 0.95, PAD_RIGHT + 0.15, 1.14)
-    cell.gate_pad(PAD_RIGHT, pad_a, via=False)
-    cell.m1(PAD_RIGHT - 0.105, pad_a - 0.145, PAD_RIGHT + 0.36, pad_a + 0.145)
-    cell.via1(PAD_RIGHT + 0.16, pad_a)
+    cell.poly(PAD_LEFT - 0.15, 0.22, PAD_LEFT + 0.15, PAD_CLK_N + 0.15)
+    cell.gate_pad(PAD_LEFT, PAD_CLK_N)
+    cell.m1(PAD_LEFT - 0.105, PAD_CLK_N - 0.145, PAD_LEFT + 0.105, PAD_CLK_N + 0.285)
+
+    cell.poly(c1 - 0.065, 1.25, PAD_RIGHT + 0.15, 1.44)
+    cell.gate_pad(PAD_RIGHT, PAD_A, via=False)
+    cell.m1(PAD_RIGHT - 0.105, VIA_A - 0.145, PAD_RIGHT + 0.30, PAD_A + 0.08)
+    cell.via1(PAD_RIGHT + 0.12, VIA_A)
 
     # ------------------------------------------------- precharge and keeper
     cell.place(devices["MP0"], c0, PMOS_Y)
     cell.place(devices["MP1"], c1, PMOS_Y)
-    cell.m1(c0 - 0.385, 2.06, c0 - 0.125, PMOS_Y)
-    cell.m1(c1 + 0.125, 2.06, c1 + 0.385, PMOS_Y)
+    cell.m1(vdd_left - 0.13, 2.36, vdd_left + 0.13, PMOS_Y)
+    cell.m1(vdd_right - 0.13, 2.36, vdd_right + 0.13, PMOS_Y)
 
-    pad_p = 3.10
-    cell.poly(PAD_LEFT - 0.15, 2.99, c0 + 0.065, 3.18)
-    cell.gate_pad(PAD_LEFT, pad_p)
-    cell.m1(PAD_LEFT - 0.11, pad_p - 0.145, PAD_LEFT + 0.11, 3.38)
-    cell.poly(c1 - 0.065, 2.99, PAD_RIGHT + 0.15, 3.18)
-    cell.gate_pad(PAD_RIGHT, pad_p)
-    cell.m1(PAD_RIGHT - 0.11, pad_p - 0.145, PAD_RIGHT + 0.11, 3.38)
+    cell.poly(PAD_LEFT - 0.15, 3.29, c0 + 0.065, 3.48)
+    cell.gate_pad(PAD_LEFT, PAD_P)
+    cell.m1(PAD_LEFT - 0.11, 2.95, PAD_LEFT + 0.11, PAD_P + 0.145)
+    cell.poly(c1 - 0.065, 3.29, PAD_RIGHT + 0.15, 3.48)
+    cell.gate_pad(PAD_RIGHT, PAD_P)
+    cell.m1(PAD_RIGHT - 0.11, 2.95, PAD_RIGHT + 0.11, PAD_P + 0.145)
 
     # ------------------------------------------------------ output inverter
     cell.place(devices["MN2"], INV_X, INV_N_Y)
     cell.place(devices["MP2"], INV_X, INV_P_Y)
     cell.poly(INV_X - 0.065, INV_N_Y, INV_X + 0.065, INV_P_Y)
-    cell.poly(INV_X - 0.45, 1.60, INV_X + 0.065, 1.90)
-    cell.gate_pad(INV_X - 0.30, 1.75)
-    cell.m1(INV_X - 0.405, 1.525, INV_X - 0.195, 1.975)
+    cell.poly(INV_X - 0.45, INV_PAD[1] - 0.15, INV_X + 0.065, INV_PAD[1] + 0.15)
+    cell.gate_pad(*INV_PAD)
+    cell.m1(INV_PAD[0] - 0.105, INV_PAD[1] - 0.225, INV_PAD[0] + 0.105, INV_PAD[1] + 0.225)
     cell.m1(INV_X - 0.415, 0.0, INV_X - 0.155, INV_N_Y)
     cell.m1(INV_X - 0.385, INV_P_Y, INV_X - 0.125, 3.78)
     x_out = (INV_X + 0.155, INV_X + 0.385)
 
     # ------------------------------------------------------------ dyn net
+    via_p = 2.855
     cell.via1(dyn_n, NMOS_Y)
-    cell.via1(dyn_p, PMOS_Y)
-    cell.m1(dyn_p - 0.13, 2.40, dyn_p + 0.13, 2.915)
-    cell.m2_path([(dyn_n, NMOS_Y), (dyn_n, PMOS_Y), (dyn_p, PMOS_Y)])
-    cell.m2_path([(dyn_n, 1.75), (INV_X - 0.30, 1.75)])
+    cell.m1(dyn_p - 0.13, 2.70, dyn_p + 0.13, PMOS_Y)
+    cell.via1(dyn_p, via_p)
+    cell.m2_path([(dyn_n, NMOS_Y), (dyn_n, via_p), (dyn_p, via_p)])
+    cell.m2_path([(dyn_n, INV_PAD[1]), INV_PAD])
     cell.net_label("dyn", dyn_n, NMOS_Y)
 
     # ------------------------------------------------------------ pins
-    clk_x = (0.14, 0.40)
-    a_x = (3.86, 4.10)
-    cell.pin("CLK", clk_x[0], 0.40, clk_x[1], 3.38)
-    cell.pin("A", a_x[0], 0.40, a_x[1], 3.38)
+    cell.pin("CLK", CLK_PIN[0], 0.40, CLK_PIN[1], 3.38)
+    cell.pin("A", A_PIN[0], 0.40, A_PIN[1], 3.38)
     cell.pin("X", x_out[0], INV_N_Y - 0.08, x_out[1], INV_P_Y + 0.49)
 
-    clk_mid = sum(clk_x) / 2
-    a_mid = sum(a_x) / 2
-    x_mid = sum(x_out) / 2
-    cell.via1(clk_mid, 0.56)
-    cell.via1(clk_mid, pad_p)
-    cell.m2_path([(clk_mid, 0.56), (PAD_LEFT, 0.56)])
-    cell.m2_path([(clk_mid, pad_p), (PAD_LEFT, pad_p)])
-    cell.via1(a_mid, pad_a)
-    cell.m2_path([(PAD_RIGHT + 0.16, pad_a), (a_mid, pad_a)])
-    cell.via1(x_mid, pad_p)
-    cell.m2_path([(PAD_RIGHT, pad_p), (x_mid, pad_p)])
+    clk = sum(CLK_PIN) / 2
+    a = sum(A_PIN) / 2
+    x = sum(x_out) / 2
+    cell.via1(clk, PAD_CLK_N)
+    cell.via1(clk, PAD_P)
+    cell.m2_path([(clk, PAD_CLK_N), (PAD_LEFT, PAD_CLK_N)])
+    cell.m2_path([(clk, PAD_P), (PAD_LEFT, PAD_P)])
+    cell.via1(a, VIA_A)
+    cell.m2_path([(PAD_RIGHT + 0.12, VIA_A), (a, VIA_A)])
+    cell.via1(x, PAD_P)
+    cell.m2_path([(PAD_RIGHT, PAD_P), (x, PAD_P)])

@@ -38,6 +38,7 @@ class CellBuilder:
         self.texts = []
         self.nmos_rings = []
         self.pmos_rings = []
+        self.recesses = []
         self._row()
 
     # -----------------------------------------------------------------------
@@ -84,6 +85,14 @@ class CellBuilder:
     # -----------------------------------------------------------------------
     # guard rings
     # -----------------------------------------------------------------------
+
+    def nwell_recess(self, x_left, x_right, y_bottom):
+        """Raise the NWell edge over a ring pair, leaving the template edge at the cell sides."""
+        if x_left < tech.NWELL_SIDE or x_right > self.width - tech.NWELL_SIDE:
+            raise LayoutError("an NWell recess must stay inside the cell")
+        if x_right - x_left < tech.NW_NOTCH:
+            raise LayoutError("an NWell recess narrower than NW.b")
+        self.recesses.append((x_left, x_right, y_bottom))
 
     def _ring_contacts(self, start, stop, pitch):
         count = max(1, math.ceil((stop - start) / pitch - 1e-9))
@@ -244,6 +253,9 @@ class CellBuilder:
 
     def finish(self) -> db.Cell:
         self._implants()
+        for x_left, x_right, y_bottom in self.recesses:
+            cut = db.Region(box(x_left, tech.NWELL_Y[0], x_right, y_bottom))
+            self.regions[tech.NWELL] = self.region(tech.NWELL) - cut
         for key, region in self.regions.items():
             index = self.layout.layer(*key)
             self.top.shapes(index).insert(region.merged())

@@ -231,3 +231,51 @@ def compare_template(cell, template=None):
         expect("psd_side (PMOS)", (box.left, box.right), (-side, width + side))
 
     return mismatches
+
+
+# ---------------------------------------------------------------------------
+# cell sides
+# ---------------------------------------------------------------------------
+
+SIDE_PROBE = 0.10
+SIDE_FLOOR = 1.00
+
+
+def compare_sides(cell, template=None):
+    """NWell and PMOS pSD extents in a strip at each cell side.
+
+    A pindo cell may raise its NWell edge or cut its pSD band around guard
+    rings, but at both sides it must show the template to its neighbours.
+    """
+    template = template or RowTemplate.from_tech()
+    dbu = cell.layout().dbu
+    um = lambda value: to_dbu(value, dbu)
+    show = lambda value: f"{to_um(value, dbu):g}"
+    boundary = layer_region(cell, tech.PR_BOUNDARY)
+    if boundary.is_empty():
+        return [f"sides: no prBoundary on {tech.PR_BOUNDARY[0]}/{tech.PR_BOUNDARY[1]}"]
+    width = boundary.bbox().width()
+    probe = um(SIDE_PROBE)
+    mismatches = []
+    checks = (
+        ("nwell_y", tech.NWELL, template.nwell_y, template.nwell_side),
+        ("psd_pmos_y", tech.PSD, template.psd_pmos_y, template.psd_side),
+    )
+    for name, layer, wanted, overhang in checks:
+        region = layer_region(cell, layer)
+        for side, (left, right) in (("left", (-um(overhang), probe)),
+                                    ("right", (width - probe, width + um(overhang)))):
+            strip = region & db.Region(db.Box(left, um(SIDE_FLOOR), right,
+                                              um(tech.ROW_HEIGHT) + um(1.0)))
+            strip = strip.merged()
+            found = [(p.bbox().bottom, p.bbox().top, p.bbox().left, p.bbox().right)
+                     for p in strip.each()]
+            expected = (um(wanted[0]), um(wanted[1]), left, right)
+            exact = db.Region(db.Box(left, expected[0], right, expected[1]))
+            if found != [expected] or not (strip ^ exact).is_empty():
+                text = ", ".join(f"{show(b)}..{show(t)} x {show(l)}..{show(r)}"
+                                 for b, t, l, r in found) or "none"
+                mismatches.append(f"{name} ({side} side): layout {text}, template "
+                                  f"{show(expected[0])}..{show(expected[1])} x "
+                                  f"{show(left)}..{show(right)}")
+    return mismatches

@@ -10,7 +10,7 @@ import pytest
 from pindo import tech
 from pindo.layout import build
 from pindo.layout.cell import CellBuilder, LayoutError
-from pindo.template_check import compare_template
+from pindo.template_check import compare_sides, compare_template
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -48,11 +48,13 @@ def test_ports_and_dyn_label(dombuf):
 
 
 def test_follows_row_template(dombuf):
-    # The PMOS pSD band is cut around every n+ ring, so only its edges match
-    # the kit's, and the abutment check of sign-off judges those.
+    # NWell and the PMOS pSD band change inside the cell, so they are held to
+    # the template at the two sides only.
     _, top = dombuf
-    mismatches = [line for line in compare_template(top) if not line.startswith("psd_")]
+    inner = ("nwell_y", "psd_")
+    mismatches = [line for line in compare_template(top) if not line.startswith(inner)]
     assert mismatches == []
+    assert compare_sides(top) == []
 
 
 def test_nothing_above_metal2(dombuf):

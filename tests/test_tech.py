@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from pindo import tech
-from pindo.template_check import RowTemplate, compare_template
+from pindo.template_check import RowTemplate, compare_sides, compare_template
 
 REFERENCE_CELLS = ["sg13g2_inv_1", "sg13g2_a21o_1"]
 STEP = 0.005
@@ -154,3 +154,50 @@ def test_missing_boundary(kit_layout):
     layout, cell = copy_cell(kit_layout, "sg13g2_inv_1")
     cell.shapes(layout.find_layer(*tech.PR_BOUNDARY)).clear()
     assert "height" in named(compare_template(cell))
+
+
+# ---------------------------------------------------------------------------
+# cell sides
+# ---------------------------------------------------------------------------
+
+KEEP = []
+
+
+def side_cell(nwell_bottom=1.75, psd_bottom=1.76, width=2.40, recess=None):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("sides")
+    um = lambda value: int(round(value * 1000))
+    cell.shapes(layout.layer(*tech.PR_BOUNDARY)).insert(db.Box(0, 0, um(width), um(3.78)))
+    nwell = db.Region(db.Box(um(-0.24), um(nwell_bottom), um(width + 0.24), um(4.17)))
+    if recess:
+        nwell -= db.Region(db.Box(um(recess[0]), um(1.0), um(recess[1]), um(2.05)))
+    cell.shapes(layout.layer(*tech.NWELL)).insert(nwell)
+    cell.shapes(layout.layer(*tech.PSD)).insert(
+        db.Box(um(-0.07), um(psd_bottom), um(width + 0.07), um(3.60)))
+    KEEP.append(layout)
+    return cell
+
+
+def test_sides_match_with_inner_recess():
+    assert compare_sides(side_cell(recess=(0.62, 1.80))) == []
+
+
+@pytest.mark.parametrize("change, field", [
+    ({"nwell_bottom": 1.755}, "nwell_y"),
+    ({"nwell_bottom": 1.745}, "nwell_y"),
+    ({"psd_bottom": 1.765}, "psd_pmos_y"),
+    ({"recess": (0.05, 1.80)}, "nwell_y (left side)"),
+    ({"recess": (0.62, 2.35)}, "nwell_y (right side)"),
+])
+def test_sides_just_past(change, field):
+    mismatches = compare_sides(side_cell(**change))
+    assert mismatches and all(field.split()[0] in line for line in mismatches)
+    assert any(field in line for line in mismatches)
+
+
+def test_sides_without_boundary():
+    layout = db.Layout()
+    cell = layout.create_cell("bare")
+    assert compare_sides(cell) == ["sides: no prBoundary on 189/4"]
+    assert layout.cells() == 1

@@ -100,7 +100,8 @@ def build(cell, devices):
 
     # ------------------------------------------------------------ pins
     cell.pin("CLK", CLK_PIN[0], 0.40, CLK_PIN[1], 3.38)
-    cell.pin("A", A_PIN[0], 0.40, A_PIN[1], 3.38)
+    # A stops short of the dyn jumper at y = 1.75 to keep coupling onto dyn low
+    cell.pin("A", A_PIN[0], 0.40, A_PIN[1], 1.45)
     cell.pin("X", x_out[0], INV_N_Y - 0.08, x_out[1], INV_P_Y + 0.49)
 
     clk = sum(CLK_PIN) / 2

@@ -8,8 +8,8 @@ below is a failing case worked through the plan, with the fix made in the
 pindo specification (its sections are cited by number) and the test or run
 that must confirm it on the real cells. Figures come from schematic ngspice
 probes with devices sized by the plan's rules, unless a row says otherwise.
-N1 was found while drawing the first cell, and C1 to C3 are the cases of a
-second review. "The thesis" is *Clock Logic Domino Circuits for High-Speed and
+N1 and N2 were found while drawing the first cell, and C1 to C3 are the cases
+of a second review. "The thesis" is *Clock Logic Domino Circuits for High-Speed and
 Energy Efficient Microprocessor Pipelines*. The findings are listed in the
 table below.
 
@@ -119,13 +119,11 @@ table below.
        for footed cells and 1.0 and 0.5 GHz for the unfooted cell (tt and
        ss). pSD is cut back around n+ rings (sections 2.1, 3.1 and 7).
 
-       Added note: the kit's rules pSD.j (pSD 0.30 um from an NFET gate) and
-       pSD.i (pSD enclosing a PFET gate by 0.30 um) also bind at the top and
-       bottom edges of the channel, where the p+ ring's pSD must stay
-       0.30 um away. In the project's own layout rules this caps one finger
-       inside a ring at 0.40 um (NMOS) and 0.68 um (PMOS), not 0.64 and
-       1.36 um. Release 1 cells therefore use more fingers or accept narrower
-       devices, and the fmax rows will show the cost.
+       Added note from the first layout: pSD.j and pSD.i also bind at the
+       top and bottom edges of a channel inside a ring, so under the
+       template's NWell edge one finger is at most 0.40 um (NMOS) and
+       0.68 um (PMOS). N2 shows that 0.40 um is too weak, and the raised
+       NWell edge of N2 gives 0.70 um (NMOS) and 0.38 um (PMOS).
      - fmax spec rows on the extracted cells, and the kit DRC of each cell
      - not built yet
    * - R10
@@ -172,8 +170,23 @@ table below.
      - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
        PMOS band.
      - Kit DRC of every cell (signoff drc)
-     - pindo_dombuf_1: see doc/library.rst, section on the first sign-off
-       run. Other cells not built yet.
+     - pindo_dombuf_1 passes (run CI-1 in doc/library.rst, section 6).
+       Other cells not built yet.
+   * - N2
+     - high
+     - Found on the extracted pindo_dombuf_1 with a 0.40 um evaluate stack
+       (A and foot in series) against the 0.30/0.13 um keeper, 10 fF load,
+       2 GHz clock. At ss the keeper fights the stack until X switches, and
+       X reached only 0.14 V by the end of the 250 ps evaluate window. At tt
+       it reached 90% of VDD exactly at the end of the window.
+     - The NWell edge is raised from y = 1.75 to 2.05 um over the rings and
+       kept at 1.75 um at both cell sides, so the p+ ring holds a 0.70 um
+       finger. The same probe then gave X at 50% about 100 ps (tt) and
+       170 ps (ss) after CLK. The keeper stays at 0.30/0.13 um, as sized for
+       the critical charge.
+     - fmax rows at tt and ss on the extracted cell, and the cell-side
+       template test in tests/test_layout.py
+     - fmax bench not built yet; template test passes
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring
@@ -183,8 +196,8 @@ table below.
        drawn inside the cell and listed in the LEF as Metal2 obstructions.
        The ring rules are unchanged. This is an architecture change to
        section 3.4, which kept cells below Metal2.
-     - signoff drc, lvs and lef on pindo_dombuf_1
-     - see doc/library.rst, section on the first sign-off run
+     - signoff drc, lvs, lef and abutment on pindo_dombuf_1
+     - fixed, all four pass (run CI-1 in doc/library.rst, section 6)
    * - C2
      - high
      - The user of the adder cannot see the edge at which the sum is valid.

@@ -52,7 +52,8 @@ own benches in ``make check`` and never appear in sign-off.
      - own hold bench (worst leakage)
      - none
 
-Neither Liberty file has been generated yet.
+Neither Liberty file has been written yet. Characterisation is listed in
+signoff/pending.
 
 2 Cells
 -------
@@ -75,7 +76,7 @@ and precharges only while CLK and CLK2 are both low.
      - X = A
      - CLK
      - sg13g2_buf_1
-     - drawn, signoff drawn checks
+     - drawn, drawn checks pass (section 6)
    * - pindo_domor2_1
      - X = A + B
      - CLK
@@ -164,19 +165,30 @@ the kit has no tap cell.
 
 Every device whose drain is ``dyn`` is enclosed by a guard ring. NMOS devices
 get a p+ ring (Activ under pSD) tied to VSS, and PMOS devices get an n+ ring
-(Activ in NWell) tied to VDD. A tie strip can form one side of a ring. Poly
-never crosses a ring, so gates inside a ring are contacted inside it. The pSD
-of an NMOS ring is drawn up to y = 1.76 um, where it merges with the PMOS
-implant to avoid a pSD.b gap (design review, N1). Inside a ring the implant
-rules limit the width of one finger, so wide devices are split into more
-fingers (design review, R9).
+(Activ in NWell) tied to VDD. The substrate tie strip closes the p+ ring at
+the bottom and the well tie strip closes the n+ ring at the top. Ring
+contacts are drawn at 0.48 um pitch on the ring centre line, with a Metal1
+strip over them that joins the rail. Poly never crosses a ring, so gates
+inside a ring are contacted beside their channel, on poly bars above or below
+the island. The source and drain columns share one Activ island per ring, so
+``dyn`` has a single drain column in each ring.
+
+The kit's implant rules bind hard inside a ring. pSD.j (pSD 0.30 um from an
+NFET gate) and pSD.i (pSD 0.30 um around a PFET gate) apply at the top and
+bottom edges of each channel, so under the template's NWell edge at
+y = 1.75 um one NMOS finger is at most 0.40 um wide (design review, R9). That
+stack lost against the 0.30 um keeper (design review, N2). The NWell edge is
+therefore raised to y = 2.05 um over the rings and kept at 1.75 um at both
+cell sides. The p+ ring then holds a 0.70 um finger and the n+ ring a 0.38 um
+finger. The pSD of the p+ ring runs up into the PMOS implant to avoid a
+pSD.b gap (design review, N1).
 
 The ring contacts leave no room for a Metal1 wire between them, so signals
 cross a ring on short Metal2 jumpers with Via1 at both ends (design review,
-C1). The jumpers are drawn inside the cell. The LEF (CLASS CORE, SITE
-CoreSite, SYMMETRY X Y) gives the pins on Metal1 as drawn, the rails as
-``SHAPE ABUTMENT``, and every other Metal1 shape and every jumper as
-obstructions, so a router must not use Metal2 over a ring crossing.
+C1). The LEF (CLASS CORE, SITE CoreSite, SYMMETRY X Y) gives the pins on
+Metal1 as drawn, the rails as ``SHAPE ABUTMENT``, and every other Metal1 shape
+and every jumper as obstructions, so a router does not use Metal2 over a ring
+crossing.
 
 3.3 Hardening rules
 ~~~~~~~~~~~~~~~~~~~
@@ -221,13 +233,70 @@ a test layout just inside and just past its value in tests/cases/.
      - ≥ 0.50 um
      - rule deck not built yet
 
+3.4 pindo_dombuf_1
+~~~~~~~~~~~~~~~~~~
+
+pindo_dombuf_1 is 5.28 um wide (11 sites), 19.96 um² in signoff's lvs
+figure, against 1.92 um for sg13g2_buf_1. The two rings sit on the left and
+the output inverter on the right. Its devices are listed in the table below,
+from cells/pindo_dombuf_1/pindo_dombuf_1.cdl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Drain, gate, source
+     - Place
+   * - MP0
+     - sg13_lv_pmos
+     - 0.30/0.13
+     - dyn, CLK, VDD
+     - n+ ring
+   * - MP1
+     - sg13_lv_pmos
+     - 0.30/0.13
+     - dyn, X, VDD
+     - n+ ring
+   * - MN0
+     - sg13_lv_nmos
+     - 0.70/0.13
+     - dyn, A, foot
+     - p+ ring
+   * - MN1
+     - sg13_lv_nmos
+     - 0.70/0.13
+     - foot, CLK, VSS
+     - p+ ring
+   * - MP2
+     - sg13_lv_pmos
+     - 1.12/0.13
+     - X, dyn, VDD
+     - outside
+   * - MN2
+     - sg13_lv_nmos
+     - 0.28/0.13
+     - X, dyn, VSS
+     - outside
+
+The precharge PMOS has the keeper's width, because devices of two widths
+cannot share the single ``dyn`` drain column: the narrow gate would pass the
+wide island's corner closer than Gat.d allows. The A pin stops at y = 1.45 um,
+below the ``dyn`` jumper to the inverter, to keep coupling onto ``dyn`` low.
+The extracted netlist of the run in section 6 gives 0.20 fF from A to ``dyn``.
+
 4 Build flow
 ------------
 
-``make`` builds every cell from source and refreshes the committed views (LEF,
-Verilog, Liberty and datasheets). ``make check`` runs pytest on the project's
-own code and then ``signoff run signoff/pindo.toml``, whose last line is the
-verdict. The steps of a cell build are given in the table below.
+``make`` builds every cell from source into build/ and refreshes the committed
+views (LEF and Verilog now, Liberty and datasheets once they are written).
+``make check`` builds into build/ without touching the committed views, runs
+pytest on the project's own code and then ``signoff run signoff/pindo.toml``,
+whose last line is the verdict. signoff's rebuilt check compares the
+committed views with the fresh ones. The steps of a cell build are given in
+the table below. The rule deck, characterisation and datasheet steps are not
+built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1

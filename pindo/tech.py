@@ -14,14 +14,12 @@ KIT = "ihp-sg13g2"
 ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
 CONT        = (6, 0)
-NSD         = (7, 0)
 METAL1      = (8, 0)
 METAL1_PIN  = (8, 2)
 METAL1_TEXT = (8, 25)
 PSD         = (14, 0)
 VIA1        = (19, 0)
 METAL2      = (10, 0)
-METAL2_PIN  = (10, 2)
 NWELL       = (31, 0)
 PR_BOUNDARY = (189, 4)
 
@@ -54,36 +52,21 @@ PSD_SIDE     = 0.07
 # kit design rules used by the generator, um
 # ---------------------------------------------------------------------------
 
-ACT_SPACE      = 0.21   # Act.b
-GAT_WIDTH      = 0.13   # Gat.a
-GAT_SPACE      = 0.18   # Gat.b
-GAT_ENDCAP     = 0.18   # Gat.c
 GAT_TO_ACT     = 0.07   # Gat.d
 CNT_SIZE       = 0.16   # Cnt.a
-CNT_SPACE      = 0.18   # Cnt.b
-CNT_IN_ACT     = 0.07   # Cnt.c
 CNT_IN_GAT     = 0.07   # Cnt.d
-CNT_GAT_TO_ACT = 0.14   # Cnt.e
-CNT_ACT_TO_GAT = 0.11   # Cnt.f
-M1_WIDTH       = 0.16   # M1.a
 M1_SPACE       = 0.18   # M1.b
 M1_ENDCAP      = 0.05   # M1.c1
 VIA1_SIZE      = 0.19   # V1.a
-VIA1_SPACE     = 0.22   # V1.b
 VIA1_IN_M1     = 0.01   # V1.c
 VIA1_END_M1    = 0.05   # V1.c1
 M2_WIDTH       = 0.20   # Mn.a
-M2_SPACE       = 0.21   # Mn.b
-VIA1_IN_M2     = 0.005  # Mn.c
 VIA1_END_M2    = 0.05   # Mn.c1
 PSD_ENC_PWELL  = 0.03   # pSD.c1
-PSD_ENC_NWELL  = 0.18   # pSD.c
-PSD_TO_NACT    = 0.18   # pSD.d
 PSD_TO_NACT_NW = 0.03   # pSD.d1
 PSD_GATE_ENC   = 0.30   # pSD.i
 PSD_GATE_SPACE = 0.30   # pSD.j
 PSD_SPACE      = 0.31   # pSD.b
-NW_ENC_PACT    = 0.31   # NW.c
 NW_ENC_NTIE    = 0.24   # NW.e
 NW_TO_PTIE     = 0.24   # NW.f
 NW_NOTCH       = 0.62   # NW.b
@@ -116,6 +99,3 @@ def stdcell_gds(kit: str = KIT) -> Path:
 def magicrc(kit: str = KIT) -> Path:
     return kit_dir(kit) / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
-
-def drc_runner(kit: str = KIT) -> Path:
-    return kit_dir(kit) / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from pindo import tech
-from pindo.layout import build
+from pindo.layout import build, floorplan
 from pindo.layout.cell import CellBuilder, LayoutError
 from pindo.template_check import compare_sides, compare_template
 
@@ -148,3 +148,27 @@ def test_recess_raises_nwell(dombuf):
     # template edge at the cell sides, raised edge over the rings
     assert nwell.interacting(db.Region(db.Box(100, 1800, 110, 1810))).count() == 1
     assert (nwell & db.Region(db.Box(1000, 1800, 3000, 2000))).is_empty()
+
+
+# ---------------------------------------------------------------------------
+# ring floorplan
+# ---------------------------------------------------------------------------
+
+def test_floorplan_by_hand():
+    # p+ ring: NWell 2.05 less NW.f 0.24 is the ring top, less 0.30 the inner
+    # edge; pSD.c1 0.03 and pSD.j 0.30 below that is the top of the stack, and
+    # the tie strip's pSD (0.18) plus pSD.j is its bottom
+    assert floorplan.NRING_TOP == pytest.approx(1.81)
+    assert floorplan.NMOS_TOP == pytest.approx(1.18)
+    assert floorplan.NMOS_BOTTOM == pytest.approx(0.48)
+    # n+ ring: NWell 2.05 plus NW.e 0.24, a 0.30 bar, pSD.d1 0.03 and pSD.i 0.30
+    assert floorplan.PRING_BOTTOM == pytest.approx(2.29)
+    assert floorplan.PMOS_BOTTOM == pytest.approx(2.92)
+    assert floorplan.PMOS_TOP == pytest.approx(3.30)
+
+
+@pytest.mark.parametrize("place, limit", [(floorplan.nmos_y, 0.70), (floorplan.pmos_y, 0.38)])
+def test_finger_just_past_ring(place, limit):
+    place(limit)
+    with pytest.raises(ValueError, match="wider than the ring holds"):
+        place(limit + 0.01)

@@ -2,31 +2,29 @@
 # pindo_dombuf_1.py  placement and wiring of the footed domino buffer
 # ---------------------------------------------------------------------------
 
+from pindo import tech
+from pindo.layout import floorplan as fp
+
 WIDTH = 5.28
 
 # ---------------------------------------------------------------------------
 # floorplan, um
 # ---------------------------------------------------------------------------
 
-# The NWell edge is raised to 2.05 over the rings, so that the p+ ring holds
-# a 0.70 um evaluate stack.  The n+ ring keeps room for 0.38 um devices.
 RING_LEFT    = 0.62
 RING_RIGHT   = 3.75
-NWELL_RAISED = 2.05
-NRING_TOP    = 1.81
-PRING_BOTTOM = 2.29
-
-ISLAND_LEFT  = RING_LEFT + 0.80
+ISLAND_LEFT  = RING_LEFT + fp.RING_WIDTH + fp.SIDE_ZONE
 PITCH        = 0.51
-NMOS_Y       = 0.83
-PMOS_Y       = 3.07
+NMOS_Y       = fp.nmos_y(0.70)
+PMOS_Y       = fp.pmos_y(0.30)
+PBAR         = (PMOS_Y + 0.15 + tech.GAT_TO_ACT, PMOS_Y + 0.15 + tech.GAT_TO_ACT + 0.19)
 
-PAD_LEFT     = ISLAND_LEFT - 0.28
-PAD_RIGHT    = ISLAND_LEFT + PITCH + 0.81 + 0.30
+PAD_LEFT     = ISLAND_LEFT - fp.PAD_INSET
+PAD_RIGHT    = ISLAND_LEFT + PITCH + 0.81 + fp.PAD_INSET + 0.02
 PAD_CLK_N    = 0.56
 PAD_A        = 1.29
 VIA_A        = 1.05
-PAD_P        = 3.235
+PAD_P        = round(tech.VDD_RAIL[0] - tech.M1_SPACE - 0.145, 3)
 
 INV_X        = 4.71
 INV_N_Y      = 0.70
@@ -45,9 +43,9 @@ def build(cell, devices):
     vdd_left, vdd_right = c0 - 0.255, c1 + 0.255
 
     # ---------------------------------------------------------------- rings
-    cell.nwell_recess(RING_LEFT - 0.24, RING_RIGHT + 0.24, NWELL_RAISED)
-    cell.nmos_ring(RING_LEFT, RING_RIGHT, NRING_TOP)
-    cell.pmos_ring(RING_LEFT, RING_RIGHT, PRING_BOTTOM)
+    cell.nwell_recess(RING_LEFT - tech.NW_TO_PTIE, RING_RIGHT + tech.NW_TO_PTIE, fp.NWELL_RAISED)
+    cell.nmos_ring(RING_LEFT, RING_RIGHT, fp.NRING_TOP)
+    cell.pmos_ring(RING_LEFT, RING_RIGHT, fp.PRING_BOTTOM)
 
     # ------------------------------------------------------- evaluate stack
     cell.place(devices["MN1"], c0, NMOS_Y)
@@ -55,12 +53,12 @@ def build(cell, devices):
     cell.m1(c0 - 0.385, 0.0, c0 - 0.125, NMOS_Y)
 
     # CLK under the stack, A over it
-    cell.poly(PAD_LEFT - 0.15, 0.22, c0 + 0.065, 0.41)
-    cell.poly(PAD_LEFT - 0.15, 0.22, PAD_LEFT + 0.15, PAD_CLK_N + 0.15)
+    cell.poly(PAD_LEFT - 0.15, fp.NBAR_LOW[0], c0 + 0.065, fp.NBAR_LOW[1])
+    cell.poly(PAD_LEFT - 0.15, fp.NBAR_LOW[0], PAD_LEFT + 0.15, PAD_CLK_N + 0.15)
     cell.gate_pad(PAD_LEFT, PAD_CLK_N)
     cell.m1(PAD_LEFT - 0.105, PAD_CLK_N - 0.145, PAD_LEFT + 0.105, PAD_CLK_N + 0.285)
 
-    cell.poly(c1 - 0.065, 1.25, PAD_RIGHT + 0.15, 1.44)
+    cell.poly(c1 - 0.065, fp.NBAR_HIGH[0], PAD_RIGHT + 0.15, fp.NBAR_HIGH[1])
     cell.gate_pad(PAD_RIGHT, PAD_A, via=False)
     cell.m1(PAD_RIGHT - 0.105, VIA_A - 0.145, PAD_RIGHT + 0.30, PAD_A + 0.08)
     cell.via1(PAD_RIGHT + 0.12, VIA_A)
@@ -68,13 +66,14 @@ def build(cell, devices):
     # ------------------------------------------------- precharge and keeper
     cell.place(devices["MP0"], c0, PMOS_Y)
     cell.place(devices["MP1"], c1, PMOS_Y)
-    cell.m1(vdd_left - 0.13, 2.36, vdd_left + 0.13, PMOS_Y)
-    cell.m1(vdd_right - 0.13, 2.36, vdd_right + 0.13, PMOS_Y)
+    ring_m1 = fp.PRING_BOTTOM + fp.RING_WIDTH / 2 - tech.CNT_SIZE / 2
+    cell.m1(vdd_left - 0.13, ring_m1, vdd_left + 0.13, PMOS_Y)
+    cell.m1(vdd_right - 0.13, ring_m1, vdd_right + 0.13, PMOS_Y)
 
-    cell.poly(PAD_LEFT - 0.15, 3.29, c0 + 0.065, 3.48)
+    cell.poly(PAD_LEFT - 0.15, PBAR[0], c0 + 0.065, PBAR[1])
     cell.gate_pad(PAD_LEFT, PAD_P)
     cell.m1(PAD_LEFT - 0.11, 2.95, PAD_LEFT + 0.11, PAD_P + 0.145)
-    cell.poly(c1 - 0.065, 3.29, PAD_RIGHT + 0.15, 3.48)
+    cell.poly(c1 - 0.065, PBAR[0], PAD_RIGHT + 0.15, PBAR[1])
     cell.gate_pad(PAD_RIGHT, PAD_P)
     cell.m1(PAD_RIGHT - 0.11, 2.95, PAD_RIGHT + 0.11, PAD_P + 0.145)
 

@@ -193,7 +193,7 @@ class CellBuilder:
         size = tech.VIA1_SIZE
         self.centred(tech.VIA1, x, y, size, size)
         side_m1, end_m1 = size + 2 * tech.VIA1_IN_M1, size + 2 * tech.VIA1_END_M1
-        side_m2, end_m2 = 0.20, size + 2 * tech.VIA1_END_M2
+        side_m2, end_m2 = tech.M2_WIDTH, size + 2 * tech.VIA1_END_M2
         if vertical:
             self.centred(tech.METAL1, x, y, side_m1, end_m1)
             self.centred(tech.METAL2, x, y, side_m2, end_m2)

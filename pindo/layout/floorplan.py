@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# floorplan.py  vertical floorplan of a guard-ring pair
+# ---------------------------------------------------------------------------
+
+from pindo import tech
+
+# The NWell edge is raised over the rings so that the p+ ring holds a wider
+# evaluate stack.  It stays at the template's 1.75 um at both cell sides.
+NWELL_RAISED = 2.05
+RING_WIDTH   = 0.30
+
+# ---------------------------------------------------------------------------
+# p+ ring around the evaluate stack, closed by the substrate tie strip
+# ---------------------------------------------------------------------------
+
+NRING_TOP      = round(NWELL_RAISED - tech.NW_TO_PTIE, 3)
+NRING_INNER    = round(NRING_TOP - RING_WIDTH, 3)
+NMOS_BOTTOM    = round(tech.SUB_TIE_PSD[1] + tech.PSD_GATE_SPACE, 3)
+NMOS_TOP       = round(NRING_INNER - tech.PSD_ENC_PWELL - tech.PSD_GATE_SPACE, 3)
+NMOS_MAX_W     = round(NMOS_TOP - NMOS_BOTTOM, 3)
+NMOS_Y         = round((NMOS_TOP + NMOS_BOTTOM) / 2, 3)
+
+# poly bars under and over the stack, Gat.d from every Activ edge
+NBAR_LOW       = (round(tech.SUB_TIE[1] + tech.GAT_TO_ACT, 3),
+                  round(NMOS_BOTTOM - tech.GAT_TO_ACT, 3))
+NBAR_HIGH      = (round(NMOS_TOP + tech.GAT_TO_ACT, 3),
+                  round(NRING_INNER - tech.GAT_TO_ACT, 3))
+
+# ---------------------------------------------------------------------------
+# n+ ring around precharge and keeper, closed by the well tie strip
+# ---------------------------------------------------------------------------
+
+PRING_BOTTOM   = round(NWELL_RAISED + tech.NW_ENC_NTIE, 3)
+PRING_INNER    = round(PRING_BOTTOM + RING_WIDTH, 3)
+PMOS_BOTTOM    = round(PRING_INNER + tech.PSD_TO_NACT_NW + tech.PSD_GATE_ENC, 3)
+PMOS_TOP       = round(tech.WELL_TIE[0] - tech.PSD_TO_NACT_NW - tech.PSD_GATE_ENC, 3)
+PMOS_MAX_W     = round(PMOS_TOP - PMOS_BOTTOM, 3)
+
+# ---------------------------------------------------------------------------
+# beside an island
+# ---------------------------------------------------------------------------
+
+# Gate pad centre from the island edge: the pad's Metal1 with Via1 (0.21 um
+# wide) keeps M1.b from the column Metal1, which the device generator draws
+# 0.02 um inside the Activ.
+PAD_INSET      = 0.28
+# Island edge to the inner edge of the ring: the pad's Metal1 keeps M1.b
+# from the ring's Metal1 strip as well.
+SIDE_ZONE      = 0.50
+
+
+def pmos_y(width: float) -> float:
+    """Centre of a PMOS island of the given width, against its bottom limit."""
+    if width > PMOS_MAX_W + 1e-9:
+        raise ValueError(f"PMOS finger {width} um is wider than the ring holds ({PMOS_MAX_W} um)")
+    return round(PMOS_BOTTOM + width / 2, 3)
+
+
+def nmos_y(width: float) -> float:
+    """Centre of an NMOS island of the given width, against its bottom limit."""
+    if width > NMOS_MAX_W + 1e-9:
+        raise ValueError(f"NMOS finger {width} um is wider than the ring holds ({NMOS_MAX_W} um)")
+    return round(NMOS_BOTTOM + width / 2, 3)

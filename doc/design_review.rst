@@ -138,7 +138,8 @@ table below.
        7 s for drc and 8 s for abutment (34 junctions in one array), so
        abutment is not a cost risk (section 9).
      - CI time split recorded in doc/library.rst, section 5, with its run
-     - not built yet
+     - recorded for the drawn checks of one cell (run CI-1); benches not
+       built yet
    * - R11
      - high
      - With the internal precharge removed, the worst droop of

@@ -335,9 +335,11 @@ spacing) are printed from that report.
 5 Run budget
 ------------
 
-CI must finish within 60 minutes on a two-core machine. The planned split is
-given in the table below. Each step prints its time, and the measured column
-is filled in from a CI run, named with that run.
+CI must finish within 60 minutes on a two-core machine. The planned split and
+the measured one are given in the table below. The measured column is run
+CI-1: ``bash .ci/run`` on a fresh clone of commit a940b04 with an empty HOME,
+held to two cores of the build machine by ``taskset -c 0,1``. It built one
+cell, so the rows for parts not built yet are empty.
 
 .. list-table::
    :header-rows: 1
@@ -345,54 +347,107 @@ is filled in from a CI run, named with that run.
    * - Step
      - Count
      - Planned minutes
-     - Measured
-   * - Python dependencies
+     - Measured in CI-1
+   * - Tool check and Python dependencies
      -
      - 2
-     - no CI run recorded yet
+     - 1 s
    * - Generate cells (Magic and klayout.db)
      - 6 cells
      - 3
-     - no CI run recorded yet
+     - 2 s for 1 cell
    * - Rule deck
      - 6 cells
      - 1
-     - no CI run recorded yet
+     - not built yet
    * - Characterise
      - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per
        arc and corner
      - 12
-     - no CI run recorded yet
+     - not built yet
    * - Block place and route
      - about 150 instances
      - 5
-     - no CI run recorded yet
+     - not built yet
    * - pytest and own benches at ff and fh
-     -
+     - 223 tests, no own bench yet
      - 4
-     - no CI run recorded yet
+     - 3 s
    * - ``signoff run``, whole
-     - upset bench 4 windows × about 23 nodes × 2 corners, 10 steps each
+     - drawn checks on 1 cell, no bench
      - 28
-     - no CI run recorded yet
+     - 22 s
    * - Margin
      -
      - 6
-     - no CI run recorded yet
+     -
    * - Total
      -
      - 61
-     - no CI run recorded yet
+     - 28 s
 
-The planned minutes add up to 61, one more than the limit, when the margin is
-counted in full. This stays open until a CI run gives measured times. If the
-measured sum passes 60 minutes, the characterisation grid or the upset
-resolution is coarsened, never a check, a window or a limit, and the change
-is written in this section.
+signoff ran its checks side by side in CI-1. The times it reported for each
+check are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Seconds
+     - Work
+   * - drc
+     - 18.5
+     - kit deck on pindo_dombuf_1
+   * - abutment
+     - 21.9
+     - 15 side-by-side junctions in 6 rows, with kit cells
+   * - lvs
+     - 1.1
+     - Magic and Netgen on pindo_dombuf_1
+   * - pex
+     - 1.1
+     - Magic extraction, 5.33 fF of wiring
+   * - lef, original, rebuilt
+     - 0.1 each
+     -
+   * - logic, liberty, arcs, spec, routed
+     - 0.1 or less
+     - not run, no Liberty, bench or block yet
+
+The drawn checks cost about 20 s a cell on two cores, most of it the fixed
+start-up of the kit's deck, and abutment grows with the number of cell pairs
+up to signoff's 500 junctions. For six cells they are expected to stay under
+3 minutes, so section 9 of the pindo specification still holds. Its planned
+minutes add up to 61, one more than the limit when the margin is counted in
+full. Characterisation (12 minutes) and the upset bench inside signoff
+(28 minutes) remain the cost to measure, once they exist. If the measured sum
+passes 60 minutes, the characterisation grid or the upset resolution is
+coarsened, never a check, a window or a limit, and the change is written in
+this section.
 
 6 First sign-off run
 --------------------
 
-No sign-off run of the library has been recorded yet. The verdict of the
-first run on pindo_dombuf_1 and the state of its drawn checks are recorded in
-this section, with the run that made them.
+In run CI-1 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+original and rebuilt passed for pindo_dombuf_1, and every other item that
+failed is on the pending list (signoff/pending). The open checks are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - State in CI-1
+     - Reason
+   * - logic, liberty, arcs
+     - open
+     - no Liberty yet
+   * - spec
+     - open, 46 rows
+     - no bench built yet
+   * - routed
+     - open
+     - block pindo_hc8 not built yet
+   * - lock, goals, faults
+     - not applicable
+     - no lock in the project, no goal with a bound, no fault yet

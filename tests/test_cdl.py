@@ -110,22 +110,22 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
         devices.generate(read_cdl(DOMBUF), tmp_path / "run")
 
 
-def test_magic_that_writes_nothing_fails(tmp_path, monkeypatch):
+def fake_magic(tmp_path, monkeypatch, script):
     fake = tmp_path / "bin" / "magic"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nexit 0\n")
+    fake.write_text("#!/bin/sh\n" + script)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+
+
+def test_magic_that_writes_nothing_fails(tmp_path, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(devices.DeviceError, match="wrote no layout for MP0"):
         devices.generate(read_cdl(DOMBUF), tmp_path / "run")
 
 
 def test_magic_that_fails_is_reported(tmp_path, monkeypatch):
-    fake = tmp_path / "bin" / "magic"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho broken\nexit 3\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    fake_magic(tmp_path, monkeypatch, "echo broken\nexit 3\n")
     with pytest.raises(devices.DeviceError, match="magic exited 3"):
         devices.generate(read_cdl(DOMBUF), tmp_path / "run")
     assert "broken" in (tmp_path / "run" / "magic.log").read_text()

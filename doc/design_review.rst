@@ -220,4 +220,9 @@ table below.
        0.30 V. The 10 fC limit is unchanged.
      - Upset bench, every cell and window. The case stays on the pending list
        until the bench exists.
-     - not built yet
+     - not built yet. A probe deck on the extracted pindo_dombuf_1 of commit
+       a940b04 (``dyn`` high in evaluate, 0.30 V on A, 10 fF load, 0.05 and
+       0.2 ns time constants, not part of CI) gave X peaks of 5.5 mV at
+       10 fC and 34 mV at 12 fC at ss, and a latched upset at 15 fC. The
+       drawn cell shows no partial pulse near the limit, and the rule is
+       kept for every cell.

@@ -175,15 +175,16 @@ table below.
        Other cells not built yet.
    * - N2
      - high
-     - Found on the extracted pindo_dombuf_1 with a 0.40 um evaluate stack
-       (A and foot in series) against the 0.30/0.13 um keeper, 10 fF load,
-       2 GHz clock. At ss the keeper fights the stack until X switches, and
+     - Found with a probe deck (not part of CI) on the extracted
+       pindo_dombuf_1 of commit 82223da, with a 0.40 um evaluate stack (A and
+       foot in series) against the 0.30/0.13 um keeper, 10 fF load, 2 GHz
+       clock. At ss the keeper fights the stack until X switches, and
        X reached only 0.14 V by the end of the 250 ps evaluate window. At tt
        it reached 90% of VDD exactly at the end of the window.
      - The NWell edge is raised from y = 1.75 to 2.05 um over the rings and
        kept at 1.75 um at both cell sides, so the p+ ring holds a 0.70 um
-       finger. The same probe then gave X at 50% about 100 ps (tt) and
-       170 ps (ss) after CLK. The keeper stays at 0.30/0.13 um, as sized for
+       finger. The same probe on the cell of commit a940b04 gave X at 50%
+       about 100 ps (tt) and 170 ps (ss) after CLK. The keeper stays at 0.30/0.13 um, as sized for
        the critical charge.
      - fmax rows at tt and ss on the extracted cell, and the cell-side
        template test in tests/test_layout.py

@@ -109,8 +109,13 @@ def x_extent(region, band):
 # ---------------------------------------------------------------------------
 
 
-def compare_template(cell, template=None):
-    """Mismatch messages between cell and the row template, empty if none."""
+def compare_template(cell, template=None, cell_sides=False):
+    """Mismatch messages between cell and the row template, empty if none.
+
+    With cell_sides, NWell and the PMOS pSD band are held to the template
+    only at the two cell sides (compare_sides), as in a pindo cell that raises
+    its NWell edge or cuts its pSD band around guard rings.
+    """
     template = template or RowTemplate.from_tech()
     dbu = cell.layout().dbu
     um = lambda value: to_dbu(value, dbu)
@@ -205,6 +210,10 @@ def compare_template(cell, template=None):
                               f"{', '.join(show(x) for x in found_x) or 'none'}, template "
                               f"{', '.join(show(x) for x in wanted_x) or 'none'}")
 
+    if cell_sides:
+        mismatches.extend(compare_sides(cell, template))
+        return mismatches
+
     # n-well
     nwell = layer_region(cell, tech.NWELL)
     wanted = (um(template.nwell_y[0]), um(template.nwell_y[1]))
@@ -246,6 +255,8 @@ def compare_sides(cell, template=None):
 
     A pindo cell may raise its NWell edge or cut its pSD band around guard
     rings, but at both sides it must show the template to its neighbours.
+    The strip reaches SIDE_PROBE past the template's overhang, so that an
+    overhang too long is seen as well as one too short.
     """
     template = template or RowTemplate.from_tech()
     dbu = cell.layout().dbu
@@ -258,24 +269,31 @@ def compare_sides(cell, template=None):
     probe = um(SIDE_PROBE)
     mismatches = []
     checks = (
-        ("nwell_y", tech.NWELL, template.nwell_y, template.nwell_side),
-        ("psd_pmos_y", tech.PSD, template.psd_pmos_y, template.psd_side),
+        ("nwell_y", "nwell_side", tech.NWELL, template.nwell_y, template.nwell_side),
+        ("psd_pmos_y", "psd_side", tech.PSD, template.psd_pmos_y, template.psd_side),
     )
-    for name, layer, wanted, overhang in checks:
+    for y_name, x_name, layer, wanted, overhang in checks:
         region = layer_region(cell, layer)
-        for side, (left, right) in (("left", (-um(overhang), probe)),
-                                    ("right", (width - probe, width + um(overhang)))):
-            strip = region & db.Region(db.Box(left, um(SIDE_FLOOR), right,
+        reach = um(overhang)
+        for side, (left, right), (probe_left, probe_right) in (
+                ("left", (-reach, probe), (-reach - probe, probe)),
+                ("right", (width - probe, width + reach), (width - probe, width + reach + probe))):
+            strip = region & db.Region(db.Box(probe_left, um(SIDE_FLOOR), probe_right,
                                               um(tech.ROW_HEIGHT) + um(1.0)))
             strip = strip.merged()
             found = [(p.bbox().bottom, p.bbox().top, p.bbox().left, p.bbox().right)
                      for p in strip.each()]
             expected = (um(wanted[0]), um(wanted[1]), left, right)
             exact = db.Region(db.Box(left, expected[0], right, expected[1]))
-            if found != [expected] or not (strip ^ exact).is_empty():
-                text = ", ".join(f"{show(b)}..{show(t)} x {show(l)}..{show(r)}"
-                                 for b, t, l, r in found) or "none"
-                mismatches.append(f"{name} ({side} side): layout {text}, template "
-                                  f"{show(expected[0])}..{show(expected[1])} x "
-                                  f"{show(left)}..{show(right)}")
+            if found == [expected] and (strip ^ exact).is_empty():
+                continue
+            one = found[0] if len(found) == 1 else None
+            names = [name for name, differs in (
+                (y_name, one is None or one[:2] != expected[:2]),
+                (x_name, one is None or one[2:] != expected[2:])) if differs] or [y_name]
+            text = ", ".join(f"{show(b)}..{show(t)} x {show(l)}..{show(r)}"
+                             for b, t, l, r in found) or "none"
+            mismatches.append(f"{'/'.join(names)} ({side} side): layout {text}, template "
+                              f"{show(expected[0])}..{show(expected[1])} x "
+                              f"{show(left)}..{show(right)}")
     return mismatches

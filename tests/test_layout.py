@@ -10,7 +10,7 @@ import pytest
 from pindo import tech
 from pindo.layout import build, floorplan
 from pindo.layout.cell import CellBuilder, LayoutError
-from pindo.template_check import compare_sides, compare_template
+from pindo.template_check import compare_template
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -51,10 +51,7 @@ def test_follows_row_template(dombuf):
     # NWell and the PMOS pSD band change inside the cell, so they are held to
     # the template at the two sides only.
     _, top = dombuf
-    inner = ("nwell_y", "psd_")
-    mismatches = [line for line in compare_template(top) if not line.startswith(inner)]
-    assert mismatches == []
-    assert compare_sides(top) == []
+    assert compare_template(top, cell_sides=True) == []
 
 
 def test_nothing_above_metal2(dombuf):

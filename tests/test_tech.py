@@ -95,14 +95,16 @@ def test_stdcell_gds_present():
 # ---------------------------------------------------------------------------
 
 
+@pytest.mark.parametrize("cell_sides", [False, True])
 @pytest.mark.parametrize("cell_name", REFERENCE_CELLS)
-def test_template_matches_kit(kit_layout, cell_name):
-    assert compare_template(kit_layout.cell(cell_name)) == []
+def test_template_matches_kit(kit_layout, cell_name, cell_sides):
+    assert compare_template(kit_layout.cell(cell_name), cell_sides=cell_sides) == []
 
 
+@pytest.mark.parametrize("cell_sides", [False, True])
 @pytest.mark.parametrize("field, template", list(moved_templates()))
-def test_moved_number_fails(kit_layout, field, template):
-    mismatches = compare_template(kit_layout.cell("sg13g2_inv_1"), template)
+def test_moved_number_fails(kit_layout, field, template, cell_sides):
+    mismatches = compare_template(kit_layout.cell("sg13g2_inv_1"), template, cell_sides)
     assert field in named(mismatches), mismatches
 
 
@@ -163,13 +165,14 @@ def test_missing_boundary(kit_layout):
 KEEP = []
 
 
-def side_cell(nwell_bottom=1.75, psd_bottom=1.76, width=2.40, recess=None):
+def side_cell(nwell_bottom=1.75, psd_bottom=1.76, width=2.40, recess=None, nwell_overhang=0.24):
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell("sides")
     um = lambda value: int(round(value * 1000))
     cell.shapes(layout.layer(*tech.PR_BOUNDARY)).insert(db.Box(0, 0, um(width), um(3.78)))
-    nwell = db.Region(db.Box(um(-0.24), um(nwell_bottom), um(width + 0.24), um(4.17)))
+    nwell = db.Region(db.Box(um(-nwell_overhang), um(nwell_bottom),
+                             um(width + nwell_overhang), um(4.17)))
     if recess:
         nwell -= db.Region(db.Box(um(recess[0]), um(1.0), um(recess[1]), um(2.05)))
     cell.shapes(layout.layer(*tech.NWELL)).insert(nwell)
@@ -189,6 +192,8 @@ def test_sides_match_with_inner_recess():
     ({"psd_bottom": 1.765}, "psd_pmos_y"),
     ({"recess": (0.05, 1.80)}, "nwell_y (left side)"),
     ({"recess": (0.62, 2.35)}, "nwell_y (right side)"),
+    ({"nwell_overhang": 0.245}, "nwell_side (left side)"),
+    ({"nwell_overhang": 0.235}, "nwell_side (right side)"),
 ])
 def test_sides_just_past(change, field):
     mismatches = compare_sides(side_cell(**change))

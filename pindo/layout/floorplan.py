@@ -18,7 +18,6 @@ NRING_INNER    = round(NRING_TOP - RING_WIDTH, 3)
 NMOS_BOTTOM    = round(tech.SUB_TIE_PSD[1] + tech.PSD_GATE_SPACE, 3)
 NMOS_TOP       = round(NRING_INNER - tech.PSD_ENC_PWELL - tech.PSD_GATE_SPACE, 3)
 NMOS_MAX_W     = round(NMOS_TOP - NMOS_BOTTOM, 3)
-NMOS_Y         = round((NMOS_TOP + NMOS_BOTTOM) / 2, 3)
 
 # poly bars under and over the stack, Gat.d from every Activ edge
 NBAR_LOW       = (round(tech.SUB_TIE[1] + tech.GAT_TO_ACT, 3),

@@ -6,9 +6,18 @@ PYTHON  ?= python3
 BUILD   := build
 CELLS   := pindo_dombuf_1
 
-GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+CORNERS := tt ss
+LIBNAME_tt := pindo_tt_1p20V_25C
+LIBNAME_ss := pindo_ss_1p08V_125C
+TYPICAL := $(BUILD)/lib/$(LIBNAME_tt).lib
+
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF       := $(CELLS:%=$(BUILD)/lef/%.lef)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY   := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBNAME_$(corner)).lib)
+VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
+
+CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/cell.py
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -18,7 +27,7 @@ export PDK_ROOT ?= /opt/pdk
 
 all: views
 
-build: $(GDS) $(LEF) $(VERILOG)
+build: $(GDS) $(LEF) $(LIBERTY) $(VERILOG)
 
 # ---------------------------------------------------------------------------
 # layout, one run folder per cell
@@ -34,8 +43,24 @@ $(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.py pindo/layout/*.py pindo/t
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/definition.toml pindo/views/lef.py
 	$(PYTHON) -m pindo.views.lef $< $* $@ --definition cells/$*/definition.toml
 
-$(BUILD)/verilog/%.v: cells/%/definition.toml pindo/views/verilog.py pindo/cell.py
-	$(PYTHON) -m pindo.views.verilog $< $@
+$(BUILD)/verilog/%.v: cells/%/definition.toml $(TYPICAL) pindo/views/verilog.py pindo/views/liberty.py pindo/cell.py
+	$(PYTHON) -m pindo.views.verilog $< $@ --liberty $(TYPICAL)
+
+# ---------------------------------------------------------------------------
+# extraction and characterisation, one run folder per cell and corner
+# ---------------------------------------------------------------------------
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl signoff/pindo.toml
+	signoff extract signoff/pindo.toml $*
+
+define corner_rules
+$(BUILD)/char/$(1)/%.json: $(BUILD)/extracted/%.spice cells/$$$$*/definition.toml $(CHARACTERISER)
+	$(PYTHON) -m pindo.characterise $$* --corner $(1) --build $(BUILD)
+
+$(BUILD)/lib/$(LIBNAME_$(1)).lib: $(CELLS:%=$(BUILD)/char/$(1)/%.json) $(LEF) pindo/views/liberty.py
+	$(PYTHON) -m pindo.views.liberty --corner $(1) --build $(BUILD) --out $$@ $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # The committed views are refreshed only here, so that make check compares
 # them with a fresh build instead of overwriting them.
@@ -44,6 +69,8 @@ views: build
 	  cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; \
 	  cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
+	mkdir -p lib
+	cp $(LIBERTY) lib/
 
 # ---------------------------------------------------------------------------
 # checks

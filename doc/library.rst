@@ -52,8 +52,8 @@ own benches in ``make check`` and never appear in sign-off.
      - own hold bench (worst leakage)
      - none
 
-Neither Liberty file has been written yet. Characterisation is listed in
-signoff/pending.
+Both Liberty files are written by the project's characteriser from ngspice
+runs on the extracted netlists (section 5).
 
 2 Cells
 -------
@@ -76,7 +76,7 @@ and precharges only while CLK and CLK2 are both low.
      - X = A
      - CLK
      - sg13g2_buf_1
-     - drawn, drawn checks pass (section 6)
+     - drawn and characterised, drawn and models checks pass (section 7)
    * - pindo_domor2_1
      - X = A + B
      - CLK
@@ -284,19 +284,20 @@ The precharge PMOS has the keeper's width, because devices of two widths
 cannot share the single ``dyn`` drain column: the narrow gate would pass the
 wide island's corner closer than Gat.d allows. The A pin stops at y = 1.45 um,
 below the ``dyn`` jumper to the inverter, to keep coupling onto ``dyn`` low.
-The extracted netlist of the run in section 6 gives 0.20 fF from A to ``dyn``.
+The extracted netlist of run CI-1 (section 7) gives 0.20 fF from A to ``dyn``.
 
 4 Build flow
 ------------
 
 ``make`` builds every cell from source into build/ and refreshes the committed
-views (LEF and Verilog now, Liberty and datasheets once they are written).
+views (LEF, Verilog and the two Liberty files in lib/, datasheets once they
+are written).
 ``make check`` builds into build/ without touching the committed views, runs
 pytest on the project's own code and then ``signoff run signoff/pindo.toml``,
 whose last line is the verdict. signoff's rebuilt check compares the
 committed views with the fresh ones. The steps of a cell build are given in
-the table below. The rule deck, characterisation and datasheet steps are not
-built yet and stand in signoff/pending.
+the table below. The rule deck and datasheet steps are not built yet and
+stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +333,132 @@ committed. signoff writes its report to build/signoff/pindo/report.json, and
 the project's tables (fmax beside the kit cell, critical charge beside
 spacing) are printed from that report.
 
-5 Run budget
+5 Characterisation
+------------------
+
+Liberty is written from ngspice 45 runs on exactly the netlist that
+``signoff extract`` writes (build/extracted/NAME.spice), with the sections of
+the kit's cornerMOSlv.lib given in section 1. Each arc at each corner is one
+ngspice process that sweeps the whole grid of the kit's TIMING_DELAY_7x7ds1
+template (7 input slews from 18.6 ps to 2.507 ns, 7 loads from 1 fF to
+300 fF) in a ``.control`` loop, on one thread and in its own folder under
+build/char/CORNER/NAME/. The processes of one cell run side by side, never
+more of them than the CPUs the build may use. The arcs of a footed cell are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Edges
+     - State of the other pins
+     - Liberty
+   * - evaluate
+     - CLK rise to X rise
+     - data inputs at the slowest vector with the function true
+     - ``cell_rise`` and ``rise_transition`` of the CLK arc
+       (``combinational``)
+   * - precharge
+     - CLK fall to X fall
+     - the same vector, X high before the edge
+     - ``cell_fall`` and ``fall_transition`` of the CLK arc
+   * - data
+     - input rise to X rise
+     - CLK high, other inputs at the slowest vector in which this input
+       decides X
+     - the input's ``combinational_rise`` arc
+
+Where more than one vector qualifies, each is run once at 329 ps and 64.8 fF
+and the slowest is tabled. Input edges are straight ramps whose 20 to 80%
+time is the index slew, as signoff's arcs check drives them. Delays are taken
+at 50% of VDD and transitions between 20 and 80%. Every run must end with X
+within 5% of VDD of its rail, and any ngspice error or failed measure stops
+the build. The other figures are defined as follows.
+
+* Internal energy is the energy drawn from VDD from the start of the input
+  edge until the output has settled (2 ns plus 20 ns per pF after the ramp).
+  The leakage over that window is taken off, using the mean of the operating
+  point leakage of the states before and after the edge, and so is
+  C·VDD² of the load where X rises.
+* Input capacitance is the charge over swing of an 18.6 ps edge, rising and
+  falling, with every other input and clock low, so that X holds low.
+* Leakage is the operating point of every input vector with CLK low and
+  high, with the power of every source (inputs too). A nodeset on X selects
+  the held state where the half keeper gives two operating points (CLK high,
+  function false).
+
+The output function is the domino abstraction, for example ``CLK & A``, and
+CLK carries ``clock : true``. Every cell carries ``dont_use : true``, because
+a synthesis tool would take ``CLK & A`` for an AND2 and put a clocked cell
+into static logic. The cells are meant to be instantiated by name. A clock
+cycle with data low is given no internal power of its own. In a probe on the
+extracted pindo_dombuf_1 at tt (not part of CI) the rising edge of CLK
+returned 1.1 fC to VDD and the falling edge drew 1.1 fC, so the power of the
+clock net is that of the CLK pin capacitance.
+
+All decks use Gear integration with a 1 ps maximum step, and signoff's
+``[spice]`` options give it the same method. Trapezoidal integration stopped
+with "timestep too small" at the end of a 4.18 ns falling clock ramp of the
+precharge arc. A 10 ps maximum step moved the fastest evaluate delay from
+69.8 ps (converged) to 67.3 ps, more than the 2 ps that signoff allows.
+
+The Verilog ``specify`` delays are read from the tt Liberty at the first slew
+index (18.6 ps) and at the load index nearest 10 fF, which is 1 fF in this
+grid. An arc with both edges gives ``(rise, fall)`` and a rise-only data arc
+gives one number.
+
+The figures of pindo_dombuf_1 at an input slew of 18.6 ps are given in the
+table below, from run CI-2 (section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Load
+     - tt
+     - ss
+   * - CLK rise to X rise, delay
+     - 1 fF / 23.4 fF
+     - 69.8 / 145.6 ps
+     - 112.1 / 230.1 ps
+   * - CLK fall to X fall, delay
+     - 1 fF / 23.4 fF
+     - 124.4 / 264.1 ps
+     - 200.5 / 437.4 ps
+   * - A rise to X rise, delay
+     - 1 fF / 23.4 fF
+     - 65.9 / 141.7 ps
+     - 106.2 / 224.1 ps
+   * - X rise transition (CLK arc)
+     - 1 fF / 23.4 fF
+     - 21.6 / 111.3 ps
+     - 33.9 / 172.1 ps
+   * - X fall transition (CLK arc)
+     - 1 fF / 23.4 fF
+     - 41.2 / 213.3 ps
+     - 68.4 / 363.0 ps
+   * - Internal energy, evaluate plus precharge
+     - 1 fF
+     - 14.8 fJ
+     - 12.1 fJ
+   * - Capacitance of A, rise / fall
+     -
+     - 1.57 / 1.68 fF
+     - 1.56 / 1.67 fF
+   * - Capacitance of CLK, rise / fall
+     -
+     - 2.84 / 2.77 fF
+     - 2.77 / 2.70 fF
+   * - Leakage, lowest / highest state
+     -
+     - 71.3 / 103.5 pW
+     - 259.3 / 594.1 pW
+
+The slow precharge edge comes from the 0.28 um NMOS of the high-skewed output
+inverter, which the thesis's skew asks for. The fmax bench will show whether
+it limits the clock rate.
+
+6 Run budget
 ------------
 
 CI must finish within 60 minutes on a two-core machine. The planned split and
@@ -425,8 +551,8 @@ passes 60 minutes, the characterisation grid or the upset resolution is
 coarsened, never a check, a window or a limit, and the change is written in
 this section.
 
-6 First sign-off run
---------------------
+7 Sign-off state
+----------------
 
 In run CI-1 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
 original and rebuilt passed for pindo_dombuf_1, and every other item that

@@ -99,3 +99,23 @@ def stdcell_gds(kit: str = KIT) -> Path:
 def magicrc(kit: str = KIT) -> Path:
     return kit_dir(kit) / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
+
+# ---------------------------------------------------------------------------
+# characterisation grid, the kit's TIMING_DELAY_7x7ds1 template
+# ---------------------------------------------------------------------------
+
+GRID_TEMPLATE = "TIMING_DELAY_7x7ds1"
+GRID_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+GRID_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+SLEW_LOW_PCT  = 20
+SLEW_HIGH_PCT = 80
+DELAY_PCT     = 50
+
+
+def stdcell_liberty(corner_file: str, kit: str = KIT) -> Path:
+    return kit_dir(kit) / "libs.ref" / "sg13g2_stdcell" / "lib" / corner_file
+
+
+def ngspice_dir(kit: str = KIT) -> Path:
+    return kit_dir(kit) / "libs.tech" / "ngspice"

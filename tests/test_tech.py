@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import re
 
 import klayout.db as db
 import pytest
@@ -206,3 +207,17 @@ def test_sides_without_boundary():
     cell = layout.create_cell("bare")
     assert compare_sides(cell) == ["sides: no prBoundary on 189/4"]
     assert layout.cells() == 1
+
+
+# ---------------------------------------------------------------------------
+# characterisation grid against the kit's Liberty
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner_file", ["sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"])
+def test_grid_is_the_kit_template(corner_file):
+    text = tech.stdcell_liberty(corner_file).read_text()
+    start = text.index(f"lu_table_template ({tech.GRID_TEMPLATE})")
+    block = text[start:text.index("}", start)]
+    indices = re.findall(r'index_(\d) \("([^"]*)"\)', block)
+    values = {number: tuple(float(value) for value in listed.split(",")) for number, listed in indices}
+    assert values == {"1": tech.GRID_SLEWS_NS, "2": tech.GRID_LOADS_PF}

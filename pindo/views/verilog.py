@@ -66,9 +66,10 @@ def specify_lines(definition, delays):
             unknown = sorted(named - set(signals))
             if unknown:
                 raise ValueError(f"arc {key!r}: condition names {', '.join(unknown)}, not an input or clock")
-        if not isinstance(value, (tuple, list)) or len(value) != 2:
-            raise ValueError(f"arc {key!r}: delay must be (rise, fall)")
-        for number in value:
+        single = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not single and (not isinstance(value, (tuple, list)) or len(value) != 2):
+            raise ValueError(f"arc {key!r}: delay must be (rise, fall) or one number")
+        for number in ((value,) if single else value):
             numeric = isinstance(number, (int, float)) and not isinstance(number, bool)
             if not numeric or not math.isfinite(number) or number < 0:
                 raise ValueError(f"arc {key!r}: delay {number!r} is not a non-negative number of ns")
@@ -76,7 +77,7 @@ def specify_lines(definition, delays):
         arcs.append((order, pin, edge, condition, value))
 
     lines = []
-    for _, pin, edge, condition, (rise, fall) in sorted(arcs, key=lambda arc: arc[0]):
+    for _, pin, edge, condition, value in sorted(arcs, key=lambda arc: arc[0]):
         if edge is None:
             path = f"({pin} => {definition.output})"
         else:
@@ -84,8 +85,62 @@ def specify_lines(definition, delays):
             path = f"({edge} {pin} => ({definition.output} : {source}))"
         if condition is not None:
             path = f"if ({verilog_expression(parse_expression(condition))}) {path}"
-        lines.append(f"    {path} = ({rise:.3f}, {fall:.3f});")
+        if isinstance(value, (tuple, list)):
+            lines.append(f"    {path} = ({value[0]:.3f}, {value[1]:.3f});")
+        else:
+            lines.append(f"    {path} = {value:.3f};")
     return ["  specify", *lines, "  endspecify", ""]
+
+
+# ---------------------------------------------------------------------------
+# delays from Liberty
+# ---------------------------------------------------------------------------
+
+SPECIFY_SLEW_INDEX = 0       # first slew of the grid
+SPECIFY_LOAD_PF    = 0.010   # the load index nearest to this
+
+
+def nearest_index(values, target):
+    if not values:
+        raise ValueError("empty index")
+    best = 0
+    for index, value in enumerate(values):
+        if abs(value - target) < abs(values[best] - target):
+            best = index
+    return best
+
+
+def table_entry(group, where):
+    from pindo.views.liberty import table_values
+    slews, loads, rows = table_values(group, where)
+    return rows[SPECIFY_SLEW_INDEX][nearest_index(loads, SPECIFY_LOAD_PF)]
+
+
+def liberty_delays(definition, library):
+    """Path delays of one cell from a library read by pindo.views.liberty:
+    (rise, fall) where both tables exist, one number for a rise-only arc."""
+    from pindo.views.liberty import LibertyError
+    cell = library.one("cell", definition.name)
+    output = cell.one("pin", definition.output)
+    delays = {}
+    for timing in output.find("timing"):
+        pin = timing.attributes.get("related_pin")
+        where = f"{definition.name} {pin} to {definition.output}"
+        if pin is None:
+            raise LibertyError(f"{definition.name}: timing group without related_pin")
+        rise = [table_entry(group, where) for group in timing.find("cell_rise")]
+        fall = [table_entry(group, where) for group in timing.find("cell_fall")]
+        if len(rise) > 1 or len(fall) > 1 or (pin, None, definition.output) in delays:
+            raise LibertyError(f"{where}: more than one delay table per edge")
+        if rise and fall:
+            delays[(pin, None, definition.output)] = (rise[0], fall[0])
+        elif rise:
+            delays[(pin, None, definition.output)] = rise[0]
+        else:
+            raise LibertyError(f"{where}: no cell_rise table")
+    if not delays:
+        raise LibertyError(f"{definition.name}: no timing arcs in Liberty")
+    return delays
 
 
 # ---------------------------------------------------------------------------
@@ -171,10 +226,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write the Verilog model of a cell.")
     parser.add_argument("definition", help="cells/NAME/definition.toml")
     parser.add_argument("out", help="Verilog file to write")
+    parser.add_argument("--liberty", help="typical-corner library that gives the specify delays")
     arguments = parser.parse_args(argv)
     try:
-        write_verilog(read_definition(arguments.definition), arguments.out)
-    except (DefinitionError, OSError) as error:
+        from pindo.views.liberty import LibertyError, read_library
+        definition = read_definition(arguments.definition)
+        if arguments.liberty:
+            library = read_library(Path(arguments.liberty).read_text())
+            delays = liberty_delays(definition, library)
+            command = (f"{COMMAND} --liberty {display_path(arguments.liberty)} "
+                       f"from {display_path(definition.path)}")
+            write_verilog(definition, arguments.out, delays, command)
+        else:
+            write_verilog(definition, arguments.out)
+    except (DefinitionError, LibertyError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,269 @@
+# ---------------------------------------------------------------------------
+# deck.py  ngspice decks for arcs, capacitance and leakage
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from pindo import tech
+from pindo.characterise.arcs import evaluate, input_vectors
+from pindo.characterise.corners import MODEL_LIBRARY
+
+# ---------------------------------------------------------------------------
+# timing of a run, seconds
+# ---------------------------------------------------------------------------
+
+SETUP_EDGE      = 20e-12    # edges that only set up the state
+SETUP_AT        = 0.1e-9
+ARC_START       = 1.0e-9    # measured edge of evaluate and data arcs
+SETTLE_BASE     = 2.0e-9
+SETTLE_PER_PF   = 20e-9
+QUIET_WINDOW    = 0.2e-9    # settled output checked this long before the stop
+TIME_STEP       = 2e-12
+MAX_STEP        = 1e-12     # converged delays; also keeps ngspice off a breakpoint it cannot reach
+
+CAP_WINDOW      = 1.0e-9
+
+SUPPLY          = "VVDD"
+
+# Trapezoidal integration stalls on some ramp corners with the PSP models
+# (timestep too small), so every deck and signoff's [spice] use Gear.
+OPTIONS         = "method=gear"
+
+
+@dataclass(frozen=True)
+class Point:
+    slew_ns: float
+    load_pf: float
+
+    @property
+    def ramp(self):
+        # 20 to 80% of a straight ramp is 0.6 of the whole edge
+        return self.slew_ns * 1e-9 * 100 / (tech.SLEW_HIGH_PCT - tech.SLEW_LOW_PCT)
+
+    @property
+    def load(self):
+        return self.load_pf * 1e-12
+
+
+def settle_time(load_pf):
+    return SETTLE_BASE + SETTLE_PER_PF * load_pf
+
+
+def arc_start(arc, point):
+    # a precharge arc first lets X settle high after the set-up edge
+    if arc.kind == "precharge":
+        return SETUP_AT + SETUP_EDGE + settle_time(point.load_pf)
+    return ARC_START
+
+
+def arc_stop(arc, point):
+    return arc_start(arc, point) + point.ramp + settle_time(point.load_pf)
+
+
+LOOP_END = ["    destroy all", "    let k = k + 1", "end", ".endc", ".end", ""]
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+# ---------------------------------------------------------------------------
+# common parts
+# ---------------------------------------------------------------------------
+
+def header(title, corner, netlist):
+    return [
+        f"* {title}",
+        f".lib {MODEL_LIBRARY} {corner.section}",
+        f".include {netlist}",
+        f".temp {number(corner.temp)}",
+        f".option {OPTIONS}",
+        f".param vdd={number(corner.vdd)}",
+        f"{SUPPLY} VDD 0 {{vdd}}",
+        "VVSS VSS 0 0",
+    ]
+
+
+def instance(definition):
+    return [f"XDUT {' '.join(definition.ports)} {definition.name}"]
+
+
+def pwl(points):
+    times = (time if isinstance(time, str) else number(time) for time, _ in points)
+    text = " ".join(f"{time} {level}" for time, (_, level) in zip(times, points))
+    return f"PWL({text})"
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+# ---------------------------------------------------------------------------
+# arc deck: one run per grid point, swept in the control loop
+# ---------------------------------------------------------------------------
+
+def source_lines(definition, arc, side):
+    clock = definition.clocks[0]
+    start = "{start}"
+    setup_clock = [(0, "0"), (SETUP_AT, "0"), (SETUP_AT + SETUP_EDGE, "{vdd}")]
+    rising = [(0, "0"), (start, "0"), ("{start+ramp}", "{vdd}")]
+    falling = setup_clock + [(start, "{vdd}"), ("{start+ramp}", "0")]
+    lines = []
+    for pin in definition.inputs + definition.clocks:
+        if pin == arc.pin:
+            wave = pwl(falling if arc.pin_edge == "fall" else rising)
+        elif pin == clock:
+            wave = pwl(setup_clock)
+        else:
+            wave = level(side[pin])
+        lines.append(f"V{pin} {pin} 0 {wave}")
+    return lines
+
+
+def measure_lines(arc, vdd):
+    rising = arc.output_edge == "rise"
+    pin_sense = "rise" if arc.pin_edge == "rise" else "fall"
+    out_sense = "rise" if rising else "fall"
+    low = vdd * tech.SLEW_LOW_PCT / 100
+    high = vdd * tech.SLEW_HIGH_PCT / 100
+    half = vdd * tech.DELAY_PCT / 100
+    td = "td=$&tstart"
+    first, second = (low, high) if rising else (high, low)
+    return [
+        f"    meas tran tin when v({arc.pin})={number(half)} {pin_sense}=1 {td}",
+        f"    meas tran tout when v({arc.output})={number(half)} {out_sense}=1 {td}",
+        f"    meas tran tfirst when v({arc.output})={number(first)} {out_sense}=1 {td}",
+        f"    meas tran tsecond when v({arc.output})={number(second)} {out_sense}=1 {td}",
+        f"    meas tran charge integ i({SUPPLY}) from=$&tstart to=$&tstop",
+        f"    meas tran vend find v({arc.output}) at=$&tlast",
+    ]
+
+
+MEASURES = ("tin", "tout", "tfirst", "tsecond", "charge", "vend")
+
+
+def sweep_values(values):
+    # ngspice makes a one-value vector a scalar, which cannot be indexed, so
+    # every sweep vector carries one unused value at its end
+    return " ".join(number(value) for value in [*values, 0.0])
+
+
+def arc_deck(definition, arc, side, corner, netlist, points, title=None):
+    starts = sweep_values(arc_start(arc, point) for point in points)
+    ramps = sweep_values(point.ramp for point in points)
+    loads = sweep_values(point.load for point in points)
+    stops = sweep_values(arc_stop(arc, point) for point in points)
+    side_text = " ".join(f"{pin}={bit}" for pin, bit in sorted(side.items())) or "none"
+    if title is None:
+        title = f"{definition.name} {arc.name} at {corner.name}, side {side_text}"
+    lines = header(title, corner, netlist)
+    first = points[0]
+    lines += [f".param start={number(arc_start(arc, first))} ramp={number(first.ramp)} cload={number(first.load)}"]
+    lines += source_lines(definition, arc, side)
+    lines += [f"CLOAD {arc.output} 0 {{cload}}"]
+    lines += instance(definition)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"compose ramps values {ramps}",
+        f"compose loads values {loads}",
+        f"compose starts values {starts}",
+        f"compose stops values {stops}",
+        "let k = 0",
+        f"while k < {len(points)}",
+        "    let tstart = starts[k]",
+        "    let ramp = ramps[k]",
+        "    let cload = loads[k]",
+        "    let tstop = stops[k]",
+        f"    let tlast = tstop - {number(QUIET_WINDOW)}",
+        "    alterparam start = $&tstart",
+        "    alterparam ramp = $&ramp",
+        "    alterparam cload = $&cload",
+        "    reset",
+        f"    tran {number(TIME_STEP)} $&tstop 0 {number(MAX_STEP)}",
+    ]
+    lines += measure_lines(arc, corner.vdd)
+    lines += ["    echo point $&k " + " ".join(f"$&{name}" for name in MEASURES)]
+    lines += LOOP_END
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# capacitance deck: every input rises and falls, output held
+# ---------------------------------------------------------------------------
+
+def capacitance_deck(definition, pin, corner, netlist):
+    """The pin rises then falls with every other input and clock low, so
+    that X does not switch (precharged, or evaluating a false function)."""
+    ramp = Point(tech.GRID_SLEWS_NS[0], 0.0).ramp
+    rise_at = ARC_START
+    fall_at = rise_at + CAP_WINDOW + ramp
+    lines = header(f"{definition.name} capacitance of {pin} at {corner.name}", corner, netlist)
+    for other in definition.inputs + definition.clocks:
+        if other == pin:
+            wave = pwl([(0, "0"), (rise_at, "0"), (rise_at + ramp, "{vdd}"),
+                        (fall_at, "{vdd}"), (fall_at + ramp, "0")])
+        else:
+            wave = "0"
+        lines.append(f"V{other} {other} 0 {wave}")
+    lines += instance(definition)
+    stop = fall_at + ramp + CAP_WINDOW
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran {number(TIME_STEP)} {number(stop)}",
+        f"meas tran qrise integ i(V{pin}) from={number(rise_at)} to={number(rise_at + ramp + CAP_WINDOW)}",
+        f"meas tran qfall integ i(V{pin}) from={number(fall_at)} to={number(stop)}",
+        f"meas tran xhigh max v({definition.output}) from=0 to={number(stop)}",
+        "echo capacitance 0 $&qrise $&qfall $&xhigh",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# leakage deck: operating point of every input vector, clock low and high
+# ---------------------------------------------------------------------------
+
+def leakage_states(definition):
+    clock = definition.clocks[0]
+    states = []
+    for levels in input_vectors(definition.inputs):
+        for clock_level in (0, 1):
+            state = {**levels, clock: clock_level}
+            output = int(bool(clock_level) and evaluate(definition.function_tree, state))
+            states.append((state, output))
+    return states
+
+
+def leakage_deck(definition, corner, netlist):
+    """Power is drawn from every source, inputs included. A nodeset on X
+    picks the held state where the half keeper leaves two operating points
+    (clock high, function false)."""
+    states = leakage_states(definition)
+    pins = definition.inputs + definition.clocks
+    lines = header(f"{definition.name} leakage at {corner.name}", corner, netlist)
+    lines.append(".param " + " ".join(f"level_{pin}=0" for pin in pins) + " xset=0")
+    lines += [f"V{pin} {pin} 0 {{level_{pin}}}" for pin in pins]
+    lines += instance(definition)
+    lines.append(f".nodeset v({definition.output})={{xset}}")
+    lines += [".control", "set num_threads=1"]
+    for pin in pins:
+        levels = " ".join(number(state[pin] * corner.vdd) for state, _ in states)
+        lines.append(f"compose levels_{pin} values {levels}")
+    lines.append("compose xsets values " + " ".join(number(output * corner.vdd) for _, output in states))
+    lines += ["let k = 0", f"while k < {len(states)}"]
+    for pin in pins:
+        lines += [f"    let value = levels_{pin}[k]", f"    alterparam level_{pin} = $&value"]
+    lines += [
+        "    let value = xsets[k]",
+        "    alterparam xset = $&value",
+        "    reset",
+        "    op",
+        "    let power = -v(VDD) * i(VVDD)" + "".join(f" - v({pin}) * i(V{pin})" for pin in pins),
+        f"    echo leakage $&k $&power $&v({definition.output})",
+    ]
+    lines += LOOP_END
+    return "\n".join(lines), states

@@ -1,0 +1,10 @@
+# deliberately garbled: two SIZE statements
+VERSION 5.8 ;
+MACRO pindo_dombuf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SIZE 2.40 BY 3.78 ;
+  SITE CoreSite ;
+END pindo_dombuf_1
+END LIBRARY

@@ -1,0 +1,619 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py  corners, arcs and ngspice characterisation
+# ---------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pindo import tech
+from pindo.cell import read_definition
+from pindo.characterise import cell, deck
+from pindo.characterise.__main__ import main
+from pindo.characterise.arcs import Arc, ArcError, arc_states, footed_arcs, slowest
+from pindo.characterise.corners import CORNERS, LIBERTY_CORNERS, CornerError, corner
+from pindo.characterise.ngspice import SimulationError, printed_rows, run_deck
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CELLS      = REPOSITORY / "cells"
+DOMBUF     = CELLS / "pindo_dombuf_1" / "definition.toml"
+CASES      = REPOSITORY / "tests" / "cases" / "characterise"
+SCHEMATIC  = CASES / "dombuf_schematic.spice"
+STUCK      = CASES / "dombuf_stuck.spice"
+
+MEASURES   = ("tin", "tout", "tfirst", "tsecond", "charge", "vend")
+
+FOOTED = {
+    "name":        "pindo_dombuf_1",
+    "description": "Footed domino buffer with PMOS half keeper",
+    "function":    "A",
+    "output":      "X",
+    "inputs":      ["A"],
+    "clocks":      ["CLK"],
+    "precharge":   "!CLK",
+    "footed":      True,
+    "nearest_kit": "sg13g2_buf_1",
+    "ports":       ["X", "A", "CLK", "VDD", "VSS"],
+}
+
+
+# ---------------------------------------------------------------------------
+# helpers
+# ---------------------------------------------------------------------------
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return json.dumps(value)
+
+
+def definition_of(folder, **changes):
+    table = {**FOOTED, **changes}
+    path = Path(folder) / "definition.toml"
+    path.write_text("".join(f"{key} = {toml_value(value)}\n" for key, value in table.items()))
+    return read_definition(path)
+
+
+def two_input(folder, name, function, inputs):
+    return definition_of(folder, name=name, function=function, inputs=inputs,
+                         ports=["X", *inputs, "CLK", "VDD", "VSS"])
+
+
+def side(**levels):
+    return tuple(sorted(levels.items()))
+
+
+def by_name(arcs):
+    return {arc.name: arc for arc in arcs}
+
+
+@pytest.fixture(scope="module")
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH; the simulation tests need it")
+    spiceinit = tech.ngspice_dir() / ".spiceinit"
+    if not spiceinit.is_file():
+        pytest.fail(f"{spiceinit} not found; the simulation tests need the PDK's ngspice setup")
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+
+
+# ---------------------------------------------------------------------------
+# corners
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, section, vdd, temp", [
+    ("tt", "mos_tt", 1.20,  25.0),
+    ("ss", "mos_ss", 1.08, 125.0),
+    ("ff", "mos_ff", 1.32, -40.0),
+    ("fh", "mos_ff", 1.32, 125.0),
+])
+def test_corner_numbers(name, section, vdd, temp):
+    chosen = corner(name)
+    assert chosen.name == name
+    assert chosen.section == section
+    assert chosen.vdd == pytest.approx(vdd)
+    assert chosen.temp == pytest.approx(temp)
+
+
+def test_corner_table_holds_four_corners():
+    assert sorted(CORNERS) == ["ff", "fh", "ss", "tt"]
+    assert LIBERTY_CORNERS == ("tt", "ss")
+
+
+@pytest.mark.parametrize("name, library", [
+    ("tt", "pindo_tt_1p20V_25C.lib"),
+    ("ss", "pindo_ss_1p08V_125C.lib"),
+])
+def test_liberty_file_of_signoff_corners(name, library):
+    assert corner(name).library_file == library
+
+
+@pytest.mark.parametrize("name", ["ff", "fh"])
+def test_bench_corners_carry_no_liberty(name):
+    with pytest.raises(CornerError, match=f"corner {name} carries no Liberty"):
+        corner(name).library_file
+
+
+@pytest.mark.parametrize("name", ["zz", "TT", ""])
+def test_unknown_corner_fails(name):
+    with pytest.raises(CornerError, match="unknown corner"):
+        corner(name)
+
+
+def test_deck_carries_the_corner():
+    definition = read_definition(DOMBUF)
+    arc = by_name(footed_arcs(definition))["CLK_rise_X_rise"]
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0966, 0.0234)]
+    text = deck.arc_deck(definition, arc, dict(arc.candidates[0]), corner("ss"), SCHEMATIC, points)
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert ".lib cornerMOSlv.lib mos_ss" in lines
+    assert ".temp 125" in lines
+    assert ".param vdd=1.08" in lines
+
+
+def test_every_deck_runs_one_thread():
+    definition = read_definition(DOMBUF)
+    arc = by_name(footed_arcs(definition))["A_rise_X_rise"]
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0966, 0.0234)]
+    texts = [
+        deck.arc_deck(definition, arc, {}, corner("tt"), SCHEMATIC, points),
+        deck.capacitance_deck(definition, "CLK", corner("tt"), SCHEMATIC),
+        deck.leakage_deck(definition, corner("tt"), SCHEMATIC)[0],
+    ]
+    for text in texts:
+        assert "set num_threads=1" in text.splitlines()
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(tech.KitError, match="nokit"):
+        tech.ngspice_dir("nokit")
+
+
+# ---------------------------------------------------------------------------
+# arcs and side states
+# ---------------------------------------------------------------------------
+
+def test_buffer_arcs(tmp_path):
+    arcs = footed_arcs(definition_of(tmp_path))
+    assert [arc.name for arc in arcs] == ["CLK_rise_X_rise", "CLK_fall_X_fall", "A_rise_X_rise"]
+    assert [arc.kind for arc in arcs] == ["evaluate", "precharge", "data"]
+    named = by_name(arcs)
+    assert named["CLK_rise_X_rise"].candidates == (side(A=1),)
+    assert named["CLK_fall_X_fall"].candidates == (side(A=1),)
+    assert named["A_rise_X_rise"].candidates == ((),)
+
+
+def test_or2_arcs(tmp_path):
+    named = by_name(footed_arcs(two_input(tmp_path, "pindo_domor2_1", "A | B", ["A", "B"])))
+    every_true = (side(A=0, B=1), side(A=1, B=0), side(A=1, B=1))
+    assert named["CLK_rise_X_rise"].candidates == every_true
+    assert named["CLK_fall_X_fall"].candidates == every_true
+    assert named["A_rise_X_rise"].candidates == (side(B=0),)
+    assert named["B_rise_X_rise"].candidates == (side(A=0),)
+
+
+def test_and2_arcs(tmp_path):
+    named = by_name(footed_arcs(two_input(tmp_path, "pindo_domand2_1", "A & B", ["A", "B"])))
+    assert named["CLK_rise_X_rise"].candidates == (side(A=1, B=1),)
+    assert named["CLK_fall_X_fall"].candidates == (side(A=1, B=1),)
+    assert named["A_rise_X_rise"].candidates == (side(B=1),)
+    assert named["B_rise_X_rise"].candidates == (side(A=1),)
+
+
+def test_ao21_arcs(tmp_path):
+    inputs = ["A1", "A2", "B1"]
+    named = by_name(footed_arcs(two_input(tmp_path, "pindo_domao21_1", "B1 | A1 & A2", inputs)))
+    assert named["CLK_rise_X_rise"].candidates == (
+        side(A1=0, A2=0, B1=1),
+        side(A1=0, A2=1, B1=1),
+        side(A1=1, A2=0, B1=1),
+        side(A1=1, A2=1, B1=0),
+        side(A1=1, A2=1, B1=1),
+    )
+    assert named["A1_rise_X_rise"].candidates == (side(A2=1, B1=0),)
+    assert named["A2_rise_X_rise"].candidates == (side(A1=1, B1=0),)
+    assert named["B1_rise_X_rise"].candidates == (
+        side(A1=0, A2=0), side(A1=0, A2=1), side(A1=1, A2=0),
+    )
+    assert [arc.pin for arc in named.values() if arc.kind == "data"] == inputs
+
+
+def test_ao22_arcs(tmp_path):
+    inputs = ["A1", "A2", "B1", "B2"]
+    named = by_name(footed_arcs(two_input(tmp_path, "pindo_domao22_1", "A1 & A2 | B1 & B2", inputs)))
+    evaluate = named["CLK_rise_X_rise"].candidates
+    assert len(evaluate) == 7
+    assert side(A1=1, A2=1, B1=0, B2=0) in evaluate
+    assert side(A1=0, A2=0, B1=1, B2=1) in evaluate
+    assert side(A1=1, A2=0, B1=0, B2=1) not in evaluate
+    assert named["CLK_fall_X_fall"].candidates == evaluate
+    assert named["A1_rise_X_rise"].candidates == (
+        side(A2=1, B1=0, B2=0), side(A2=1, B1=0, B2=1), side(A2=1, B1=1, B2=0),
+    )
+    assert named["B2_rise_X_rise"].candidates == (
+        side(A1=0, A2=0, B1=1), side(A1=0, A2=1, B1=1), side(A1=1, A2=0, B1=1),
+    )
+
+
+def test_unfooted_cell_has_no_arcs(tmp_path):
+    definition = definition_of(tmp_path, name="pindo_dombufu_1", footed=False)
+    with pytest.raises(ArcError, match="footed cells with one clock"):
+        footed_arcs(definition)
+
+
+def test_two_clocks_have_no_arcs(tmp_path):
+    definition = definition_of(tmp_path, clocks=["CLK", "CLK2"], precharge="!CLK & !CLK2",
+                               ports=["X", "A", "CLK", "CLK2", "VDD", "VSS"])
+    with pytest.raises(ArcError, match="one clock only"):
+        footed_arcs(definition)
+
+
+@pytest.mark.parametrize("delays, index", [
+    ([1.0e-10, 3.0e-10, 2.0e-10], 1),
+    ([3.0e-10, 1.0e-10, 2.0e-10], 0),
+    ([1.0e-10, 2.0e-10, 3.0e-10], 2),
+    ([-5.0e-12, -1.0e-12], 1),
+])
+def test_slowest(delays, index):
+    assert slowest(delays) == index
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ArcError, match="no side state"):
+        slowest([])
+
+
+def test_arc_states_of_each_kind(tmp_path):
+    definition = two_input(tmp_path, "pindo_domand2_1", "A & B", ["A", "B"])
+    named = by_name(footed_arcs(definition))
+
+    before, after = arc_states(named["CLK_rise_X_rise"], side(A=1, B=1), "CLK")
+    assert before == {"A": 1, "B": 1, "CLK": 0}
+    assert after == {"A": 1, "B": 1, "CLK": 1}
+
+    before, after = arc_states(named["CLK_fall_X_fall"], side(A=1, B=1), "CLK")
+    assert before == {"A": 1, "B": 1, "CLK": 1}
+    assert after == {"A": 1, "B": 1, "CLK": 0}
+
+    before, after = arc_states(named["A_rise_X_rise"], side(B=1), "CLK")
+    assert before == {"A": 0, "B": 1, "CLK": 1}
+    assert after == {"A": 1, "B": 1, "CLK": 1}
+
+
+# ---------------------------------------------------------------------------
+# printed rows
+# ---------------------------------------------------------------------------
+
+NAMES = ("delay", "charge")
+
+
+def test_printed_rows_read_in_order():
+    output = "\n".join([
+        "Circuit: * title",
+        "tin                 =  3.089500e-09",
+        "point 0 1.5e-10 -4.36926E-13",
+        "Note: a line in between",
+        "  point 1 2.5E-10 -1e-12  ",
+        "pointer 7 1 2",
+    ])
+    rows = printed_rows(output, "point", NAMES, 2, "case")
+    assert rows == [
+        {"delay": pytest.approx(1.5e-10), "charge": pytest.approx(-4.36926e-13)},
+        {"delay": pytest.approx(2.5e-10), "charge": pytest.approx(-1e-12)},
+    ]
+
+
+@pytest.mark.parametrize("output, count, message", [
+    ("point 0 1 2\n", 2, "1 point lines printed, 2 expected"),
+    ("no rows here\n", 1, "0 point lines printed, 1 expected"),
+    ("", 1, "0 point lines printed, 1 expected"),
+    ("point 0 1\n", 1, "garbled line 'point 0 1'"),
+    ("point 0 1 2 3\n", 1, "garbled line"),
+    ("point 0 1.0 abc\n", 1, "'abc' is not a number"),
+    ("point 0 nan 2\n", 1, "'nan' is not finite"),
+    ("point 0 1 inf\n", 1, "'inf' is not finite"),
+    ("point 0 1 -Inf\n", 1, "'-Inf' is not finite"),
+    ("point 1 1 2\npoint 0 1 2\n", 2, "out of order"),
+    ("point 0 1 2\npoint 2 1 2\n", 3, "'point 2 1 2' out of order"),
+    ("point 0 1 2\npoint 0 1 2\n", 2, "out of order"),
+    ("point 0 1 2\npoint 1 1 2\npoint 2 1 2\n", 2, "3 point lines printed, 2 expected"),
+])
+def test_bad_printed_rows_fail(output, count, message):
+    with pytest.raises(SimulationError, match=message):
+        printed_rows(output, "point", NAMES, count, "case")
+
+
+def test_row_error_names_the_place():
+    with pytest.raises(SimulationError, match=r"^pindo_dombuf_1 A_rise_X_rise, point 0 charge"):
+        printed_rows("point 0 1 x\n", "point", NAMES, 1, "pindo_dombuf_1 A_rise_X_rise")
+
+
+# ---------------------------------------------------------------------------
+# figures of one grid point
+# ---------------------------------------------------------------------------
+
+# Slew 0.06 ns is a 0.1 ns ramp, and 0.05 pF settles in 2 + 20 * 0.05 = 3 ns,
+# so the energy window is 3.1 ns for every kind of arc.
+POINT    = deck.Point(0.06, 0.05)
+VDD      = 1.2
+LEAKAGE  = (1.0e6, 3.0e6)      # pW before and after the edge
+RISE_ARC = Arc("evaluate", "CLK", "rise", "X", "rise", ())
+FALL_ARC = Arc("precharge", "CLK", "fall", "X", "fall", ())
+
+RISING_ROW = {
+    "tin":     1.05e-9,
+    "tout":    1.20e-9,
+    "tfirst":  1.16e-9,
+    "tsecond": 1.26e-9,
+    "charge":  -1.0e-13,
+    "vend":    1.2,
+}
+
+FALLING_ROW = {**RISING_ROW, "tout": 1.30e-9, "tfirst": 1.22e-9, "tsecond": 1.42e-9, "vend": 0.0}
+
+
+def test_rising_figures_by_hand():
+    figures = cell.arc_figures(RISE_ARC, POINT, RISING_ROW, VDD, LEAKAGE, "case")
+
+    # supply 0.12 pJ, leakage 2 uW over 3.1 ns, load 0.05 pF at 1.2 V squared
+    assert figures["delay"] == pytest.approx(0.15)
+    assert figures["transition"] == pytest.approx(0.10)
+    assert figures["energy"] == pytest.approx(0.12 - 0.0062 - 0.072)
+
+
+def test_falling_figures_by_hand():
+    figures = cell.arc_figures(FALL_ARC, POINT, FALLING_ROW, VDD, LEAKAGE, "case")
+
+    # no load term where X falls
+    assert figures["delay"] == pytest.approx(0.25)
+    assert figures["transition"] == pytest.approx(0.20)
+    assert figures["energy"] == pytest.approx(0.12 - 0.0062)
+
+
+def test_settled_close_to_the_rail_passes():
+    row = {**RISING_ROW, "vend": 1.15}
+    assert cell.arc_figures(RISE_ARC, POINT, row, VDD, LEAKAGE, "case")["delay"] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("arc, row", [
+    (RISE_ARC, {**RISING_ROW, "vend": 1.13}),
+    (RISE_ARC, {**RISING_ROW, "vend": 1.0}),
+    (RISE_ARC, {**RISING_ROW, "vend": 0.0}),
+    (FALL_ARC, {**FALLING_ROW, "vend": 0.2}),
+    (FALL_ARC, {**FALLING_ROW, "vend": 1.2}),
+])
+def test_output_off_its_rail_fails(arc, row):
+    with pytest.raises(SimulationError, match="not at its rail"):
+        cell.arc_figures(arc, POINT, row, VDD, LEAKAGE, "case")
+
+
+@pytest.mark.parametrize("arc, row", [
+    (RISE_ARC, {**RISING_ROW, "tsecond": RISING_ROW["tfirst"]}),
+    (RISE_ARC, {**RISING_ROW, "tfirst": 1.26e-9, "tsecond": 1.16e-9}),
+    (FALL_ARC, {**FALLING_ROW, "tfirst": 1.42e-9, "tsecond": 1.22e-9}),
+])
+def test_non_positive_transition_fails(arc, row):
+    with pytest.raises(SimulationError, match="is not positive"):
+        cell.arc_figures(arc, POINT, row, VDD, LEAKAGE, "case")
+
+
+# ---------------------------------------------------------------------------
+# leakage and capacitance from printed text
+# ---------------------------------------------------------------------------
+
+STATES = [
+    {"levels": {"A": 0, "CLK": 0}, "output": 0, "power": 71.3},
+    {"levels": {"A": 0, "CLK": 1}, "output": 0, "power": 103.5},
+    {"levels": {"A": 1, "CLK": 0}, "output": 0, "power": 82.9},
+    {"levels": {"A": 1, "CLK": 1}, "output": 1, "power": 99.9},
+]
+
+
+def test_leakage_of_finds_its_state():
+    assert cell.leakage_of(STATES, {"CLK": 0, "A": 1}) == 82.9
+    assert cell.leakage_of(STATES, {"A": 1, "CLK": 1}) == 99.9
+
+
+def test_leakage_of_missing_state_fails():
+    with pytest.raises(SimulationError, match="no leakage state"):
+        cell.leakage_of(STATES[:3], {"A": 1, "CLK": 1})
+
+
+def printed(tag, rows):
+    return "".join(f"{tag} {index} {' '.join(str(value) for value in row)}\n"
+                   for index, row in enumerate(rows))
+
+
+def leakage_with(monkeypatch, tmp_path, rows):
+    monkeypatch.setattr(cell, "run_deck", lambda text, folder: printed("leakage", rows))
+    return cell.run_leakage(read_definition(DOMBUF), corner("tt"), SCHEMATIC, tmp_path)
+
+
+def test_leakage_of_every_state(monkeypatch, tmp_path):
+    rows = [(7.13e-11, 1e-7), (1.035e-10, 2e-7), (8.29e-11, 1e-7), (9.99e-11, 1.2)]
+    results = leakage_with(monkeypatch, tmp_path, rows)
+    assert [entry["levels"] for entry in results] == [entry["levels"] for entry in STATES]
+    assert [entry["output"] for entry in results] == [0, 0, 0, 1]
+    assert [entry["power"] for entry in results] == pytest.approx([71.3, 103.5, 82.9, 99.9])
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([(7e-11, 0.0), (1e-10, 0.0), (8e-11, 0.0), (1e-10, 0.0)], r"X at 0\.000 V in state \{'A': 1, 'CLK': 1\}"),
+    ([(7e-11, 1.2), (1e-10, 0.0), (8e-11, 0.0), (1e-10, 1.2)], r"X at 1\.200 V in state \{'A': 0, 'CLK': 0\}"),
+    ([(7e-11, 0.0), (1e-10, 0.6), (8e-11, 0.0), (1e-10, 1.2)], r"X at 0\.600 V"),
+    ([(7e-11, 0.0), (0.0, 0.0), (8e-11, 0.0), (1e-10, 1.2)], "no power drawn"),
+    ([(7e-11, 0.0), (1e-10, 0.0), (8e-11, 0.0)], "3 leakage lines printed, 4 expected"),
+])
+def test_bad_leakage_fails(monkeypatch, tmp_path, rows, message):
+    with pytest.raises(SimulationError, match=message):
+        leakage_with(monkeypatch, tmp_path, rows)
+
+
+def test_capacitance_by_hand(monkeypatch, tmp_path):
+    monkeypatch.setattr(cell, "run_deck", lambda text, folder: "capacitance 0 -1.8e-15 2.4e-15 0.01\n")
+    capacitance = cell.run_capacitance(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC, tmp_path)
+    assert capacitance == {"rise": pytest.approx(0.0015), "fall": pytest.approx(0.002)}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("capacitance 0 -1.8e-15 2.4e-15 0.5", "X rose to 0.500 V"),
+    ("capacitance 0 1.8e-15 2.4e-15 0.01", "wrong sign"),
+    ("capacitance 0 -1.8e-15 -2.4e-15 0.01", "wrong sign"),
+])
+def test_bad_capacitance_fails(monkeypatch, tmp_path, line, message):
+    monkeypatch.setattr(cell, "run_deck", lambda text, folder: line + "\n")
+    with pytest.raises(SimulationError, match=message):
+        cell.run_capacitance(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs, with a stand-in ngspice
+# ---------------------------------------------------------------------------
+
+def test_clean_run_returns_its_output(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "threads $OMP_NUM_THREADS"\necho "point 0 1 2"\n')
+    output = run_deck("* title\n.end\n", tmp_path / "run")
+    assert "threads 1" in output
+    assert "point 0 1 2" in output
+    assert (tmp_path / "run" / "deck.sp").read_text() == "* title\n.end\n"
+    assert (tmp_path / "run" / "deck.log").read_text() == output
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'Error: measure  tout  when(WHEN) : out of interval'\n", "out of interval"),
+    ("echo 'ERROR: fatal error in ngspice, exit(1)'\n", "fatal error"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\n", "Timestep too small"),
+    ("echo 'tran simulation(s) aborted'\n", r"simulation\(s\) aborted"),
+    ("echo 'point 0 1 2'\nexit 2\n", "exit status 2"),
+])
+def test_failed_run_is_reported(tmp_path, monkeypatch, script, message):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(SimulationError, match=message):
+        run_deck("* title\n.end\n", tmp_path / "run")
+    assert (tmp_path / "run" / "deck.log").is_file()
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        run_deck("* title\n.end\n", tmp_path / "run")
+
+
+def test_missing_spiceinit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tech, "ngspice_dir", lambda kit=tech.KIT: tmp_path / "empty")
+    with pytest.raises(SimulationError, match=r"\.spiceinit not found"):
+        run_deck("* title\n.end\n", tmp_path / "run")
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs on case netlists
+# ---------------------------------------------------------------------------
+
+def arc_of(name):
+    definition = read_definition(DOMBUF)
+    return definition, by_name(footed_arcs(definition))[name]
+
+
+def test_single_point_deck_runs(ngspice, tmp_path):
+    # One point is what the side-state screen of every multi-candidate arc runs.
+    definition, arc = arc_of("CLK_rise_X_rise")
+    rows = cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), SCHEMATIC,
+                        [deck.Point(0.0186, 0.0234)], tmp_path / "run")
+    assert len(rows) == 1
+    assert set(rows[0]) == set(MEASURES)
+    assert 0 < rows[0]["tout"] - rows[0]["tin"] < 1e-9
+    assert rows[0]["vend"] == pytest.approx(1.2, abs=0.06)
+
+
+def test_schematic_arc_gives_figures(ngspice, tmp_path):
+    definition, arc = arc_of("CLK_fall_X_fall")
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
+    rows = cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), SCHEMATIC, points,
+                        tmp_path / "run")
+    figures = [cell.arc_figures(arc, point, row, 1.2, (80.0, 100.0), f"point {index}")
+               for index, (point, row) in enumerate(zip(points, rows))]
+    assert all(0 < figure["delay"] < 1.0 for figure in figures)
+    assert figures[1]["delay"] > figures[0]["delay"]
+    assert figures[1]["transition"] > figures[0]["transition"]
+
+
+@pytest.mark.parametrize("name", ["CLK_rise_X_rise", "CLK_fall_X_fall", "A_rise_X_rise"])
+def test_stuck_output_fails_its_measure(ngspice, tmp_path, name):
+    # Two points keep this test clear of the single-point failure above.
+    definition, arc = arc_of(name)
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
+    with pytest.raises(SimulationError, match=r"measure\s+tout"):
+        cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), STUCK, points, tmp_path / "run")
+
+
+def test_characterise_stuck_output_fails(ngspice, tmp_path, monkeypatch):
+    # Leakage is stood in so that the failed arc measure is what surfaces.
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
+    monkeypatch.setattr(cell, "grid_points", lambda: points)
+    monkeypatch.setattr(cell, "run_leakage", lambda *arguments: STATES)
+    with pytest.raises(SimulationError, match=r"measure\s+tout"):
+        cell.characterise(read_definition(DOMBUF), corner("tt"), STUCK, tmp_path / "run", workers=2)
+
+
+def test_characterise_stuck_output_returns_nothing(ngspice, tmp_path, monkeypatch):
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
+    monkeypatch.setattr(cell, "grid_points", lambda: points)
+    with pytest.raises(SimulationError):
+        cell.characterise(read_definition(DOMBUF), corner("tt"), STUCK, tmp_path / "run", workers=2)
+
+
+def test_run_arc_on_missing_netlist_fails(ngspice, tmp_path):
+    definition, arc = arc_of("A_rise_X_rise")
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
+    with pytest.raises(SimulationError, match="Could not find include file"):
+        cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), tmp_path / "nothing.spice",
+                     points, tmp_path / "run")
+
+
+def test_characterise_missing_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError, match="extracted netlist .* not found"):
+        cell.characterise(read_definition(DOMBUF), corner("tt"), tmp_path / "nothing.spice",
+                          tmp_path / "run", workers=1)
+    assert not (tmp_path / "run").exists()
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+
+def command(tmp_path, *options):
+    return main(["pindo_dombuf_1", "--build", str(tmp_path / "build"), "--cells", str(CELLS), *options])
+
+
+def written_results(tmp_path):
+    return sorted((tmp_path / "build").rglob("*.json"))
+
+
+def test_cli_unknown_corner_fails(tmp_path, capsys):
+    assert command(tmp_path, "--corner", "zz") == 1
+    assert "unknown corner 'zz'" in capsys.readouterr().err
+    assert written_results(tmp_path) == []
+
+
+def test_cli_missing_netlist_fails(tmp_path, capsys):
+    assert command(tmp_path, "--corner", "tt") == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: pindo_dombuf_1: extracted netlist")
+    assert "pindo_dombuf_1.spice not found" in error
+    assert written_results(tmp_path) == []
+
+
+def test_cli_unknown_cell_fails(tmp_path, capsys):
+    assert main(["pindo_nothing_1", "--corner", "tt", "--build", str(tmp_path / "build"),
+                 "--cells", str(CELLS)]) == 1
+    assert "definition file not found" in capsys.readouterr().err
+    assert written_results(tmp_path) == []
+
+
+def test_cli_stuck_netlist_fails(ngspice, tmp_path, capsys, monkeypatch):
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
+    monkeypatch.setattr(cell, "grid_points", lambda: points)
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    shutil.copyfile(STUCK, extracted / "pindo_dombuf_1.spice")
+    assert command(tmp_path, "--corner", "tt", "--workers", "2") == 1
+    assert "pindo_dombuf_1 leakage: X at 0.000 V" in capsys.readouterr().err
+    assert written_results(tmp_path) == []
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_cli_refuses_no_workers(tmp_path, capsys, workers):
+    assert command(tmp_path, "--corner", "tt", "--workers", workers) == 1
+    assert "--workers must be at least 1" in capsys.readouterr().err
+    assert written_results(tmp_path) == []

@@ -138,8 +138,8 @@ table below.
        7 s for drc and 8 s for abutment (34 junctions in one array), so
        abutment is not a cost risk (section 9).
      - CI time split recorded in *pindo library*, section 6, with its run
-     - recorded for the drawn checks of one cell (run CI-1); benches not
-       built yet
+     - recorded for the drawn checks and the characterisation of one cell
+       (run CI-2); benches not built yet
    * - R11
      - high
      - With the internal precharge removed, the worst droop of
@@ -171,7 +171,7 @@ table below.
      - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
        PMOS band.
      - Kit DRC of every cell (signoff drc)
-     - pindo_dombuf_1 passes (run CI-1 in *pindo library*, section 7).
+     - pindo_dombuf_1 passes (run CI-2 in *pindo library*, section 7).
        Other cells not built yet.
    * - N2
      - high
@@ -199,7 +199,7 @@ table below.
        The ring rules are unchanged. This is an architecture change to
        section 3.4, which kept cells below Metal2.
      - signoff drc, lvs, lef and abutment on pindo_dombuf_1
-     - fixed, all four pass (run CI-1 in *pindo library*, section 7)
+     - fixed, all four pass (run CI-2 in *pindo library*, section 7)
    * - C2
      - high
      - The user of the adder cannot see the edge at which the sum is valid.

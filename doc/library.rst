@@ -284,7 +284,7 @@ The precharge PMOS has the keeper's width, because devices of two widths
 cannot share the single ``dyn`` drain column: the narrow gate would pass the
 wide island's corner closer than Gat.d allows. The A pin stops at y = 1.45 um,
 below the ``dyn`` jumper to the inverter, to keep coupling onto ``dyn`` low.
-The extracted netlist of run CI-1 (section 7) gives 0.20 fF from A to ``dyn``.
+The extracted netlist of run CI-2 (section 6) gives 0.20 fF from A to ``dyn``.
 
 4 Build flow
 ------------
@@ -463,9 +463,10 @@ it limits the clock rate.
 
 CI must finish within 60 minutes on a two-core machine. The planned split and
 the measured one are given in the table below. The measured column is run
-CI-1: ``bash .ci/run`` on a fresh clone of commit a940b04 with an empty HOME,
-held to two cores of the build machine by ``taskset -c 0,1``. It built one
-cell, so the rows for parts not built yet are empty.
+CI-2: ``bash .ci/run`` on a fresh clone of commit 2caf19b with an empty HOME,
+held to two cores of the build machine by ``taskset -c 0,1``. It exited 0
+after 94 s. It built and characterised one cell, so the rows for parts not
+built yet are empty.
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +474,7 @@ cell, so the rows for parts not built yet are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-1
+     - Measured in CI-2
    * - Tool check and Python dependencies
      -
      - 2
@@ -490,19 +491,19 @@ cell, so the rows for parts not built yet are empty.
      - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per
        arc and corner
      - 12
-     - not built yet
+     - 71 s for 1 cell (3 arcs × 2 corners)
    * - Block place and route
      - about 150 instances
      - 5
      - not built yet
    * - pytest and own benches at ff and fh
-     - 223 tests, no own bench yet
+     - 458 tests, no own bench yet
      - 4
-     - 3 s
+     - 6 s
    * - ``signoff run``, whole
-     - drawn checks on 1 cell, no bench
+     - drawn and models checks on 1 cell, no bench
      - 28
-     - 22 s
+     - 14 s
    * - Margin
      -
      - 6
@@ -510,9 +511,50 @@ cell, so the rows for parts not built yet are empty.
    * - Total
      -
      - 61
-     - 28 s
+     - 94 s
 
-signoff ran its checks side by side in CI-1. The times it reported for each
+The characterisation times of pindo_dombuf_1 in CI-2 are listed in the table
+below. Each arc is one ngspice process of 49 grid points, and two run at a
+time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Seconds at tt
+     - Seconds at ss
+     - Seconds per grid point
+   * - CLK rise to X rise
+     - 17.4
+     - 17.5
+     - 0.36
+   * - CLK fall to X fall
+     - 26.2
+     - 26.3
+     - 0.54
+   * - A rise to X rise
+     - 18.0
+     - 17.9
+     - 0.37
+   * - Whole cell, with capacitance and leakage
+     - 35.5
+     - 35.4
+     -
+
+The precharge arc costs more because X must first settle high with the
+load of the point. Release 1 has 6 evaluate, 6 precharge and 15 data arcs,
+so the same rates give about 1,070 s of ngspice at two corners, or
+9 minutes on two cores, inside the 12 planned. The drawn checks cost about
+20 s a cell on two cores, most of it the fixed start-up of the kit's deck,
+and abutment grows with the number of cell pairs up to signoff's 500
+junctions. The planned minutes of section 9 of the pindo specification add
+up to 61, one more than the limit when the margin is counted in full. The
+upset bench inside signoff (28 minutes) remains the cost to measure, once it
+exists. If the measured sum passes 60 minutes, the characterisation grid or
+the upset resolution is coarsened, never a check, a window or a limit, and
+the change is written in this section.
+
+signoff ran its checks side by side in CI-2. The times it reported for each
 check are listed in the table below.
 
 .. list-table::
@@ -522,52 +564,38 @@ check are listed in the table below.
      - Seconds
      - Work
    * - drc
-     - 18.5
+     - 7
      - kit deck on pindo_dombuf_1
    * - abutment
-     - 21.9
+     - 14
      - 15 side-by-side junctions in 6 rows, with kit cells
-   * - lvs
-     - 1.1
-     - Magic and Netgen on pindo_dombuf_1
-   * - pex
-     - 1.1
-     - Magic extraction, 5.33 fF of wiring
-   * - lef, original, rebuilt
-     - 0.1 each
+   * - logic
+     - 9
+     - 11 steps at tt and ss
+   * - arcs
+     - 10
+     - 24 table entries, capacitances and leakage states at tt and ss
+   * - lvs, pex, lef, original, rebuilt, liberty
+     - under 1 each
      -
-   * - logic, liberty, arcs, spec, routed
-     - 0.1 or less
-     - not run, no Liberty, bench or block yet
-
-The drawn checks cost about 20 s a cell on two cores, most of it the fixed
-start-up of the kit's deck, and abutment grows with the number of cell pairs
-up to signoff's 500 junctions. For six cells they are expected to stay under
-3 minutes, so section 9 of the pindo specification still holds. Its planned
-minutes add up to 61, one more than the limit when the margin is counted in
-full. Characterisation (12 minutes) and the upset bench inside signoff
-(28 minutes) remain the cost to measure, once they exist. If the measured sum
-passes 60 minutes, the characterisation grid or the upset resolution is
-coarsened, never a check, a window or a limit, and the change is written in
-this section.
+   * - spec, routed
+     - 0
+     - not run, no bench or block yet
 
 7 Sign-off state
 ----------------
 
-In run CI-1 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
-original and rebuilt passed for pindo_dombuf_1, and every other item that
-failed is on the pending list (signoff/pending). The open checks are listed
-in the table below.
+In run CI-2 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+original, rebuilt, logic, liberty and arcs passed for pindo_dombuf_1 at tt
+and ss, and every other item that failed is on the pending list
+(signoff/pending). The open checks are listed in the table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - State in CI-1
+     - State in CI-2
      - Reason
-   * - logic, liberty, arcs
-     - open
-     - no Liberty yet
    * - spec
      - open, 46 rows
      - no bench built yet

@@ -2,12 +2,12 @@
 # test_characterise.py  corners, arcs and ngspice characterisation
 # ---------------------------------------------------------------------------
 
-import json
 import shutil
 from pathlib import Path
 
 import pytest
 
+from definitions import FOOTED, write_definition
 from pindo import tech
 from pindo.cell import read_definition
 from pindo.characterise import cell, deck
@@ -25,35 +25,12 @@ STUCK      = CASES / "dombuf_stuck.spice"
 
 MEASURES   = ("tin", "tout", "tfirst", "tsecond", "charge", "vend")
 
-FOOTED = {
-    "name":        "pindo_dombuf_1",
-    "description": "Footed domino buffer with PMOS half keeper",
-    "function":    "A",
-    "output":      "X",
-    "inputs":      ["A"],
-    "clocks":      ["CLK"],
-    "precharge":   "!CLK",
-    "footed":      True,
-    "nearest_kit": "sg13g2_buf_1",
-    "ports":       ["X", "A", "CLK", "VDD", "VSS"],
-}
-
-
 # ---------------------------------------------------------------------------
 # helpers
 # ---------------------------------------------------------------------------
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    return json.dumps(value)
-
-
 def definition_of(folder, **changes):
-    table = {**FOOTED, **changes}
-    path = Path(folder) / "definition.toml"
-    path.write_text("".join(f"{key} = {toml_value(value)}\n" for key, value in table.items()))
-    return read_definition(path)
+    return read_definition(write_definition(folder, FOOTED, **changes))
 
 
 def two_input(folder, name, function, inputs):

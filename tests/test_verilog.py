@@ -2,7 +2,6 @@
 # test_verilog.py  cell definitions and Verilog models
 # ---------------------------------------------------------------------------
 
-import json
 import re
 import shutil
 import subprocess
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from definitions import FOOTED, UNFOOTED, write_definition
 from pindo.cell import DefinitionError, parse_expression, read_definition
 from pindo.views.verilog import COMMAND, render_verilog, verilog_expression, write_verilog
 
@@ -19,49 +19,9 @@ DOMBUF     = REPOSITORY / "cells" / "pindo_dombuf_1" / "definition.toml"
 DOMBUF_V   = REPOSITORY / "cells" / "pindo_dombuf_1" / "pindo_dombuf_1.v"
 TYPICAL    = REPOSITORY / "lib" / "pindo_tt_1p20V_25C.lib"
 
-FOOTED = {
-    "name":        "pindo_dombuf_1",
-    "description": "Footed domino buffer with PMOS half keeper",
-    "function":    "A",
-    "output":      "X",
-    "inputs":      ["A"],
-    "clocks":      ["CLK"],
-    "precharge":   "!CLK",
-    "footed":      True,
-    "nearest_kit": "sg13g2_buf_1",
-    "ports":       ["X", "A", "CLK", "VDD", "VSS"],
-}
-
-UNFOOTED = {
-    "name":        "pindo_domao21u_1",
-    "description": "Unfooted domino carry merge with PMOS half keeper",
-    "function":    "B1 | A1 & A2",
-    "output":      "X",
-    "inputs":      ["A1", "A2", "B1"],
-    "clocks":      ["CLK", "CLK2"],
-    "precharge":   "!CLK & !CLK2",
-    "footed":      False,
-    "nearest_kit": "sg13g2_a21o_1",
-    "ports":       ["X", "A1", "A2", "B1", "CLK", "CLK2", "VDD", "VSS"],
-}
-
-
 # ---------------------------------------------------------------------------
 # helpers
 # ---------------------------------------------------------------------------
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    return json.dumps(value)
-
-
-def write_definition(folder, fields, drop=(), **changes):
-    table = {key: value for key, value in {**fields, **changes}.items() if key not in drop}
-    path = Path(folder) / "definition.toml"
-    path.write_text("".join(f"{key} = {toml_value(value)}\n" for key, value in table.items()))
-    return path
-
 
 @pytest.fixture(scope="module")
 def icarus():

@@ -522,7 +522,8 @@ def specify_delays(text):
 
 
 def committed_entry(group):
-    """Delay at the first slew and the load nearest 10 fF, read by hand."""
+    """Delay at the first slew and the load nearest 10 fF, picked without
+    the pindo.views.verilog code under test."""
     loads = [float(value) for value in group.attributes["index_2"][0].split(",")]
     column = min(range(len(loads)), key=lambda index: abs(loads[index] - LOAD_PF))
     first_row = group.attributes["values"][0]

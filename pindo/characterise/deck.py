@@ -148,14 +148,13 @@ def sweep_values(values):
     return " ".join(number(value) for value in [*values, 0.0])
 
 
-def arc_deck(definition, arc, side, corner, netlist, points, title=None):
+def arc_deck(definition, arc, side, corner, netlist, points):
     starts = sweep_values(arc_start(arc, point) for point in points)
     ramps = sweep_values(point.ramp for point in points)
     loads = sweep_values(point.load for point in points)
     stops = sweep_values(arc_stop(arc, point) for point in points)
     side_text = " ".join(f"{pin}={bit}" for pin, bit in sorted(side.items())) or "none"
-    if title is None:
-        title = f"{definition.name} {arc.name} at {corner.name}, side {side_text}"
+    title = f"{definition.name} {arc.name} at {corner.name}, side {side_text}"
     lines = header(title, corner, netlist)
     first = points[0]
     lines += [f".param start={number(arc_start(arc, first))} ramp={number(first.ramp)} cload={number(first.load)}"]

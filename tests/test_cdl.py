@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from fakes import fake_tool
 from pindo.cdl import CdlError, parse_cdl, read_cdl
 from pindo.layout import devices
 
@@ -111,11 +112,7 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
 
 
 def fake_magic(tmp_path, monkeypatch, script):
-    fake = tmp_path / "bin" / "magic"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\n" + script)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    fake_tool(tmp_path, monkeypatch, "magic", script)
 
 
 def test_magic_that_writes_nothing_fails(tmp_path, monkeypatch):

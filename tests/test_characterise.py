@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from definitions import FOOTED, write_definition
+from fakes import fake_tool
 from pindo import tech
 from pindo.cell import read_definition
 from pindo.characterise import cell, deck
@@ -56,11 +57,7 @@ def ngspice():
 
 
 def fake_ngspice(tmp_path, monkeypatch, script):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\n" + script)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    fake_tool(tmp_path, monkeypatch, "ngspice", script)
 
 
 # ---------------------------------------------------------------------------

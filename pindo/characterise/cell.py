@@ -54,13 +54,10 @@ def arc_figures(arc, point, row, vdd, leakage_pw, where):
     }
 
 
-ARC_NAMES = deck.MEASURES
-
-
 def run_arc(definition, arc, side, corner, netlist, points, folder):
     text = deck.arc_deck(definition, arc, dict(side), corner, netlist, points)
     output = run_deck(text, folder)
-    return printed_rows(output, "point", ARC_NAMES, len(points), f"{definition.name} {arc.name}")
+    return printed_rows(output, "point", deck.MEASURES, len(points), f"{definition.name} {arc.name}")
 
 
 def leakage_of(leakage, levels):

@@ -12,7 +12,6 @@ from pathlib import Path
 from pindo import tech
 from pindo.cell import DefinitionError, read_definition
 from pindo.characterise.corners import CornerError, corner
-from pindo.views.verilog import verilog_expression
 
 COMMAND       = "python3 -m pindo.views.liberty"
 POWER_TEMPLATE = "POWER_7x7ds1"
@@ -126,10 +125,6 @@ def table_lines(kind, template, values, indent):
     return lines
 
 
-def liberty_expression(tree):
-    return verilog_expression(tree).replace("~", "!")
-
-
 def when_text(levels):
     return "&".join(pin if bit else f"!{pin}" for pin, bit in levels.items())
 
@@ -137,8 +132,8 @@ def when_text(levels):
 def cell_function(definition):
     """The domino abstraction: X follows the function while evaluating."""
     clock = " & ".join(definition.clocks)
-    function = liberty_expression(definition.function_tree)
-    if len(definition.inputs) > 1 and definition.function_tree[0] == "or":
+    function = definition.function.strip()
+    if definition.function_tree[0] == "or":
         function = f"({function})"
     return f"{clock} & {function}"
 
@@ -377,7 +372,6 @@ def read_library(text):
 
     def arguments():
         values = []
-        take("(")
         while True:
             token = take()
             if token == ")":
@@ -397,7 +391,6 @@ def read_library(text):
                 group.attributes[token] = unquote(take())
                 take(";")
             elif following == "(":
-                position_back()
                 values = arguments()
                 after = take()
                 if after == "{":
@@ -409,12 +402,9 @@ def read_library(text):
             else:
                 raise LibertyError(f"':' or '(' expected after {token}, {following!r} found")
 
-    def position_back():
-        nonlocal position
-        position -= 1
-
     if take() != "library":
         raise LibertyError("the file does not start with a library group")
+    take("(")
     library = Group("library", arguments())
     take("{")
     body(library)

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from pindo.cell import Definition, DefinitionError, expression_pins, parse_expression, read_definition
+from pindo.views.liberty import LibertyError, read_library, table_values
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 COMMAND    = "python3 -m pindo.views.verilog"
@@ -111,7 +112,6 @@ def nearest_index(values, target):
 
 
 def table_entry(group, where):
-    from pindo.views.liberty import table_values
     slews, loads, rows = table_values(group, where)
     return rows[SPECIFY_SLEW_INDEX][nearest_index(loads, SPECIFY_LOAD_PF)]
 
@@ -119,7 +119,6 @@ def table_entry(group, where):
 def liberty_delays(definition, library):
     """Path delays of one cell from a library read by pindo.views.liberty:
     (rise, fall) where both tables exist, one number for a rise-only arc."""
-    from pindo.views.liberty import LibertyError
     cell = library.one("cell", definition.name)
     output = cell.one("pin", definition.output)
     delays = {}
@@ -229,7 +228,6 @@ def main(argv=None):
     parser.add_argument("--liberty", help="typical-corner library that gives the specify delays")
     arguments = parser.parse_args(argv)
     try:
-        from pindo.views.liberty import LibertyError, read_library
         definition = read_definition(arguments.definition)
         if arguments.liberty:
             library = read_library(Path(arguments.liberty).read_text())

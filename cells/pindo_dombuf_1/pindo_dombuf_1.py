@@ -5,42 +5,72 @@
 from pindo import tech
 from pindo.layout import floorplan as fp
 
-WIDTH = 5.28
+WIDTH = 6.24
+
+# ---------------------------------------------------------------------------
+# finger widths, um
+# ---------------------------------------------------------------------------
+
+STACK_W      = 0.60
+PRECHARGE_W  = 0.38
+KEEPER_W     = 0.30
+INV_N_W      = 0.42
+INV_P_W      = 0.84
 
 # ---------------------------------------------------------------------------
 # floorplan, um
 # ---------------------------------------------------------------------------
 
-RING_LEFT    = 0.62
-RING_RIGHT   = 3.75
-ISLAND_LEFT  = RING_LEFT + fp.RING_WIDTH + fp.SIDE_ZONE
+# Both rings use the same five contact columns.  The stack is one island over
+# all five, while precharge and keeper are separate islands on columns 0-2 and
+# 3-4, because the keeper's narrow gate beside the wider precharge island
+# would break Gat.d.
 PITCH        = 0.51
-NMOS_Y       = fp.nmos_y(0.70)
-PMOS_Y       = fp.pmos_y(0.30)
-PBAR         = (PMOS_Y + 0.15 + tech.GAT_TO_ACT, PMOS_Y + 0.15 + tech.GAT_TO_ACT + 0.19)
+RING_LEFT    = 0.62
+ISLAND_LEFT  = round(RING_LEFT + fp.RING_WIDTH + fp.SIDE_ZONE, 3)
+ISLAND_RIGHT = round(ISLAND_LEFT + 4 * PITCH + 0.30, 3)
+RING_RIGHT   = round(ISLAND_RIGHT + fp.SIDE_ZONE + fp.RING_WIDTH, 3)
+COLUMNS      = [round(ISLAND_LEFT + 0.15 + index * PITCH, 3) for index in range(5)]
 
-PAD_LEFT     = ISLAND_LEFT - fp.PAD_INSET
-PAD_RIGHT    = ISLAND_LEFT + PITCH + 0.81 + fp.PAD_INSET + 0.02
+NMOS_Y       = fp.nmos_y(STACK_W)
+PRECHARGE_Y  = fp.pmos_y(PRECHARGE_W)
+KEEPER_Y     = fp.pmos_y(KEEPER_W)
+BAR_HEIGHT   = 0.19
+
+# foot strap over the stack, M1.b above the VSS and dyn columns
+FOOT_STRAP   = (1.19, 1.37)
+
+PAD_LEFT     = round(ISLAND_LEFT - fp.PAD_INSET, 3)
+PAD_RIGHT    = round(ISLAND_RIGHT + fp.PAD_INSET, 3)
 PAD_CLK_N    = 0.56
-PAD_A        = 1.29
-VIA_A        = 1.05
 PAD_P        = round(tech.VDD_RAIL[0] - tech.M1_SPACE - 0.145, 3)
+VIA_P        = 2.855
 
-INV_X        = 4.71
-INV_N_Y      = 0.70
-INV_P_Y      = 2.72
-INV_PAD      = (INV_X - 0.30, 1.75)
+# MP2's Activ keeps Act.b (0.21) from the n+ ring, which sets the cell width.
+INV_X        = round(RING_RIGHT + 0.21 + 0.66, 3)
+INV_N_Y      = fp.nmos_y(INV_N_W)
+INV_P_Y      = round(fp.PMOS_TOP - INV_P_W / 2, 3)
+INV_PAD      = (round(INV_X - PITCH, 3), 1.95)
 
 CLK_PIN      = (0.14, 0.40)
-A_PIN        = (3.86, 4.10)
+A_PIN        = (round(RING_RIGHT + 0.11, 3), round(RING_RIGHT + 0.35, 3))
+
+
+def bar_above(y, width):
+    """Poly bar over an island, Gat.d above its Activ."""
+    bottom = round(y + width / 2 + tech.GAT_TO_ACT, 3)
+    return bottom, round(bottom + BAR_HEIGHT, 3)
 
 
 def build(cell, devices):
-    c0 = ISLAND_LEFT + 0.405
-    c1 = c0 + PITCH
-    dyn_n = c1 + 0.255
-    dyn_p = c0 + 0.255
-    vdd_left, vdd_right = c0 - 0.255, c1 + 0.255
+    foot = COLUMNS[0], COLUMNS[2], COLUMNS[4]
+    vss = COLUMNS[1]
+    dyn_n = COLUMNS[3]
+    vdd = COLUMNS[0], COLUMNS[2], COLUMNS[4]
+    dyn_p = COLUMNS[1], COLUMNS[3]
+    clk_gate = COLUMNS[1] + PITCH / 2
+    a_gate = COLUMNS[2] + PITCH / 2
+    keeper_gate = COLUMNS[3] + PITCH / 2
 
     # ---------------------------------------------------------------- rings
     cell.nwell_recess(RING_LEFT - tech.NW_TO_PTIE, RING_RIGHT + tech.NW_TO_PTIE, fp.NWELL_RAISED)
@@ -48,69 +78,80 @@ def build(cell, devices):
     cell.pmos_ring(RING_LEFT, RING_RIGHT, fp.PRING_BOTTOM)
 
     # ------------------------------------------------------- evaluate stack
-    cell.place(devices["MN1"], c0, NMOS_Y)
-    cell.place(devices["MN0"], c1, NMOS_Y)
-    cell.m1(c0 - 0.385, 0.0, c0 - 0.125, NMOS_Y)
+    cell.place(devices["MN1"], COLUMNS[1], NMOS_Y)
+    cell.place(devices["MN0"], COLUMNS[3], NMOS_Y)
+    cell.m1(vss - 0.13, 0.0, vss + 0.13, NMOS_Y)
+    for x in foot:
+        cell.m1(x - 0.13, NMOS_Y, x + 0.13, FOOT_STRAP[1])
+    cell.m1(foot[0] - 0.13, FOOT_STRAP[0], foot[-1] + 0.13, FOOT_STRAP[1])
 
     # CLK under the stack, A over it
-    cell.poly(PAD_LEFT - 0.15, fp.NBAR_LOW[0], c0 + 0.065, fp.NBAR_LOW[1])
+    cell.poly(PAD_LEFT - 0.15, fp.NBAR_LOW[0], clk_gate + 0.065, fp.NBAR_LOW[1])
     cell.poly(PAD_LEFT - 0.15, fp.NBAR_LOW[0], PAD_LEFT + 0.15, PAD_CLK_N + 0.15)
     cell.gate_pad(PAD_LEFT, PAD_CLK_N)
     cell.m1(PAD_LEFT - 0.105, PAD_CLK_N - 0.145, PAD_LEFT + 0.105, PAD_CLK_N + 0.285)
 
-    cell.poly(c1 - 0.065, fp.NBAR_HIGH[0], PAD_RIGHT + 0.15, fp.NBAR_HIGH[1])
-    cell.gate_pad(PAD_RIGHT, PAD_A, via=False)
-    cell.m1(PAD_RIGHT - 0.105, VIA_A - 0.145, PAD_RIGHT + 0.30, PAD_A + 0.08)
-    cell.via1(PAD_RIGHT + 0.12, VIA_A)
+    a_bar = bar_above(NMOS_Y, STACK_W)
+    pad_a = round(sum(a_bar) / 2, 3)
+    cell.poly(a_gate - 0.065, a_bar[0], PAD_RIGHT + 0.15, a_bar[1])
+    cell.gate_pad(PAD_RIGHT, pad_a)
+    cell.m1(PAD_RIGHT - 0.105, pad_a - 0.285, PAD_RIGHT + 0.105, pad_a + 0.145)
 
     # ------------------------------------------------- precharge and keeper
-    cell.place(devices["MP0"], c0, PMOS_Y)
-    cell.place(devices["MP1"], c1, PMOS_Y)
+    cell.place(devices["MP0"], COLUMNS[1], PRECHARGE_Y)
+    cell.place(devices["MP1"], keeper_gate, KEEPER_Y)
     ring_m1 = fp.PRING_BOTTOM + fp.RING_WIDTH / 2 - tech.CNT_SIZE / 2
-    cell.m1(vdd_left - 0.13, ring_m1, vdd_left + 0.13, PMOS_Y)
-    cell.m1(vdd_right - 0.13, ring_m1, vdd_right + 0.13, PMOS_Y)
+    for x in vdd:
+        cell.m1(x - 0.13, ring_m1, x + 0.13, KEEPER_Y)
 
-    cell.poly(PAD_LEFT - 0.15, PBAR[0], c0 + 0.065, PBAR[1])
+    clk_bar = bar_above(PRECHARGE_Y, PRECHARGE_W)
+    cell.poly(PAD_LEFT - 0.15, clk_bar[0], clk_gate + 0.065, clk_bar[1])
+    cell.poly(PAD_LEFT - 0.15, PAD_P, PAD_LEFT + 0.15, clk_bar[1])
     cell.gate_pad(PAD_LEFT, PAD_P)
     cell.m1(PAD_LEFT - 0.11, 2.95, PAD_LEFT + 0.11, PAD_P + 0.145)
-    cell.poly(c1 - 0.065, PBAR[0], PAD_RIGHT + 0.15, PBAR[1])
+
+    keeper_bar = bar_above(KEEPER_Y, KEEPER_W)
+    cell.poly(keeper_gate - 0.065, keeper_bar[0], PAD_RIGHT + 0.15, keeper_bar[1])
     cell.gate_pad(PAD_RIGHT, PAD_P)
     cell.m1(PAD_RIGHT - 0.11, 2.95, PAD_RIGHT + 0.11, PAD_P + 0.145)
 
     # ------------------------------------------------------ output inverter
-    cell.place(devices["MN2"], INV_X, INV_N_Y)
+    # X sits on MP2's middle column, so MN2 takes the right-hand finger and
+    # leaves room for the A pin below MP2.
+    cell.place(devices["MN2"], INV_X + PITCH / 2, INV_N_Y)
     cell.place(devices["MP2"], INV_X, INV_P_Y)
-    cell.poly(INV_X - 0.065, INV_N_Y, INV_X + 0.065, INV_P_Y)
-    cell.poly(INV_X - 0.45, INV_PAD[1] - 0.15, INV_X + 0.065, INV_PAD[1] + 0.15)
+    left_gate, right_gate = INV_X - PITCH / 2, INV_X + PITCH / 2
+    cell.poly(right_gate - 0.065, INV_N_Y, right_gate + 0.065, INV_P_Y)
+    cell.poly(left_gate - 0.065, INV_PAD[1], left_gate + 0.065, INV_P_Y)
+    cell.poly(INV_PAD[0] - 0.15, INV_PAD[1] - 0.15, right_gate + 0.065, INV_PAD[1] + 0.15)
     cell.gate_pad(*INV_PAD)
     cell.m1(INV_PAD[0] - 0.105, INV_PAD[1] - 0.225, INV_PAD[0] + 0.105, INV_PAD[1] + 0.225)
-    cell.m1(INV_X - 0.415, 0.0, INV_X - 0.155, INV_N_Y)
-    cell.m1(INV_X - 0.385, INV_P_Y, INV_X - 0.125, 3.78)
-    x_out = (INV_X + 0.155, INV_X + 0.385)
+    cell.m1(INV_X + PITCH - 0.13, 0.0, INV_X + PITCH + 0.13, INV_N_Y)
+    for x in (INV_X - PITCH, INV_X + PITCH):
+        cell.m1(x - 0.13, INV_P_Y, x + 0.13, tech.ROW_HEIGHT)
 
     # ------------------------------------------------------------ dyn net
-    via_p = 2.855
     cell.via1(dyn_n, NMOS_Y)
-    cell.m1(dyn_p - 0.13, 2.70, dyn_p + 0.13, PMOS_Y)
-    cell.via1(dyn_p, via_p)
-    cell.m2_path([(dyn_n, NMOS_Y), (dyn_n, via_p), (dyn_p, via_p)])
+    for x in dyn_p:
+        cell.m1(x - 0.13, 2.70, x + 0.13, KEEPER_Y)
+        cell.via1(x, VIA_P)
+    cell.m2_path([(dyn_n, NMOS_Y), (dyn_n, VIA_P), (dyn_p[0], VIA_P)])
     cell.m2_path([(dyn_n, INV_PAD[1]), INV_PAD])
     cell.net_label("dyn", dyn_n, NMOS_Y)
 
     # ------------------------------------------------------------ pins
     cell.pin("CLK", CLK_PIN[0], 0.40, CLK_PIN[1], 3.38)
-    # A stops short of the dyn jumper at y = 1.75 to keep coupling onto dyn low
+    # A stops short of the dyn jumper to keep coupling onto dyn low
     cell.pin("A", A_PIN[0], 0.40, A_PIN[1], 1.45)
-    cell.pin("X", x_out[0], INV_N_Y - 0.08, x_out[1], INV_P_Y + 0.49)
+    cell.pin("X", INV_X - 0.13, INV_N_Y - 0.14, INV_X + 0.13, PAD_P + 0.145)
 
     clk = sum(CLK_PIN) / 2
     a = sum(A_PIN) / 2
-    x = sum(x_out) / 2
     cell.via1(clk, PAD_CLK_N)
     cell.via1(clk, PAD_P)
     cell.m2_path([(clk, PAD_CLK_N), (PAD_LEFT, PAD_CLK_N)])
     cell.m2_path([(clk, PAD_P), (PAD_LEFT, PAD_P)])
-    cell.via1(a, VIA_A)
-    cell.m2_path([(PAD_RIGHT + 0.12, VIA_A), (a, VIA_A)])
-    cell.via1(x, PAD_P)
-    cell.m2_path([(PAD_RIGHT, PAD_P), (x, PAD_P)])
+    cell.via1(a, pad_a)
+    cell.m2_path([(PAD_RIGHT, pad_a), (a, pad_a)])
+    cell.via1(INV_X, PAD_P)
+    cell.m2_path([(PAD_RIGHT, PAD_P), (INV_X, PAD_P)])

@@ -2,20 +2,22 @@
 # pindo_dombuf_1.py  placement and wiring of the footed domino buffer
 # ---------------------------------------------------------------------------
 
+import math
+
 from pindo import tech
 from pindo.layout import floorplan as fp
 
-WIDTH = 6.24
+WIDTH = 6.72
 
 # ---------------------------------------------------------------------------
 # finger widths, um
 # ---------------------------------------------------------------------------
 
-STACK_W      = 0.60
+STACK_W      = 0.70
 PRECHARGE_W  = 0.38
 KEEPER_W     = 0.30
-INV_N_W      = 0.42
-INV_P_W      = 0.84
+INV_N_W      = 0.55
+INV_P_W      = 1.10
 
 # ---------------------------------------------------------------------------
 # floorplan, um
@@ -37,20 +39,37 @@ PRECHARGE_Y  = fp.pmos_y(PRECHARGE_W)
 KEEPER_Y     = fp.pmos_y(KEEPER_W)
 BAR_HEIGHT   = 0.19
 
-# foot strap over the stack, M1.b above the VSS and dyn columns
-FOOT_STRAP   = (1.19, 1.37)
+# A full-height stack leaves no room for a Metal1 foot strap under the ring's
+# top bar, so foot is strapped on Metal2 below the dyn via, M2.b apart.
+M2_SPACE     = 0.21
+VIA_SPREAD   = round((tech.VIA1_SIZE + 2 * tech.VIA1_END_M2 + M2_SPACE) / 2, 3)
+FOOT_VIA     = round(NMOS_Y - VIA_SPREAD, 3)
+DYN_VIA      = round(NMOS_Y + VIA_SPREAD, 3)
 
 PAD_LEFT     = round(ISLAND_LEFT - fp.PAD_INSET, 3)
 PAD_RIGHT    = round(ISLAND_RIGHT + fp.PAD_INSET, 3)
 PAD_CLK_N    = 0.56
+# The A pad sits below the bar's centre to keep M1.b from the ring's top Metal1.
+RING_M1_LOW  = round(fp.NRING_TOP - fp.RING_WIDTH / 2 - tech.CNT_SIZE / 2, 3)
+PAD_A        = round(RING_M1_LOW - tech.M1_SPACE - 0.145, 3)
 PAD_P        = round(tech.VDD_RAIL[0] - tech.M1_SPACE - 0.145, 3)
 VIA_P        = 2.855
 
-# MP2's Activ keeps Act.b (0.21) from the n+ ring, which sets the cell width.
-INV_X        = round(RING_RIGHT + 0.21 + 0.66, 3)
+# MP2 reaches below the raised NWell edge, so its Activ keeps NW.c (0.31,
+# Euclidean) from the corner of the recess.  This sets the cell width.
+NW_ENC_PACT  = 0.31
+RECESS_RIGHT = round(RING_RIGHT + tech.NW_TO_PTIE, 3)
+INV_P_BOTTOM = round(fp.PMOS_TOP - INV_P_W, 3)
+INV_REACH    = math.sqrt(NW_ENC_PACT ** 2 - (INV_P_BOTTOM - fp.NWELL_RAISED) ** 2)
+INV_LEFT     = math.ceil((RECESS_RIGHT + INV_REACH) / 0.005 - 1e-6) * 0.005
+INV_X        = round(INV_LEFT + 0.66, 3)
 INV_N_Y      = fp.nmos_y(INV_N_W)
 INV_P_Y      = round(fp.PMOS_TOP - INV_P_W / 2, 3)
-INV_PAD      = (round(INV_X - PITCH, 3), 1.95)
+
+# The inverter pad sits under MP2's VDD column, M1.b below the column's Metal1,
+# which the generator stops 0.07 um inside the Activ.
+INV_PAD      = (round(INV_X - PITCH, 3),
+                round(INV_P_BOTTOM + 0.07 - tech.M1_SPACE - 0.145, 3))
 
 CLK_PIN      = (0.14, 0.40)
 A_PIN        = (round(RING_RIGHT + 0.11, 3), round(RING_RIGHT + 0.35, 3))
@@ -82,8 +101,8 @@ def build(cell, devices):
     cell.place(devices["MN0"], COLUMNS[3], NMOS_Y)
     cell.m1(vss - 0.13, 0.0, vss + 0.13, NMOS_Y)
     for x in foot:
-        cell.m1(x - 0.13, NMOS_Y, x + 0.13, FOOT_STRAP[1])
-    cell.m1(foot[0] - 0.13, FOOT_STRAP[0], foot[-1] + 0.13, FOOT_STRAP[1])
+        cell.via1(x, FOOT_VIA)
+    cell.m2_path([(foot[0], FOOT_VIA), (foot[-1], FOOT_VIA)])
 
     # CLK under the stack, A over it
     cell.poly(PAD_LEFT - 0.15, fp.NBAR_LOW[0], clk_gate + 0.065, fp.NBAR_LOW[1])
@@ -92,10 +111,9 @@ def build(cell, devices):
     cell.m1(PAD_LEFT - 0.105, PAD_CLK_N - 0.145, PAD_LEFT + 0.105, PAD_CLK_N + 0.285)
 
     a_bar = bar_above(NMOS_Y, STACK_W)
-    pad_a = round(sum(a_bar) / 2, 3)
     cell.poly(a_gate - 0.065, a_bar[0], PAD_RIGHT + 0.15, a_bar[1])
-    cell.gate_pad(PAD_RIGHT, pad_a)
-    cell.m1(PAD_RIGHT - 0.105, pad_a - 0.285, PAD_RIGHT + 0.105, pad_a + 0.145)
+    cell.gate_pad(PAD_RIGHT, PAD_A)
+    cell.m1(PAD_RIGHT - 0.105, PAD_A - 0.285, PAD_RIGHT + 0.105, PAD_A + 0.145)
 
     # ------------------------------------------------- precharge and keeper
     cell.place(devices["MP0"], COLUMNS[1], PRECHARGE_Y)
@@ -125,17 +143,17 @@ def build(cell, devices):
     cell.poly(left_gate - 0.065, INV_PAD[1], left_gate + 0.065, INV_P_Y)
     cell.poly(INV_PAD[0] - 0.15, INV_PAD[1] - 0.15, right_gate + 0.065, INV_PAD[1] + 0.15)
     cell.gate_pad(*INV_PAD)
-    cell.m1(INV_PAD[0] - 0.105, INV_PAD[1] - 0.225, INV_PAD[0] + 0.105, INV_PAD[1] + 0.225)
+    cell.m1(INV_PAD[0] - 0.105, INV_PAD[1] - 0.305, INV_PAD[0] + 0.105, INV_PAD[1] + 0.145)
     cell.m1(INV_X + PITCH - 0.13, 0.0, INV_X + PITCH + 0.13, INV_N_Y)
     for x in (INV_X - PITCH, INV_X + PITCH):
         cell.m1(x - 0.13, INV_P_Y, x + 0.13, tech.ROW_HEIGHT)
 
     # ------------------------------------------------------------ dyn net
-    cell.via1(dyn_n, NMOS_Y)
+    cell.via1(dyn_n, DYN_VIA)
     for x in dyn_p:
         cell.m1(x - 0.13, 2.70, x + 0.13, KEEPER_Y)
         cell.via1(x, VIA_P)
-    cell.m2_path([(dyn_n, NMOS_Y), (dyn_n, VIA_P), (dyn_p[0], VIA_P)])
+    cell.m2_path([(dyn_n, DYN_VIA), (dyn_n, VIA_P), (dyn_p[0], VIA_P)])
     cell.m2_path([(dyn_n, INV_PAD[1]), INV_PAD])
     cell.net_label("dyn", dyn_n, NMOS_Y)
 
@@ -151,7 +169,7 @@ def build(cell, devices):
     cell.via1(clk, PAD_P)
     cell.m2_path([(clk, PAD_CLK_N), (PAD_LEFT, PAD_CLK_N)])
     cell.m2_path([(clk, PAD_P), (PAD_LEFT, PAD_P)])
-    cell.via1(a, pad_a)
-    cell.m2_path([(PAD_RIGHT, pad_a), (a, pad_a)])
+    cell.via1(a, PAD_A)
+    cell.m2_path([(PAD_RIGHT, PAD_A), (a, PAD_A)])
     cell.via1(INV_X, PAD_P)
     cell.m2_path([(PAD_RIGHT, PAD_P), (INV_X, PAD_P)])

@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 BUILD   := build
 CELLS   := pindo_dombuf_1
+KIT_CELLS := sg13g2_buf_1 sg13g2_or2_1 sg13g2_a21o_1
 
 CORNERS := tt ss
 LIBNAME_tt := pindo_tt_1p20V_25C
@@ -14,6 +15,7 @@ TYPICAL := $(BUILD)/lib/$(LIBNAME_tt).lib
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF       := $(CELLS:%=$(BUILD)/lef/%.lef)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY   := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBNAME_$(corner)).lib)
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
@@ -21,13 +23,13 @@ CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/cell.py
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views check test signoff clean
+.PHONY: all build views check test own-benches signoff kit-table clean
 .SECONDARY:
 .SECONDEXPANSION:
 
 all: views
 
-build: $(GDS) $(LEF) $(LIBERTY) $(VERILOG)
+build: $(GDS) $(LEF) $(LIBERTY) $(VERILOG) $(KIT_EXTRACTED)
 
 # ---------------------------------------------------------------------------
 # layout, one run folder per cell
@@ -52,6 +54,10 @@ $(BUILD)/verilog/%.v: cells/%/definition.toml $(TYPICAL) pindo/views/verilog.py 
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl signoff/pindo.toml
 	signoff extract signoff/pindo.toml $*
+
+# kit cells for the kit table's cross-check, from the kit's own layout
+$(BUILD)/extracted/sg13g2_%.spice: signoff/pindo.toml
+	signoff extract signoff/pindo.toml sg13g2_$*
 
 define corner_rules
 $(BUILD)/char/$(1)/%.json: $(BUILD)/extracted/%.spice cells/$$$$*/definition.toml $(CHARACTERISER)
@@ -79,10 +85,20 @@ views: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# hold at the fast-hot corner, which signoff does not hold (design review, R8)
+own-benches: build
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m pindo.benches hold $$cell --corner fh --build $(BUILD) \
+	    --limits signoff/pindo.limits.toml || exit 1; \
+	done
+
 signoff: build
 	signoff run signoff/pindo.toml
 
-check: build test signoff
+kit-table:
+	$(PYTHON) -m pindo.benches.kit_table $(BUILD)/signoff/pindo/report.json
+
+check: build test own-benches signoff kit-table
 
 clean:
 	rm -rf $(BUILD)

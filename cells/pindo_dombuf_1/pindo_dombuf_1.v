@@ -31,8 +31,8 @@ module pindo_dombuf_1 (X, A, CLK);
   buf (X, state);
 
   specify
-    (A => X) = 0.066;
-    (CLK => X) = (0.070, 0.124);
+    (A => X) = 0.047;
+    (CLK => X) = (0.053, 0.093);
   endspecify
 
 endmodule

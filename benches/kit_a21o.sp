@@ -1,0 +1,33 @@
+* kit_a21o  sg13g2_a21o_1, 10 fF load, 40 ps input slews, through B1 and through A1
+
+* ---------------------------------------------------------------------------
+* supplies and stimulus
+* ---------------------------------------------------------------------------
+
+* B1 pulses with A1 and A2 low, then A1 pulses with A2 high
+.param ramp=66.67p
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+VB1 B1 0 PWL(0 0 1n 0 {1n+ramp} {vdd} 3n {vdd} {3n+ramp} 0)
+VA2 A2 0 PWL(0 0 4n 0 {4n+ramp} {vdd})
+VA1 A1 0 PWL(0 0 5n 0 {5n+ramp} {vdd} 7n {vdd} {7n+ramp} 0)
+
+* ---------------------------------------------------------------------------
+* kit cell
+* ---------------------------------------------------------------------------
+
+XKIT XK A1 A2 B1 VDD VSS sg13g2_a21o_1
+CKIT XK 0 10f
+
+* ---------------------------------------------------------------------------
+* 50% delays in ps, the slower input for each edge
+* ---------------------------------------------------------------------------
+
+.tran 1p 9n 0 1p
+.meas tran b1_rise_s trig v(B1) val='vdd/2' rise=1 targ v(XK) val='vdd/2' rise=1
+.meas tran b1_fall_s trig v(B1) val='vdd/2' fall=1 targ v(XK) val='vdd/2' fall=1
+.meas tran a1_rise_s trig v(A1) val='vdd/2' rise=1 targ v(XK) val='vdd/2' rise=2
+.meas tran a1_fall_s trig v(A1) val='vdd/2' fall=1 targ v(XK) val='vdd/2' fall=2
+.meas tran rise_ps param='max(b1_rise_s,a1_rise_s)*1e12'
+.meas tran fall_ps param='max(b1_fall_s,a1_fall_s)*1e12'
+.end

@@ -1,0 +1,31 @@
+* kit_or2  sg13g2_or2_1, 10 fF load, 40 ps input slews, through A and through B
+
+* ---------------------------------------------------------------------------
+* supplies and stimulus
+* ---------------------------------------------------------------------------
+
+.param ramp=66.67p
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+VA A 0 PWL(0 0 1n 0 {1n+ramp} {vdd} 3n {vdd} {3n+ramp} 0)
+VB B 0 PWL(0 0 5n 0 {5n+ramp} {vdd} 7n {vdd} {7n+ramp} 0)
+
+* ---------------------------------------------------------------------------
+* kit cell
+* ---------------------------------------------------------------------------
+
+XKIT XK A B VDD VSS sg13g2_or2_1
+CKIT XK 0 10f
+
+* ---------------------------------------------------------------------------
+* 50% delays in ps, the slower input for each edge
+* ---------------------------------------------------------------------------
+
+.tran 1p 9n 0 1p
+.meas tran a_rise_s trig v(A) val='vdd/2' rise=1 targ v(XK) val='vdd/2' rise=1
+.meas tran a_fall_s trig v(A) val='vdd/2' fall=1 targ v(XK) val='vdd/2' fall=1
+.meas tran b_rise_s trig v(B) val='vdd/2' rise=1 targ v(XK) val='vdd/2' rise=2
+.meas tran b_fall_s trig v(B) val='vdd/2' fall=1 targ v(XK) val='vdd/2' fall=2
+.meas tran rise_ps param='max(a_rise_s,b_rise_s)*1e12'
+.meas tran fall_ps param='max(a_fall_s,b_fall_s)*1e12'
+.end

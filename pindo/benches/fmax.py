@@ -1,0 +1,315 @@
+# ---------------------------------------------------------------------------
+# fmax.py  highest clock rate at which evaluate and precharge both complete
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from pindo import tech
+from pindo.benches.setting import BenchError
+from pindo.benches.waves import WRDATA_SETUP, crossings, read_waves, value_at, wrdata_command
+from pindo.characterise.arcs import evaluate, input_vectors
+from pindo.characterise.ngspice import run_deck
+
+# the pindo specification, section 5.3
+LOW_GHZ       = 0.1
+HIGH_GHZ      = 10.0
+STEPS         = 12
+LOAD_F        = 10e-15
+SLEW_S        = 40e-12      # 20 to 80%, as the kit's Liberty measures slews
+EVALUATE_PCT  = 90          # X rises to this share of VDD in the evaluate window
+DYN_PCT       = 90          # dyn rises to this share in the precharge window
+LOW_PCT       = 10          # and X falls to this one
+CYCLES        = 3           # evaluate and precharge windows judged at each rate
+TIME_STEP     = 1e-12
+MAX_STEP      = 1e-12       # as the characteriser's arc decks
+
+WAVE_FILE = "waves.txt"
+
+
+def ramp_s():
+    return SLEW_S * 100 / (tech.SLEW_HIGH_PCT - tech.SLEW_LOW_PCT)
+
+
+# ---------------------------------------------------------------------------
+# input vectors: each least set of high inputs that makes the function true
+# ---------------------------------------------------------------------------
+
+def least_true_vectors(definition):
+    """The vectors whose high inputs make the function true while no vector
+    with fewer of them does: one per branch of the pull-down network, each
+    evaluating through that branch alone."""
+    tree = definition.function_tree
+    true = [levels for levels in input_vectors(list(definition.inputs)) if evaluate(tree, levels)]
+    highs = [frozenset(pin for pin, bit in levels.items() if bit) for levels in true]
+    least = [levels for levels, high in zip(true, highs) if not any(other < high for other in highs)]
+    if not least:
+        raise BenchError(f"{definition.name}: the function {definition.function} is never true")
+    return least
+
+
+# ---------------------------------------------------------------------------
+# deck at one rate
+# ---------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def clock_wave(period):
+    """A 50% clock that starts low for half a period, so that the first
+    window after the operating point is an evaluate window."""
+    ramp = ramp_s()
+    width = period / 2 - ramp
+    if width <= 0:
+        return None
+    return f"PULSE(0 {{vdd}} {number(period / 2)} {number(ramp)} {number(ramp)} {number(width)} {number(period)})"
+
+
+def stop_time(period):
+    # the clock's rise after the last precharge window, past its 50% point
+    return period / 2 + CYCLES * period + ramp_s()
+
+
+def fmax_deck(definition, setting, ghz, vector):
+    period = 1e-9 / ghz
+    wave = clock_wave(period)
+    if wave is None:
+        raise BenchError(f"{ghz:.4g} GHz: a half period is shorter than the clock's edge")
+    clock = definition.clocks[0]
+    high = ", ".join(pin for pin in definition.inputs if vector[pin]) or "none"
+    lines = setting.deck_head(f"{definition.name} fmax at {setting.corner}, {ghz:.6g} GHz, high {high}")
+    lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    for pin in definition.clocks:
+        lines.append(f"V{pin} {pin} 0 {wave}")
+    for pin in definition.inputs:
+        # a high input is a domino input: it rises with CLK and falls in precharge
+        lines.append(f"V{pin} {pin} 0 {wave if vector[pin] else '0'}")
+    lines += [f"CLOAD {definition.output} 0 {number(LOAD_F)}"]
+    lines += [f"XDUT {' '.join(definition.ports)} {definition.name}"]
+    lines += [".control", "set num_threads=1", *WRDATA_SETUP,
+              f"tran {number(TIME_STEP)} {number(stop_time(period))} 0 {number(MAX_STEP)}",
+              wrdata_command(WAVE_FILE, [clock, definition.output, "xdut.dyn"]),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# windows
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Window:
+    kind: str            # evaluate or precharge
+    index: int
+    start: float
+    stop: float
+    used: dict           # what -> seconds from the window's start, None where not reached
+
+    @property
+    def passed(self):
+        return all(value is not None for value in self.used.values())
+
+    @property
+    def worst(self):
+        """The part that took longest, failures first, with its time."""
+        failed = [what for what, value in self.used.items() if value is None]
+        if failed:
+            return failed[0], None
+        what = max(self.used, key=lambda key: self.used[key])
+        return what, self.used[what]
+
+
+def reached(times, values, level, sense, start, stop):
+    """Seconds from start to the last crossing inside the window, if the
+    wave is still past the level at its end; None otherwise. A wave that
+    crosses, falls back and crosses again is timed from its last crossing."""
+    inside = [when for when in crossings(times, values, level, sense) if start < when <= stop]
+    if not inside:
+        return None
+    end = value_at(times, values, stop)
+    held = end >= level if sense == "rise" else end <= level
+    return inside[-1] - start if held else None
+
+
+def clock_windows(waves, clock, vdd):
+    times, wave = waves.times, waves[clock]
+    rises = crossings(times, wave, vdd / 2, "rise")
+    falls = crossings(times, wave, vdd / 2, "fall")
+    if len(rises) != CYCLES + 1 or len(falls) != CYCLES:
+        raise BenchError(f"{clock} crosses VDD/2 {len(rises)} times rising and {len(falls)} times "
+                         f"falling, {CYCLES + 1} and {CYCLES} expected")
+    for k in range(CYCLES):
+        if not rises[k] < falls[k] < rises[k + 1]:
+            raise BenchError(f"{clock} edges out of order in cycle {k}")
+    evaluate_windows = [(rises[k], falls[k]) for k in range(CYCLES)]
+    precharge_windows = [(falls[k], rises[k + 1]) for k in range(CYCLES)]
+    return evaluate_windows, precharge_windows
+
+
+def judge_windows(waves, clock, output, vdd):
+    times = waves.times
+    x, dyn = waves[output], waves["xdut.dyn"]
+    evaluate_windows, precharge_windows = clock_windows(waves, clock, vdd)
+    windows = []
+    for k, (start, stop) in enumerate(evaluate_windows):
+        used = {"X": reached(times, x, vdd * EVALUATE_PCT / 100, "rise", start, stop)}
+        windows.append(Window("evaluate", k, start, stop, used))
+    for k, (start, stop) in enumerate(precharge_windows):
+        used = {"dyn": reached(times, dyn, vdd * DYN_PCT / 100, "rise", start, stop),
+                "X": reached(times, x, vdd * LOW_PCT / 100, "fall", start, stop)}
+        windows.append(Window("precharge", k, start, stop, used))
+    return windows
+
+
+def delays(waves, clock, output, vdd):
+    """50% delays in every cycle: CLK rising to X rising (evaluate) and CLK
+    falling to X falling (precharge), the worst of the cycles for each."""
+    evaluate_windows, precharge_windows = clock_windows(waves, clock, vdd)
+    times, x = waves.times, waves[output]
+    found = {}
+    for name, windows, sense in (("evaluate", evaluate_windows, "rise"),
+                                 ("precharge", precharge_windows, "fall")):
+        values = []
+        for start, stop in windows:
+            used = reached(times, x, vdd / 2, sense, start, stop)
+            if used is None:
+                raise BenchError(f"X does not cross VDD/2 in the {name} window at {start:.4g} s")
+            values.append(used)
+        found[name] = max(values)
+    return found
+
+
+# ---------------------------------------------------------------------------
+# trials and the search
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Trial:
+    ghz: float
+    windows: list = field(default_factory=list)
+    note: str = ""       # why a rate failed without a run
+
+    @property
+    def passed(self):
+        return not self.note and bool(self.windows) and all(window.passed for window in self.windows)
+
+    def worst(self, kind):
+        """The window of this kind that took longest and the part that set
+        it, with its time in seconds; a failed window first, with None."""
+        windows = [window for window in self.windows if window.kind == kind]
+        if not windows:
+            raise BenchError(f"{self.ghz:.4g} GHz: no {kind} window judged")
+        for window in windows:
+            if not window.passed:
+                return window, window.worst[0], None
+        chosen = max(windows, key=lambda window: window.worst[1])
+        return chosen, chosen.worst[0], chosen.worst[1]
+
+    def failed_kinds(self):
+        """Each failed window kind with its parts, in the order evaluate,
+        precharge: for example 'precharge (X)'."""
+        found = []
+        for kind in ("evaluate", "precharge"):
+            parts = []
+            for window in self.windows:
+                if window.kind == kind:
+                    parts += [what for what, used in window.used.items() if used is None and what not in parts]
+            if parts:
+                found.append(f"{kind} ({', '.join(parts)})")
+        return found
+
+
+def bisect(judge, low=LOW_GHZ, high=HIGH_GHZ, steps=STEPS):
+    """A fixed count of bisection steps between low and high. judge(ghz)
+    returns a Trial. The low bound must pass; the result is the highest rate
+    that passed and the lowest that failed (None if none failed)."""
+    if not 0 < low < high:
+        raise BenchError(f"search bounds {low} to {high} GHz are not increasing and positive")
+    first = judge(low)
+    if not first.passed:
+        raise BenchError(f"the cell fails at {low} GHz, the bottom of the search "
+                         f"({', '.join(first.failed_kinds()) or first.note})")
+    passing, failing = first, None
+    top = high
+    for _ in range(steps):
+        trial = judge((passing.ghz + top) / 2)
+        if trial.passed:
+            passing = trial
+        else:
+            failing, top = trial, trial.ghz
+    return first, passing, failing
+
+
+def run_trial(definition, setting, ghz, vector, label):
+    folder = setting.folder / f"{label}_{ghz:.6f}GHz"
+    try:
+        text = fmax_deck(definition, setting, ghz, vector)
+    except BenchError as error:
+        return Trial(ghz, note=str(error))
+    run_deck(text, folder)
+    path = folder / WAVE_FILE
+    if not path.is_file():
+        raise BenchError(f"{path}: ngspice wrote no waveform")
+    waves = read_waves(path.read_text(), [definition.clocks[0], definition.output, "xdut.dyn"], str(path))
+    trial = Trial(ghz, judge_windows(waves, definition.clocks[0], definition.output, setting.vdd))
+    trial.waves = waves
+    return trial
+
+
+def vector_label(definition, vector):
+    return "_".join(pin for pin in definition.inputs if vector[pin])
+
+
+def search(definition, setting, vector):
+    label = vector_label(definition, vector)
+    return bisect(lambda ghz: run_trial(definition, setting, ghz, vector, label))
+
+
+def run(definition, setting):
+    """The search for every least true vector; the vector with the lowest
+    rate sets the cell's fmax."""
+    if not definition.footed or len(definition.clocks) != 1:
+        raise BenchError(f"{definition.name}: the fmax bench is defined for footed cells with one clock")
+    results = []
+    for vector in least_true_vectors(definition):
+        first, passing, failing = search(definition, setting, vector)
+        settled = delays(first.waves, definition.clocks[0], definition.output, setting.vdd)
+        results.append({"vector": vector, "first": first, "passing": passing,
+                        "failing": failing, "delays": settled})
+    return results
+
+
+def lowest(results):
+    """The result with the lowest rate; the first of equal ones."""
+    chosen = results[0]
+    for result in results[1:]:
+        if result["passing"].ghz < chosen["passing"].ghz:
+            chosen = result
+    return chosen
+
+
+def report(definition, results):
+    """Figures as 'name = value' for signoff, and text lines without '='."""
+    worst = lowest(results)
+    passing, failing = worst["passing"], worst["failing"]
+    _, _, evaluate_s = passing.worst("evaluate")
+    dyn_s = max(w.used["dyn"] for w in passing.windows if w.kind == "precharge")
+    x_s = max(w.used["X"] for w in passing.windows if w.kind == "precharge")
+    lines = [f"ghz = {passing.ghz:.4f}",
+             f"evaluate_ps = {evaluate_s * 1e12:.1f}",
+             f"precharge_dyn_ps = {dyn_s * 1e12:.1f}",
+             f"precharge_x_ps = {x_s * 1e12:.1f}",
+             f"evaluate_delay_ps = {worst['delays']['evaluate'] * 1e12:.1f}",
+             f"precharge_delay_ps = {worst['delays']['precharge'] * 1e12:.1f}",
+             f"step_ghz = {(HIGH_GHZ - LOW_GHZ) / 2 ** STEPS:.4f}"]
+    for result in results:
+        high = ", ".join(pin for pin in definition.inputs if result["vector"][pin])
+        fail = result["failing"]
+        if fail is None:
+            limit = f"no window failed up to {HIGH_GHZ} GHz"
+        elif fail.note:
+            limit = fail.note
+        else:
+            limit = f"the {' and '.join(fail.failed_kinds())} window fails at {fail.ghz:.4f} GHz"
+        lines.append(f"# high {high}: fmax {result['passing'].ghz:.4f} GHz; {limit}")
+    return lines

@@ -1,0 +1,5 @@
+[[spec]]
+name    = "hold_low_dombuf"
+figure  = "hold_dombuf.x_peak_pct"
+max     = "10"
+unit    = "% of VDD"

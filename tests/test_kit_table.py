@@ -1,0 +1,266 @@
+# ---------------------------------------------------------------------------
+# test_kit_table.py  kit table, plain deck runs and the kit-delay check
+# ---------------------------------------------------------------------------
+
+import bisect
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from definitions import FOOTED, write_definition
+from pindo import tech
+from pindo.benches import kit_table, plain, setting
+from pindo.benches.kit_table import read_figures, render, table_rows
+from pindo.benches.setting import BenchError, Setting
+from pindo.views.liberty import read_library, table_values
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES      = REPOSITORY / "tests" / "cases" / "benches"
+REPORT     = CASES / "report.json"
+KIT_OR2    = REPOSITORY / "benches" / "kit_or2.sp"
+OR2_SPICE  = REPOSITORY / "build" / "extracted" / "sg13g2_or2_1.spice"
+KIT_TYP    = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+SLEW_NS    = 0.04
+LOAD_PF    = 0.01
+TOLERANCE  = 0.15
+
+
+@pytest.fixture(scope="module")
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH; the kit-delay check needs it")
+    spiceinit = tech.ngspice_dir() / ".spiceinit"
+    if not spiceinit.is_file():
+        pytest.fail(f"{spiceinit} not found; the kit-delay check needs the PDK's ngspice setup")
+
+
+def built_cells(tmp_path, *names):
+    for name in names:
+        folder = tmp_path / "cells" / name
+        folder.mkdir(parents=True)
+        write_definition(folder, FOOTED, name=name)
+    return tmp_path / "cells"
+
+
+# ---------------------------------------------------------------------------
+# signoff report
+# ---------------------------------------------------------------------------
+
+def test_read_figures_keeps_spec_rows():
+    figures = read_figures(REPORT)
+    assert figures["kit_or2_rise_tt"] == 87.033
+    assert figures["kit_or2_fall_tt"] == 121.133
+    assert figures["fmax_dombuf_tt"] == 1.8499
+    assert "drc.pindo_dombuf_1" not in figures
+    assert len(figures) == 18
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nothing.json", "nothing.json not found \\(signoff run writes it\\)"),
+    ("truncated.json", "truncated.json: not valid JSON"),
+    ("no_figures.json", "no_figures.json: no figures section"),
+    ("figures_list.json", "figures_list.json: no figures section"),
+    ("string_figure.json", "figure spec.kit_or2_rise_tt is '87.033', not a number"),
+    ("nan_figure.json", "figure spec.kit_or2_rise_tt is nan, not a number"),
+])
+def test_bad_report_fails(case, message):
+    with pytest.raises(BenchError, match=message):
+        read_figures(CASES / case)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[]", "no figures section"),
+    ('{"figures": {"spec.kit_or2_rise_tt": true}}', "is True, not a number"),
+    ('{"figures": {"spec.kit_or2_rise_tt": null}}', "is None, not a number"),
+    ('{"figures": {"spec.kit_or2_rise_tt": Infinity}}', "is inf, not a number"),
+])
+def test_report_of_the_wrong_shape_fails(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        read_figures(path)
+
+
+# ---------------------------------------------------------------------------
+# table
+# ---------------------------------------------------------------------------
+
+def test_table_of_the_built_buffer():
+    lines = table_rows(read_figures(REPORT), {"pindo_dombuf_1"})
+    assert lines[0] == ["sg13g2_buf_1", "tt", "82.0", "81.9", "pindo_dombuf_1", "113.2", "184.1", "1.850"]
+    assert lines[1] == ["sg13g2_buf_1", "ss", "122.1", "122.5", "pindo_dombuf_1", "172.8", "297.3", "1.127"]
+    assert lines[2] == ["sg13g2_or2_1", "tt", "87.0", "121.1", "pindo_domor2_1", "not built", "", ""]
+    assert lines[3] == ["sg13g2_or2_1", "ss", "130.3", "187.1", "pindo_domor2_1", "not built", "", ""]
+    assert [line[4] for line in lines[4:]] == ["pindo_domao21_1", "pindo_domao21u_1"] * 2
+    assert [line[5] for line in lines[4:]] == ["not built"] * 4
+
+
+def test_built_cell_without_its_figure_fails():
+    with pytest.raises(BenchError, match="the report has no figure for row evaluate_delay_domor2_tt"):
+        table_rows(read_figures(REPORT), {"pindo_dombuf_1", "pindo_domor2_1"})
+
+
+def test_missing_kit_figure_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(REPORT.read_text().replace('"spec.kit_or2_fall_ss"', '"spec.kit_or2_fall_ff"'))
+    with pytest.raises(BenchError, match="no figure for row kit_or2_fall_ss"):
+        table_rows(read_figures(path), {"pindo_dombuf_1"})
+
+
+def test_render_aligns_columns():
+    text = render([["sg13g2_or2_1", "tt", "87.0", "121.1", "pindo_domor2_1", "not built", "", ""]])
+    heading, rule, line = text.splitlines()
+    assert heading.startswith("Kit cell      Corner  Rise ps  Fall ps  pindo cell      ")
+    assert rule.startswith("------------  ------  ")
+    assert line == "sg13g2_or2_1  tt      87.0     121.1    pindo_domor2_1  not built"
+
+
+# ---------------------------------------------------------------------------
+# kit table command
+# ---------------------------------------------------------------------------
+
+def test_kit_table_command_prints_the_table(tmp_path, capsys):
+    cells = built_cells(tmp_path, "pindo_dombuf_1")
+    assert kit_table.main([str(REPORT), "--cells", str(cells)]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert output[0].startswith("Kit cell")
+    assert output[2].split() == ["sg13g2_buf_1", "tt", "82.0", "81.9", "pindo_dombuf_1", "113.2", "184.1", "1.850"]
+
+
+def test_kit_table_command_on_a_missing_report_fails(tmp_path):
+    missing = tmp_path / "signoff" / "pindo" / "report.json"
+    environment = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    result = subprocess.run([sys.executable, "-m", "pindo.benches.kit_table", str(missing)],
+                            cwd=REPOSITORY, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"error: kit table: {missing} not found" in result.stderr
+
+
+def test_kit_table_command_with_a_missing_figure_fails(tmp_path, capsys):
+    cells = built_cells(tmp_path, "pindo_dombuf_1", "pindo_domor2_1")
+    assert kit_table.main([str(REPORT), "--cells", str(cells)]) == 1
+    assert "no figure for row evaluate_delay_domor2_tt" in capsys.readouterr().err
+
+
+def test_kit_table_command_without_cells_fails(tmp_path):
+    assert kit_table.main([str(REPORT), "--cells", str(tmp_path / "nothing")]) != 0
+
+
+# ---------------------------------------------------------------------------
+# plain decks
+# ---------------------------------------------------------------------------
+
+def plain_setting(tmp_path):
+    header = (".lib cornerMOSlv.lib mos_tt", ".temp 25", ".param vdd=1.2")
+    return Setting("tt", 1.2, header, tmp_path / "unused.spice", tmp_path / "run")
+
+
+def test_plain_deck_order(tmp_path):
+    netlist = tmp_path / "sg13g2_or2_1.spice"
+    netlist.write_text(".subckt sg13g2_or2_1 X A B VDD VSS\n.ends\n")
+    lines = plain.plain_deck(KIT_OR2, plain_setting(tmp_path), [netlist]).splitlines()
+    title = KIT_OR2.read_text().splitlines()
+    assert lines[0] == title[0]
+    assert lines[1:4] == list(plain_setting(tmp_path).header)
+    assert lines[4] == f".include {netlist.resolve()}"
+    assert lines[5:] == title[1:]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "the first line is not a title"),
+    (".tran 1p 9n\n.end\n", "the first line is not a title"),
+])
+def test_plain_deck_without_a_title_fails(tmp_path, text, message):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        plain.plain_deck(path, plain_setting(tmp_path), [])
+
+
+def test_plain_deck_with_missing_files_fails(tmp_path):
+    with pytest.raises(BenchError, match="nothing.sp not found"):
+        plain.plain_deck(tmp_path / "nothing.sp", plain_setting(tmp_path), [])
+    with pytest.raises(BenchError, match="nothing.spice not found"):
+        plain.plain_deck(KIT_OR2, plain_setting(tmp_path), [tmp_path / "nothing.spice"])
+
+
+def test_measured_values():
+    output = "Circuit: * kit_or2\nrise_ps             =  8.703300e+01\n  fall_ps = 1.211330e+02 \nb_rise_s = 8.8e-11\n"
+    assert plain.measured(output, ["rise_ps", "fall_ps"], "kit_or2") == {"rise_ps": 87.033, "fall_ps": 121.133}
+
+
+@pytest.mark.parametrize("output, error, message", [
+    ("rise_ps = 87\n", BenchError, "kit_or2: fall_ps not printed"),
+    ("", BenchError, "rise_ps, fall_ps not printed"),
+    ("rise_ps = 87\nfall_ps = 121\nrise_ps = 88\n", BenchError, "rise_ps printed twice"),
+    ("rise_ps = 87\nfall_ps = failed\n", BenchError, "kit_or2, fall_ps: 'failed' is not a number"),
+    ("rise_ps = nan\nfall_ps = 121\n", BenchError, "'nan' is not finite"),
+])
+def test_bad_measures_fail(output, error, message):
+    with pytest.raises(error, match=message):
+        plain.measured(output, ["rise_ps", "fall_ps"], "kit_or2")
+
+
+# ---------------------------------------------------------------------------
+# kit delays against the kit's own Liberty
+# ---------------------------------------------------------------------------
+
+def bilinear(index_1, index_2, rows, first, second):
+    i = min(max(bisect.bisect_left(index_1, first), 1), len(index_1) - 1)
+    j = min(max(bisect.bisect_left(index_2, second), 1), len(index_2) - 1)
+    u = (first - index_1[i - 1]) / (index_1[i] - index_1[i - 1])
+    v = (second - index_2[j - 1]) / (index_2[j] - index_2[j - 1])
+    near = rows[i - 1][j - 1] + v * (rows[i - 1][j] - rows[i - 1][j - 1])
+    far = rows[i][j - 1] + v * (rows[i][j] - rows[i][j - 1])
+    return near + u * (far - near)
+
+
+def test_bilinear_on_a_plane():
+    rows = [[1.0 + 2.0 * a + 3.0 * b for b in (0.0, 1.0, 4.0)] for a in (0.0, 2.0, 3.0)]
+    assert bilinear([0.0, 2.0, 3.0], [0.0, 1.0, 4.0], rows, 0.0, 0.0) == pytest.approx(1.0)
+    assert bilinear([0.0, 2.0, 3.0], [0.0, 1.0, 4.0], rows, 2.5, 3.0) == pytest.approx(1.0 + 5.0 + 9.0)
+    assert bilinear([0.0, 2.0, 3.0], [0.0, 1.0, 4.0], rows, 0.5, 0.25) == pytest.approx(1.0 + 1.0 + 0.75)
+
+
+def liberty_delays_ps():
+    library = read_library(tech.stdcell_liberty(KIT_TYP).read_text())
+    assert library.attributes["time_unit"] == "1ns"
+    assert library.attributes["capacitive_load_unit"] == ["1", "pf"]
+    output = library.one("cell", "sg13g2_or2_1").one("pin", "X")
+    delays = {"rise": [], "fall": []}
+    for timing in output.find("timing"):
+        assert timing.attributes["related_pin"] in ("A", "B")
+        for edge in delays:
+            table = table_values(timing.one(f"cell_{edge}"), f"sg13g2_or2_1 cell_{edge}")
+            delays[edge].append(1000 * bilinear(*table, SLEW_NS, LOAD_PF))
+    assert [len(values) for values in delays.values()] == [2, 2]
+    return {edge: max(values) for edge, values in delays.items()}
+
+
+def agrees(deck_ps, liberty_ps):
+    return abs(deck_ps - liberty_ps) <= TOLERANCE * liberty_ps
+
+
+def test_kit_or2_deck_agrees_with_the_kit_liberty(ngspice, tmp_path):
+    if not OR2_SPICE.is_file():
+        pytest.fail(f"{OR2_SPICE} not found; run make build, which extracts it with signoff extract")
+    typical = replace(setting.own("tt", "sg13g2_or2_1", "kit_or2", REPOSITORY / "build"), folder=tmp_path / "run")
+    deck = plain.run_plain(KIT_OR2, typical, [typical.netlist], ["rise_ps", "fall_ps"])
+    liberty = liberty_delays_ps()
+    numbers = (f"deck rise {deck['rise_ps']:.1f} ps and fall {deck['fall_ps']:.1f} ps, kit Liberty rise "
+               f"{liberty['rise']:.1f} ps and fall {liberty['fall']:.1f} ps, tolerance {TOLERANCE:.0%}")
+
+    assert agrees(deck["rise_ps"], liberty["rise"]), numbers
+    assert agrees(deck["fall_ps"], liberty["fall"]), numbers
+    assert not agrees(deck["rise_ps"], liberty["fall"]) or not agrees(deck["fall_ps"], liberty["rise"]), \
+        f"a swapped rise and fall would pass: {numbers}"
+    assert not agrees(2 * deck["rise_ps"], liberty["rise"]), f"twice the rise delay would pass: {numbers}"
+    assert not agrees(deck["fall_ps"] / 2, liberty["fall"]), f"half the fall delay would pass: {numbers}"
+    assert (tmp_path / "run" / "kit_or2.log").is_file()

@@ -25,7 +25,7 @@ The project needs the `signoff` command installed on the machine. Its last line 
 
 ```
 make          # build the library from source into build/ and refresh the committed views
-make check    # run the tests, then signoff run signoff/pindo.toml
+make check    # tests, the own hold bench at fh, signoff run signoff/pindo.toml, then the kit table
 ```
 
 CI runs `bash .ci/run`.
@@ -37,10 +37,10 @@ The repository is laid out as in the table below. GDS, extraction output, wavefo
 | Path                                | Contents                                                                                           |
 |-------------------------------------|----------------------------------------------------------------------------------------------------|
 | cells/NAME/                         | NAME.cdl (hand-written), NAME.py (placement recipe), NAME.lef and NAME.v (generated, committed)    |
-| pindo/                              | Python package: tech.py, layout/, characterise/, views/, datasheet.py                              |
+| pindo/                              | Python package: tech.py, layout/, characterise/, benches/, views/                                  |
 | rules/                              | hardening.toml and hardening_deck.py                                                               |
 | lib/                                | pindo_tt_1p20V_25C.lib, pindo_ss_1p08V_125C.lib (generated, committed)                             |
-| benches/                            | SPICE decks of the project's benches                                                               |
+| benches/                            | SPICE decks of the kit table (the fmax and hold benches are in pindo/benches)                      |
 | block/                              | gen_hc8.py, hc8.v, ORFS config.mk and SDC, testbench                                               |
 | signoff/                            | pindo.toml, pindo.limits.toml, pending                                                             |
 | tests/                              | test_*.py, cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches) |

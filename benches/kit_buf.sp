@@ -22,6 +22,11 @@ CDOM XD 0 10f
 * 50% delays in ps
 * ---------------------------------------------------------------------------
 
+* one ngspice thread a run
+.control
+set num_threads=1
+.endc
+
 .tran 1p 5n 0 1p
 .meas tran rise_s trig v(A) val='vdd/2' rise=1 targ v(XK) val='vdd/2' rise=1
 .meas tran fall_s trig v(A) val='vdd/2' fall=1 targ v(XK) val='vdd/2' fall=1

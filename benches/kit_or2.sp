@@ -21,6 +21,11 @@ CKIT XK 0 10f
 * 50% delays in ps, the slower input for each edge
 * ---------------------------------------------------------------------------
 
+* one ngspice thread a run
+.control
+set num_threads=1
+.endc
+
 .tran 1p 9n 0 1p
 .meas tran a_rise_s trig v(A) val='vdd/2' rise=1 targ v(XK) val='vdd/2' rise=1
 .meas tran a_fall_s trig v(A) val='vdd/2' fall=1 targ v(XK) val='vdd/2' fall=1

@@ -8,10 +8,10 @@ below is a failing case worked through the plan, with the fix made in the
 pindo specification (its sections are cited by number) and the test or run
 that must confirm it on the real cells. Figures come from schematic ngspice
 probes with devices sized by the plan's rules, unless a row says otherwise.
-N1 and N2 were found while drawing the first cell, and C1 to C3 are the cases
-of a second review. "The thesis" is *Clock Logic Domino Circuits for High-Speed and
-Energy Efficient Microprocessor Pipelines*. The findings are listed in the
-table below.
+N1 to N3 were found while drawing and benching the first cell, and C1 to C3
+are the cases of a second review. "The thesis" is *Clock Logic Domino
+Circuits for High-Speed and Energy Efficient Microprocessor Pipelines*. The
+findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,8 @@ table below.
        X rise to VDD at tt, ss, ff and fh (sections 5.3 and 7).
      - [[fault]] keeper_gate_cut must fail the hold row at ss on the
        extracted cell
-     - not built yet
+     - caught: hold_low_dombuf at 100% of VDD at ss with the fault, 0.19%
+       without it (run CI-3 in *pindo library*, section 7)
    * - R5
      - high
      - After evaluation with inputs fallen and CLK high, a state that every
@@ -107,7 +108,9 @@ table below.
      - Sign-off corners are tt and ss. ff and fh are run by the project's own
        benches in ``make check``, with their own tests (section 5.1).
      - Own hold bench at fh, with a test just past its limit
-     - not built yet
+     - pindo_dombuf_1 passes at fh (0.04% and 99.74% of VDD, run CI-3).
+       Tests just past both limits in tests/test_benches_hold.py and
+       tests/test_benches_judge.py pass
    * - R9
      - medium
      - Guard rings in the 3.78 um row cap one finger at about 0.64 um (NMOS)
@@ -125,7 +128,9 @@ table below.
        0.68 um (PMOS). N2 shows that 0.40 um is too weak, and the raised
        NWell edge of N2 gives 0.70 um (NMOS) and 0.38 um (PMOS).
      - fmax spec rows on the extracted cells, and the kit DRC of each cell
-     - not built yet
+     - pindo_dombuf_1 passes with two-finger devices: 2.930 GHz at tt and
+       1.855 GHz at ss, and kit DRC (run CI-3, see N3). Other cells not
+       built yet
    * - R10
      - medium
      - The CI budget counted each bench once, but signoff re-runs every bench
@@ -137,9 +142,8 @@ table below.
        budgeted by count. A later probe of signoff on two kit cells measured
        7 s for drc and 8 s for abutment (34 junctions in one array), so
        abutment is not a cost risk (section 9).
-     - CI time split recorded in *pindo library*, section 6, with its run
-     - recorded for the drawn checks and the characterisation of one cell
-       (run CI-2); benches not built yet
+     - CI time split recorded in *pindo library*, section 7, with its run
+     - recorded for one cell with its benches and fault (run CI-3)
    * - R11
      - high
      - With the internal precharge removed, the worst droop of
@@ -171,7 +175,7 @@ table below.
      - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
        PMOS band.
      - Kit DRC of every cell (signoff drc)
-     - pindo_dombuf_1 passes (run CI-2 in *pindo library*, section 7).
+     - pindo_dombuf_1 passes (run CI-3 in *pindo library*, section 8).
        Other cells not built yet.
    * - N2
      - high
@@ -188,7 +192,22 @@ table below.
        the critical charge.
      - fmax rows at tt and ss on the extracted cell, and the cell-side
        template test in tests/test_layout.py
-     - fmax bench not built yet; template test passes
+     - fmax rows pass (run CI-3); template test passes
+   * - N3
+     - high
+     - Found by the fmax bench on the extracted pindo_dombuf_1 of commit
+       5b14588 (0.30 um precharge PMOS, 0.70 um stack in one finger,
+       1.12/0.28 um output inverter). It reached 1.85 GHz at tt,
+       below the 2.0 GHz row, with the precharge window failing at X falling
+       to 10% of VDD. Its evaluate delay of 113 ps was also slower than the
+       82 ps of sg13g2_buf_1 at the same load and slew.
+     - Re-sized at the cause, with the keeper unchanged: the precharge PMOS
+       to 0.76 um in two fingers, the stack to 1.40 um in two fingers, the
+       output inverter to 2.20/0.55 um (still 4:1). The cell grew from 5.28
+       to 6.72 um (*pindo library*, section 3.4).
+     - fmax rows at tt and ss, and the stretch row evaluate_lead_dombuf
+     - pass: 2.930 and 1.855 GHz, evaluate 3.2 ps (tt) and 5.8 ps (ss)
+       ahead of sg13g2_buf_1 (run CI-3)
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring
@@ -199,7 +218,7 @@ table below.
        The ring rules are unchanged. This is an architecture change to
        section 3.4, which kept cells below Metal2.
      - signoff drc, lvs, lef and abutment on pindo_dombuf_1
-     - fixed, all four pass (run CI-2 in *pindo library*, section 7)
+     - fixed, all four pass (run CI-3 in *pindo library*, section 8)
    * - C2
      - high
      - The user of the adder cannot see the edge at which the sum is valid.

@@ -76,7 +76,7 @@ and precharges only while CLK and CLK2 are both low.
      - X = A
      - CLK
      - sg13g2_buf_1
-     - drawn and characterised, drawn and models checks pass (section 7)
+     - drawn, characterised and benched, every check of its own passes (section 8)
    * - pindo_domor2_1
      - X = A + B
      - CLK
@@ -236,10 +236,10 @@ a test layout just inside and just past its value in tests/cases/.
 3.4 pindo_dombuf_1
 ~~~~~~~~~~~~~~~~~~
 
-pindo_dombuf_1 is 5.28 um wide (11 sites), 19.96 um² in signoff's lvs
-figure, against 1.92 um for sg13g2_buf_1. The two rings sit on the left and
-the output inverter on the right. Its devices are listed in the table below,
-from cells/pindo_dombuf_1/pindo_dombuf_1.cdl.
+pindo_dombuf_1 is 6.72 um wide (14 sites), against 1.92 um for
+sg13g2_buf_1. The two rings sit on the left and the output inverter on the
+right. Its devices are listed in the table below, from
+cells/pindo_dombuf_1/pindo_dombuf_1.cdl.
 
 .. list-table::
    :header-rows: 1
@@ -247,44 +247,64 @@ from cells/pindo_dombuf_1/pindo_dombuf_1.cdl.
    * - Device
      - Type
      - W/L (um)
+     - Fingers
      - Drain, gate, source
      - Place
    * - MP0
      - sg13_lv_pmos
-     - 0.30/0.13
+     - 0.76/0.13
+     - 2
      - dyn, CLK, VDD
      - n+ ring
    * - MP1
      - sg13_lv_pmos
      - 0.30/0.13
+     - 1
      - dyn, X, VDD
      - n+ ring
    * - MN0
      - sg13_lv_nmos
-     - 0.70/0.13
+     - 1.40/0.13
+     - 2
      - dyn, A, foot
      - p+ ring
    * - MN1
      - sg13_lv_nmos
-     - 0.70/0.13
+     - 1.40/0.13
+     - 2
      - foot, CLK, VSS
      - p+ ring
    * - MP2
      - sg13_lv_pmos
-     - 1.12/0.13
+     - 2.20/0.13
+     - 2
      - X, dyn, VDD
      - outside
    * - MN2
      - sg13_lv_nmos
-     - 0.28/0.13
+     - 0.55/0.13
+     - 1
      - X, dyn, VSS
      - outside
 
-The precharge PMOS has the keeper's width, because devices of two widths
-cannot share the single ``dyn`` drain column: the narrow gate would pass the
-wide island's corner closer than Gat.d allows. The A pin stops at y = 1.45 um,
-below the ``dyn`` jumper to the inverter, to keep coupling onto ``dyn`` low.
-The extracted netlist of run CI-2 (section 6) gives 0.20 fF from A to ``dyn``.
+The keeper keeps the 0.30/0.13 um of section 2.1 of the pindo
+specification, chosen for the critical charge. The other widths were set by
+the fmax bench and the evaluate delay of section 6. The first drawing (a
+0.30 um precharge PMOS, 0.70 um single-finger stack, 1.12/0.28 um output
+inverter) reached 1.85 GHz at tt, below the 2.0 GHz row, with X falling
+through the 0.28 um output NMOS as the slowest window. Its evaluate delay of
+113 ps was also slower than sg13g2_buf_1.
+
+The stack is one Activ island of five columns (foot, VSS, foot, dyn, foot),
+so ``dyn`` has a single drain column between the two A fingers. The three
+foot columns are strapped on Metal2, because the full 0.70 um fingers leave
+no room for a Metal1 strap under the ring's top bar. The precharge PMOS and
+the keeper are separate islands in the n+ ring, because the keeper's narrow
+gate beside the wider precharge island would break Gat.d. The output PMOS
+fingers reach below the raised NWell edge, and NW.c (0.31 um from P+ Activ,
+measured across the corner of the recess) sets the cell width. The A pin
+stops at y = 1.45 um, below the ``dyn`` jumper to the inverter, to keep
+coupling onto ``dyn`` low.
 
 4 Build flow
 ------------
@@ -293,8 +313,9 @@ The extracted netlist of run CI-2 (section 6) gives 0.20 fF from A to ``dyn``.
 views (LEF, Verilog and the two Liberty files in lib/, datasheets once they
 are written).
 ``make check`` builds into build/ without touching the committed views, runs
-pytest on the project's own code and then ``signoff run signoff/pindo.toml``,
-whose last line is the verdict. signoff's rebuilt check compares the
+pytest on the project's own code and the own hold bench at fh, then
+``signoff run signoff/pindo.toml``, whose last line is the verdict, and
+last prints the kit table (section 6). signoff's rebuilt check compares the
 committed views with the fresh ones. The steps of a cell build are given in
 the table below. The rule deck and datasheet steps are not built yet and
 stand in signoff/pending.
@@ -408,7 +429,7 @@ grid. An arc with both edges gives ``(rise, fall)`` and a rise-only data arc
 gives one number.
 
 The figures of pindo_dombuf_1 at an input slew of 18.6 ps are given in the
-table below, from run CI-2 (section 6).
+table below, from run CI-3 (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -419,54 +440,217 @@ table below, from run CI-2 (section 6).
      - ss
    * - CLK rise to X rise, delay
      - 1 fF / 23.4 fF
-     - 69.8 / 145.6 ps
-     - 112.1 / 230.1 ps
+     - 53.2 / 90.4 ps
+     - 82.9 / 140.8 ps
    * - CLK fall to X fall, delay
      - 1 fF / 23.4 fF
-     - 124.4 / 264.1 ps
-     - 200.5 / 437.4 ps
+     - 93.4 / 168.5 ps
+     - 145.7 / 270.5 ps
    * - A rise to X rise, delay
      - 1 fF / 23.4 fF
-     - 65.9 / 141.7 ps
-     - 106.2 / 224.1 ps
+     - 46.9 / 84.1 ps
+     - 72.9 / 130.7 ps
    * - X rise transition (CLK arc)
      - 1 fF / 23.4 fF
-     - 21.6 / 111.3 ps
-     - 33.9 / 172.1 ps
+     - 14.3 / 58.6 ps
+     - 22.4 / 90.8 ps
    * - X fall transition (CLK arc)
      - 1 fF / 23.4 fF
-     - 41.2 / 213.3 ps
-     - 68.4 / 363.0 ps
+     - 27.3 / 115.2 ps
+     - 44.4 / 191.9 ps
    * - Internal energy, evaluate plus precharge
      - 1 fF
-     - 14.8 fJ
-     - 12.1 fJ
+     - 22.4 fJ
+     - 18.1 fJ
    * - Capacitance of A, rise / fall
      -
-     - 1.57 / 1.68 fF
-     - 1.56 / 1.67 fF
+     - 1.98 / 2.25 fF
+     - 1.98 / 2.24 fF
    * - Capacitance of CLK, rise / fall
      -
-     - 2.84 / 2.77 fF
-     - 2.77 / 2.70 fF
+     - 4.44 / 4.28 fF
+     - 4.30 / 4.14 fF
    * - Leakage, lowest / highest state
      -
-     - 71.3 / 103.5 pW
-     - 259.3 / 594.1 pW
+     - 145.8 / 207.3 pW
+     - 509.3 / 1171.2 pW
 
-The slow precharge edge comes from the 0.28 um NMOS of the high-skewed output
-inverter, which the thesis's skew asks for. The fmax bench will show whether
-it limits the clock rate.
+The precharge edge stays the slower one, because the output inverter is
+skewed 4:1 for a fast rising X. The fmax bench of section 6 shows that it
+sets the clock rate.
 
-6 Run budget
+6 Benches
+---------
+
+6.1 fmax, hold and kit table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches of section 5.3 of the pindo specification run on the netlist
+that signoff extracts from the layout under test, so a planted layout fault
+reaches them. fmax and hold are Python commands (``python3 -m pindo.benches
+fmax CELL``) that signoff runs once for each corner as ``[[bench]]`` entries
+with the cell named. The kit cells are measured by plain decks
+(benches/kit_buf.sp, kit_or2.sp and kit_a21o.sp), in which signoff puts the
+kit cell extracted from the kit's own layout. Every run uses one ngspice
+thread, Gear integration and its own folder. The benches are defined in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - fmax
+     - 50% clock with 40 ps (20 to 80%) edges, starting with a precharge
+       half period. Each data input of one least true vector rises and
+       falls with CLK, like the output of a domino gate of the same phase.
+       10 fF on X. Three evaluate and three precharge windows are judged at
+       each rate, from VDD/2 crossing to VDD/2 crossing of CLK.
+     - ``ghz``: the highest rate found by one run at 0.1 GHz and 12
+       bisection steps up to 10 GHz (2.4 MHz resolution), the worst of the
+       least true vectors. A window passes when X reaches 90% of VDD
+       (evaluate), or ``dyn`` reaches 90% and X 10% (precharge), inside the
+       window and is still there at its end. The slowest window time at
+       that rate, the 50% delays of evaluate (CLK rising to X rising) and
+       precharge (CLK falling to X falling), and the window that failed
+       first are printed too.
+   * - hold
+     - Part low: every data input at 0.30 V, CLK rises after a 1 ns
+       precharge and stays high for 1 us. Part high: each least true vector
+       rises with CLK and falls 2 ns later, and X is held for 20 ns.
+     - ``x_peak_pct``: the highest X in part low, in % of VDD.
+       ``x_min_pct``: the lowest X in part high.
+   * - kit_buf, kit_or2, kit_a21o
+     - One input at a time rises and falls with 40 ps edges, the others at
+       their non-controlling level, 10 fF on the output. kit_buf drives
+       pindo_dombuf_1 with A and CLK on the same edge beside sg13g2_buf_1.
+     - 50% rise and fall delays of the slower input. ``lead_ps`` is the
+       kit buffer's rise delay less the domino buffer's evaluate delay.
+
+The hold bench at fh is the project's own run in ``make check``. It is
+judged by the hold rows of signoff/pindo.limits.toml, which signoff holds at
+ss (design review, R8). signoff takes the figures of the project's commands
+as printed, so each kind is compared once with a second method in
+tests/test_benches_second_method.py and tests/test_kit_table.py.
+
+6.2 Results
+~~~~~~~~~~~
+
+The results of pindo_dombuf_1 in run CI-3 (section 7) are given in the table
+below. Every row of the specification passes. In each fmax search the
+precharge window failed first, at X falling to 10% of VDD through the output
+NMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - fh (own bench)
+   * - fmax_dombuf
+     - ≥ 2.0 GHz (tt), ≥ 1.0 GHz (ss)
+     - 2.930 GHz
+     - 1.855 GHz
+     -
+   * - hold_low_dombuf
+     - ≤ 10% of VDD
+     -
+     - 0.19%
+     - 0.04%
+   * - hold_high_dombuf
+     - ≥ 90% of VDD
+     -
+     - 99.57%
+     - 99.74%
+
+The hold_low figure at ss is the coupling of the rising CLK edge onto X, at
+its peak 2 ps after CLK crosses VDD/2. In a probe at ss (not part of CI)
+X stayed below 0.0015% of VDD from 1.2 ns to the end of the 1 us hold. The window starts at the clock's 50% point, so
+the edge is counted against the row, which errs on the safe side.
+
+The kit table is printed by ``make check`` from build/signoff/pindo/report.json.
+Its figures in run CI-3 are given in the table below, in ps at 10 fF and
+40 ps slews. The evaluate delay of pindo_dombuf_1 beats the rise delay of
+sg13g2_buf_1 by 3.2 ps at tt and 5.8 ps at ss (the stretch row
+evaluate_lead_dombuf). Cells not built yet print as not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit cell
+     - Corner
+     - Rise
+     - Fall
+     - pindo cell
+     - Evaluate
+     - Precharge
+     - fmax
+   * - sg13g2_buf_1
+     - tt
+     - 82.0
+     - 81.9
+     - pindo_dombuf_1
+     - 78.8
+     - 123.3
+     - 2.930 GHz
+   * - sg13g2_buf_1
+     - ss
+     - 122.2
+     - 122.5
+     - pindo_dombuf_1
+     - 116.3
+     - 190.8
+     - 1.855 GHz
+   * - sg13g2_or2_1
+     - tt
+     - 87.0
+     - 121.1
+     - pindo_domor2_1
+     - not built
+     -
+     -
+   * - sg13g2_or2_1
+     - ss
+     - 130.3
+     - 187.1
+     - pindo_domor2_1
+     - not built
+     -
+     -
+   * - sg13g2_a21o_1
+     - tt
+     - 111.5
+     - 119.5
+     - pindo_domao21_1, pindo_domao21u_1
+     - not built
+     -
+     -
+   * - sg13g2_a21o_1
+     - ss
+     - 172.6
+     - 183.8
+     - pindo_domao21_1, pindo_domao21u_1
+     - not built
+     -
+     -
+
+The keeper-gate-cut fault (tests/faults/keeper_gate_cut.patch) removes the
+Metal2 jumper from the keeper's gate pad to X, so the gate floats. signoff's
+faults check rebuilt the layout from the patched recipe and measured
+hold_low_dombuf at 100% of VDD at ss, so the fault is caught.
+
+7 Run budget
 ------------
 
 CI must finish within 60 minutes on a two-core machine. The planned split and
 the measured one are given in the table below. The measured column is run
-CI-2: ``bash .ci/run`` on a fresh clone of commit 2caf19b with an empty HOME,
+CI-3: ``bash .ci/run`` on a fresh clone of commit b40e5f9 with an empty HOME,
 held to two cores of the build machine by ``taskset -c 0,1``. It exited 0
-after 94 s. It built and characterised one cell, so the rows for parts not
-built yet are empty.
+after 162 s. It built, characterised and benched one cell, so the rows for
+parts not built yet are empty.
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +658,7 @@ built yet are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-2
+     - Measured in CI-3
    * - Tool check and Python dependencies
      -
      - 2
@@ -482,7 +666,8 @@ built yet are empty.
    * - Generate cells (Magic and klayout.db)
      - 6 cells
      - 3
-     - 2 s for 1 cell
+     - 5 s for 1 cell with extraction and views (the 122 s build step less
+       characterisation)
    * - Rule deck
      - 6 cells
      - 1
@@ -491,19 +676,20 @@ built yet are empty.
      - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per
        arc and corner
      - 12
-     - 71 s for 1 cell (3 arcs × 2 corners)
+     - 117 s for 1 cell (3 arcs × 2 corners)
    * - Block place and route
      - about 150 instances
      - 5
      - not built yet
    * - pytest and own benches at ff and fh
-     - 458 tests, no own bench yet
+     - 671 tests, hold at fh on 1 cell
      - 4
-     - 6 s
+     - 6.9 s for pytest, the fh bench not timed on its own
    * - ``signoff run``, whole
-     - drawn and models checks on 1 cell, no bench
+     - drawn and models checks, 5 benches at 2 corners and 1 fault on 1 cell
      - 28
-     - 14 s
+     - about 30 s (the 39 s ``make check`` step less pytest and the fh
+       bench)
    * - Margin
      -
      - 6
@@ -511,50 +697,37 @@ built yet are empty.
    * - Total
      -
      - 61
-     - 94 s
+     - 162 s
 
-The characterisation times of pindo_dombuf_1 in CI-2 are listed in the table
+The characterisation times of pindo_dombuf_1 in CI-3 are listed in the table
 below. Each arc is one ngspice process of 49 grid points, and two run at a
-time.
+time. The cell of CI-2 was smaller (section 3.4) and its whole run took
+35.5 s a corner, so the cost grows with the extracted netlist as well as
+with the count of arcs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Arc
+   * - Step
      - Seconds at tt
      - Seconds at ss
-     - Seconds per grid point
-   * - CLK rise to X rise
-     - 17.4
-     - 17.5
-     - 0.36
-   * - CLK fall to X fall
-     - 26.2
-     - 26.3
-     - 0.54
-   * - A rise to X rise
-     - 18.0
-     - 17.9
-     - 0.37
-   * - Whole cell, with capacitance and leakage
-     - 35.5
-     - 35.4
-     -
+   * - Whole cell, 3 arcs with capacitance and leakage
+     - 58.3
+     - 59.1
 
-The precharge arc costs more because X must first settle high with the
-load of the point. Release 1 has 6 evaluate, 6 precharge and 15 data arcs,
-so the same rates give about 1,070 s of ngspice at two corners, or
-9 minutes on two cores, inside the 12 planned. The drawn checks cost about
-20 s a cell on two cores, most of it the fixed start-up of the kit's deck,
-and abutment grows with the number of cell pairs up to signoff's 500
-junctions. The planned minutes of section 9 of the pindo specification add
-up to 61, one more than the limit when the margin is counted in full. The
-upset bench inside signoff (28 minutes) remains the cost to measure, once it
-exists. If the measured sum passes 60 minutes, the characterisation grid or
-the upset resolution is coarsened, never a check, a window or a limit, and
-the change is written in this section.
+Release 1 has 6 evaluate, 6 precharge and 15 data arcs. At the rate of
+CI-3, about 20 s an arc on two cores, that is about 9 minutes at two
+corners, inside the 12 planned. The drawn checks cost about 20 s a cell on
+two cores, most of it the fixed start-up of the kit's deck, and abutment
+grows with the number of cell pairs up to signoff's 500 junctions. The
+planned minutes of section 9 of the pindo specification add up to 61, one
+more than the limit when the margin is counted in full. The upset bench
+inside signoff (28 minutes) remains the cost to measure, once it exists. If
+the measured sum passes 60 minutes, the characterisation grid or the upset
+resolution is coarsened, never a check, a window or a limit, and the change
+is written in this section.
 
-signoff ran its checks side by side in CI-2. The times it reported for each
+signoff ran its checks side by side in CI-3. The times it reported for each
 check are listed in the table below.
 
 .. list-table::
@@ -564,44 +737,56 @@ check are listed in the table below.
      - Seconds
      - Work
    * - drc
-     - 7
+     - 24
      - kit deck on pindo_dombuf_1
    * - abutment
-     - 14
-     - 15 side-by-side junctions in 6 rows, with kit cells
+     - 18
+     - side-by-side junctions with kit cells, every pair and flip
    * - logic
-     - 9
+     - 18
      - 11 steps at tt and ss
    * - arcs
-     - 10
-     - 24 table entries, capacitances and leakage states at tt and ss
+     - 24
+     - 26 table entries, capacitances and leakage states at tt and ss
+   * - spec
+     - 24
+     - fmax_dombuf, hold_dombuf and the three kit decks at tt and ss
+       (2 fmax searches of 13 runs, 4 hold runs, 6 kit runs)
+   * - faults
+     - 4
+     - keeper_gate_cut: layout rebuilt from the patched recipe, extracted,
+       hold at ss
    * - lvs, pex, lef, original, rebuilt, liberty
      - under 1 each
      -
-   * - spec, routed
+   * - routed
      - 0
-     - not run, no bench or block yet
+     - not run, no block yet
 
-7 Sign-off state
+The checks overlap, so their seconds add up to more than the whole run.
+
+8 Sign-off state
 ----------------
 
-In run CI-2 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
-original, rebuilt, logic, liberty and arcs passed for pindo_dombuf_1 at tt
-and ss, and every other item that failed is on the pending list
-(signoff/pending). The open checks are listed in the table below.
+In run CI-3 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+original, rebuilt, logic, liberty, arcs and faults passed for
+pindo_dombuf_1, and its four binding spec rows passed at tt and ss. Every
+other item that failed is on the pending list (signoff/pending). The open
+checks are listed in the table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - State in CI-2
+     - State in CI-3
      - Reason
    * - spec
-     - open, 46 rows
-     - no bench built yet
+     - open, 4 of 46 rows pass
+     - the other cells, the upset and droop benches, the rule deck and the
+       block are not built yet
    * - routed
      - open
      - block pindo_hc8 not built yet
-   * - lock, goals, faults
+   * - lock, goals
      - not applicable
-     - no lock in the project, no goal with a bound, no fault yet
+     - no lock in the project, no goal with a bound

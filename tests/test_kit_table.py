@@ -4,7 +4,6 @@
 
 import bisect
 import os
-import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -29,15 +28,6 @@ KIT_TYP    = "sg13g2_stdcell_typ_1p20V_25C.lib"
 SLEW_NS    = 0.04
 LOAD_PF    = 0.01
 TOLERANCE  = 0.15
-
-
-@pytest.fixture(scope="module")
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not on PATH; the kit-delay check needs it")
-    spiceinit = tech.ngspice_dir() / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"{spiceinit} not found; the kit-delay check needs the PDK's ngspice setup")
 
 
 def built_cells(tmp_path, *names):

@@ -54,8 +54,9 @@ def from_signoff(environ=None):
 
 
 def own(corner_name, cell, bench, build):
-    """The project's own setting, for the ff and fh corners that signoff
-    does not hold: the same extracted netlist, the characteriser's header."""
+    """The project's own setting at any corner of the characteriser: the
+    extracted netlist that signoff also simulates, the characteriser's
+    header. make check uses it for fh, which signoff does not hold."""
     try:
         chosen = corner(corner_name)
     except CornerError as error:

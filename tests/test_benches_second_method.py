@@ -1,0 +1,161 @@
+# ---------------------------------------------------------------------------
+# test_benches_second_method.py  fmax and hold figures checked a second way
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from pindo.benches import fmax, hold, plain, setting
+from pindo.benches.judge import printed_figures
+from pindo.cell import read_definition
+
+REPOSITORY  = Path(__file__).resolve().parents[1]
+CASES       = REPOSITORY / "tests" / "cases" / "benches"
+BUILD       = REPOSITORY / "build"
+CELL        = "pindo_dombuf_1"
+DEFINITION  = REPOSITORY / "cells" / CELL / "definition.toml"
+EXTRACTED   = BUILD / "extracted" / f"{CELL}.spice"
+KIT_SPICE   = BUILD / "extracted" / "sg13g2_buf_1.spice"
+KIT_BUF     = REPOSITORY / "benches" / "kit_buf.sp"
+WINDOW_DECK = CASES / "fmax_window_1ghz.sp"
+HIGH_DECK   = CASES / "hold_high.sp"
+LOW_DECK    = CASES / "hold_low.sp"
+
+STEP_GHZ    = 9.9 / 4096
+WINDOW_GHZ  = 1.0
+SLACK_PS    = 1.0
+DELAY_PS    = 1.0
+WINDOW_PS   = 1.0
+HOLD_PCT    = 0.05
+
+# Printed figures are rounded to 0.1 ps and 0.0001 GHz, which can put a window
+# time that fills its half period up to 0.053 ps past the printed half period.
+ROUNDING_PS = 0.06
+
+
+def extracted(*paths):
+    for path in paths:
+        if not path.is_file():
+            pytest.fail(f"{path} not found; run make build, which extracts it with signoff extract")
+
+
+def own_setting(corner, cell, bench, folder):
+    return replace(setting.own(corner, cell, bench, BUILD), folder=folder)
+
+
+# ---------------------------------------------------------------------------
+# benches run as signoff runs them
+# ---------------------------------------------------------------------------
+
+def bench_figures(tmp_path, bench, corner):
+    """The bench command's printed figures, run with the signoff variables
+    on the extracted netlist and the characteriser's header for the corner."""
+    chosen = own_setting(corner, CELL, bench, tmp_path / "bench")
+    header = tmp_path / "header.sp"
+    header.write_text("\n".join(chosen.header) + "\n")
+    environment = {**os.environ,
+                   "PDK_ROOT":        os.environ.get("PDK_ROOT", "/opt/pdk"),
+                   "SIGNOFF_CORNER":  chosen.corner,
+                   "SIGNOFF_VDD":     str(chosen.vdd),
+                   "SIGNOFF_HEADER":  str(header),
+                   "SIGNOFF_NETLIST": str(EXTRACTED),
+                   "SIGNOFF_DIR":     str(chosen.folder)}
+    result = subprocess.run([sys.executable, "-m", "pindo.benches", bench, CELL],
+                            cwd=REPOSITORY, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, f"{bench} {CELL} at {corner} failed: {result.stderr.strip()}"
+    return printed_figures(result.stdout, f"{bench} {CELL}"), result.stdout
+
+
+def assert_same_stimulus(deck, bench_text):
+    """Every element and the transient line of the plain deck must appear
+    in the bench's own deck."""
+    bench_lines = {line.lstrip(".") for line in bench_text.splitlines()}
+    for line in deck.read_text().splitlines():
+        if line.startswith(("V", "C", "X", ".tran")):
+            assert line.lstrip(".") in bench_lines, f"{deck.name}: {line!r} is not in the bench's deck"
+
+
+# ---------------------------------------------------------------------------
+# fmax rate against its window times
+# ---------------------------------------------------------------------------
+
+def test_fmax_half_period_holds_the_slowest_window(ngspice, tmp_path):
+    extracted(EXTRACTED)
+    figures, text = bench_figures(tmp_path, "fmax", "tt")
+    ghz = figures["ghz"]
+    slowest = max(figures["evaluate_ps"], figures["precharge_dyn_ps"], figures["precharge_x_ps"])
+    half_ps = 500 / ghz
+    change_ps = half_ps - 500 / (ghz + STEP_GHZ)
+    numbers = (f"{ghz:.4f} GHz gives a half period of {half_ps:.2f} ps, slowest window {slowest:.1f} ps "
+               f"(evaluate {figures['evaluate_ps']:.1f}, dyn {figures['precharge_dyn_ps']:.1f}, "
+               f"X {figures['precharge_x_ps']:.1f}), one step changes the half period by {change_ps:.2f} ps")
+
+    assert "window fails at" in text, f"the search found no failing rate above {ghz:.4f} GHz:\n{text}"
+    assert half_ps + ROUNDING_PS >= slowest, f"a window outlasts its half period: {numbers}"
+    assert half_ps <= slowest + change_ps + SLACK_PS, f"the search stopped short: {numbers}"
+
+
+# ---------------------------------------------------------------------------
+# evaluate delay against the kit_buf deck
+# ---------------------------------------------------------------------------
+
+def test_fmax_evaluate_delay_matches_the_kit_buf_deck(ngspice, tmp_path):
+    extracted(EXTRACTED, KIT_SPICE)
+    figures, _ = bench_figures(tmp_path, "fmax", "tt")
+
+    typical = own_setting("tt", "sg13g2_buf_1", "kit_buf", tmp_path / "kit")
+    deck = plain.run_plain(KIT_BUF, typical, [KIT_SPICE, EXTRACTED], ["evaluate_ps"])
+
+    bench_ps, deck_ps = figures["evaluate_delay_ps"], deck["evaluate_ps"]
+    assert abs(bench_ps - deck_ps) <= DELAY_PS, \
+        f"fmax evaluate_delay_ps {bench_ps:.1f} against kit_buf evaluate_ps {deck_ps:.2f}, tolerance {DELAY_PS} ps"
+
+
+# ---------------------------------------------------------------------------
+# precharge window at 1.0 GHz against .meas
+# ---------------------------------------------------------------------------
+
+def test_precharge_window_matches_meas(ngspice, tmp_path):
+    extracted(EXTRACTED)
+    definition = read_definition(DEFINITION)
+    typical = own_setting("tt", CELL, "fmax", tmp_path / "bench")
+    assert_same_stimulus(WINDOW_DECK, fmax.fmax_deck(definition, typical, WINDOW_GHZ, {"A": 1}))
+
+    trial = fmax.run_trial(definition, typical, WINDOW_GHZ, {"A": 1}, "A")
+    second = [window for window in trial.windows if window.kind == "precharge" and window.index == 1]
+    assert len(second) == 1, f"no single second precharge window in {trial.windows}"
+    bench = {what: used * 1e12 for what, used in second[0].used.items() if used is not None}
+    assert set(bench) == {"dyn", "X"}, f"the second precharge window was not completed: {second[0].used}"
+
+    deck = plain.run_plain(WINDOW_DECK, replace(typical, folder=tmp_path / "plain"), [EXTRACTED],
+                           ["precharge_x_ps", "precharge_dyn_ps"])
+    numbers = (f"bench X {bench['X']:.2f} ps and dyn {bench['dyn']:.2f} ps, .meas X "
+               f"{deck['precharge_x_ps']:.2f} ps and dyn {deck['precharge_dyn_ps']:.2f} ps")
+    assert abs(bench["X"] - deck["precharge_x_ps"]) <= WINDOW_PS, numbers
+    assert abs(bench["dyn"] - deck["precharge_dyn_ps"]) <= WINDOW_PS, numbers
+
+
+# ---------------------------------------------------------------------------
+# hold at ss against .meas
+# ---------------------------------------------------------------------------
+
+def test_hold_figures_match_meas(ngspice, tmp_path):
+    extracted(EXTRACTED)
+    definition = read_definition(DEFINITION)
+    slow = own_setting("ss", CELL, "hold", tmp_path / "plain")
+    assert_same_stimulus(HIGH_DECK, hold.hold_deck(definition, slow, "high", {"A": 1}))
+    assert_same_stimulus(LOW_DECK, hold.hold_deck(definition, slow, "low"))
+
+    figures, _ = bench_figures(tmp_path, "hold", "ss")
+    high = plain.run_plain(HIGH_DECK, slow, [EXTRACTED], ["x_min_pct"])
+    low = plain.run_plain(LOW_DECK, slow, [EXTRACTED], ["x_peak_pct"])
+
+    assert abs(figures["x_min_pct"] - high["x_min_pct"]) <= HOLD_PCT, \
+        f"hold x_min_pct {figures['x_min_pct']:.4f} against .meas {high['x_min_pct']:.4f}, tolerance {HOLD_PCT}"
+    assert abs(figures["x_peak_pct"] - low["x_peak_pct"]) <= HOLD_PCT, \
+        f"hold x_peak_pct {figures['x_peak_pct']:.4f} against .meas {low['x_peak_pct']:.4f}, tolerance {HOLD_PCT}"

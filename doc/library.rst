@@ -529,15 +529,15 @@ table below.
        kit buffer's rise delay less the domino buffer's evaluate delay.
 
 The hold bench at fh is the project's own run in ``make check``. It is
-judged by the hold rows of signoff/pindo.limits.toml, which signoff holds at
-ss (design review, R8). signoff takes the figures of the project's commands
+judged by the same hold rows of signoff/pindo.limits.toml that signoff
+holds at tt and ss (design review, R8). signoff takes the figures of the project's commands
 as printed, so each kind is compared once with a second method in
 tests/test_benches_second_method.py and tests/test_kit_table.py.
 
 6.2 Results
 ~~~~~~~~~~~
 
-The results of pindo_dombuf_1 in run CI-3 (section 7) are given in the table
+The results of pindo_dombuf_1 in run CI-4 (section 7) are given in the table
 below. Every row of the specification passes. In each fmax search the
 precharge window failed first, at X falling to 10% of VDD through the output
 NMOS.
@@ -557,12 +557,12 @@ NMOS.
      -
    * - hold_low_dombuf
      - ≤ 10% of VDD
-     -
+     - 0.09%
      - 0.19%
      - 0.04%
    * - hold_high_dombuf
      - ≥ 90% of VDD
-     -
+     - 99.68%
      - 99.57%
      - 99.74%
 

@@ -13,8 +13,8 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS     = REPOSITORY / "signoff" / "pindo.limits.toml"
 CASES      = REPOSITORY / "tests" / "cases" / "benches"
 
-MAX_ROW    = Row("hold_low_dombuf", "hold_dombuf.x_peak_pct", None, 10.0, "% of VDD", ("ss",))
-MIN_ROW    = Row("hold_high_dombuf", "hold_dombuf.x_min_pct", 90.0, None, "% of VDD", ("ss",))
+MAX_ROW    = Row("hold_low_dombuf", "hold_dombuf.x_peak_pct", None, 10.0, "% of VDD", ())
+MIN_ROW    = Row("hold_high_dombuf", "hold_dombuf.x_min_pct", 90.0, None, "% of VDD", ())
 BOTH_ROW   = Row("window_dombuf", "hold_dombuf.x_peak_pct", 2.0, 4.0, "% of VDD", ())
 FMAX_TT    = Row("fmax_dombuf_tt", "fmax_dombuf.ghz", 2.0, None, "GHz", ("tt",))
 
@@ -182,3 +182,15 @@ def test_corners_that_are_not_a_list_fail(tmp_path):
     path.write_text('[[spec]]\nname = "hold_low_dombuf"\nfigure = "hold_dombuf.x_peak_pct"\nmax = 10\ncorners = "ss"\n')
     with pytest.raises(BenchError, match="corners must be a list of names"):
         read_rows(path)
+
+
+@pytest.mark.parametrize("corner, names", [
+    ("fh", ["hold_low_ss"]),
+    ("ss", ["hold_low_ss"]),
+    ("tt", ["hold_low_tt"]),
+])
+def test_rows_held_at_other_corners_are_left_out(corner, names):
+    rows = [Row("hold_low_tt", "hold_dombuf.x_peak_pct", None, 10.0, "% of VDD", ("tt",)),
+            Row("hold_low_ss", "hold_dombuf.x_peak_pct", None, 10.0, "% of VDD", ("ss",))]
+    results = judge(rows, "hold_dombuf", {"x_peak_pct": 0.3}, corner)
+    assert [row.name for row, _, _ in results] == names

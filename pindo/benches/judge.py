@@ -13,7 +13,8 @@ from pindo.benches.setting import BenchError
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 # Own corners that signoff never holds, and the corner whose rows judge them
-# for each bench: the fh hold bench stands in for hold at ss (design review, R8).
+# for each bench: the fh hold bench is judged by the rows signoff holds at ss
+# (design review, R8).
 STANDS_FOR = {("hold", "fh"): "ss"}
 
 

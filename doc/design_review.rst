@@ -68,8 +68,9 @@ findings are listed in the table below.
        X rise to VDD at tt, ss, ff and fh (sections 5.3 and 7).
      - [[fault]] keeper_gate_cut must fail the hold row at ss on the
        extracted cell
-     - caught: hold_low_dombuf at 100% of VDD at ss with the fault, 0.19%
-       without it (run CI-3 in *pindo library*, section 7)
+     - caught: hold_low_dombuf at 100% of VDD at tt and ss with the fault,
+       0.09% (tt) and 0.19% (ss) without it (run CI-4 in *pindo library*,
+       section 6.2)
    * - R5
      - high
      - After evaluation with inputs fallen and CLK high, a state that every
@@ -108,7 +109,7 @@ findings are listed in the table below.
      - Sign-off corners are tt and ss. ff and fh are run by the project's own
        benches in ``make check``, with their own tests (section 5.1).
      - Own hold bench at fh, with a test just past its limit
-     - pindo_dombuf_1 passes at fh (0.04% and 99.74% of VDD, run CI-3).
+     - pindo_dombuf_1 passes at fh (0.04% and 99.74% of VDD, run CI-4).
        Tests just past both limits in tests/test_benches_hold.py and
        tests/test_benches_judge.py pass
    * - R9
@@ -129,7 +130,7 @@ findings are listed in the table below.
        NWell edge of N2 gives 0.70 um (NMOS) and 0.38 um (PMOS).
      - fmax spec rows on the extracted cells, and the kit DRC of each cell
      - pindo_dombuf_1 passes with two-finger devices: 2.930 GHz at tt and
-       1.855 GHz at ss, and kit DRC (run CI-3, see N3). Other cells not
+       1.855 GHz at ss, and kit DRC (run CI-4, see N3). Other cells not
        built yet
    * - R10
      - medium
@@ -143,7 +144,7 @@ findings are listed in the table below.
        7 s for drc and 8 s for abutment (34 junctions in one array), so
        abutment is not a cost risk (section 9).
      - CI time split recorded in *pindo library*, section 7, with its run
-     - recorded for one cell with its benches and fault (run CI-3)
+     - recorded for one cell with its benches and fault (run CI-4)
    * - R11
      - high
      - With the internal precharge removed, the worst droop of
@@ -175,7 +176,7 @@ findings are listed in the table below.
      - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
        PMOS band.
      - Kit DRC of every cell (signoff drc)
-     - pindo_dombuf_1 passes (run CI-3 in *pindo library*, section 8).
+     - pindo_dombuf_1 passes (run CI-4 in *pindo library*, section 8).
        Other cells not built yet.
    * - N2
      - high
@@ -192,7 +193,7 @@ findings are listed in the table below.
        the critical charge.
      - fmax rows at tt and ss on the extracted cell, and the cell-side
        template test in tests/test_layout.py
-     - fmax rows pass (run CI-3); template test passes
+     - fmax rows pass (run CI-4); template test passes
    * - N3
      - high
      - Found by the fmax bench on the extracted pindo_dombuf_1 of commit
@@ -207,7 +208,7 @@ findings are listed in the table below.
        to 6.72 um (*pindo library*, section 3.4).
      - fmax rows at tt and ss, and the stretch row evaluate_lead_dombuf
      - pass: 2.930 and 1.855 GHz, evaluate 3.2 ps (tt) and 5.8 ps (ss)
-       ahead of sg13g2_buf_1 (run CI-3)
+       ahead of sg13g2_buf_1 (run CI-4)
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring
@@ -218,7 +219,7 @@ findings are listed in the table below.
        The ring rules are unchanged. This is an architecture change to
        section 3.4, which kept cells below Metal2.
      - signoff drc, lvs, lef and abutment on pindo_dombuf_1
-     - fixed, all four pass (run CI-3 in *pindo library*, section 8)
+     - fixed, all four pass (run CI-4 in *pindo library*, section 8)
    * - C2
      - high
      - The user of the adder cannot see the edge at which the sum is valid.

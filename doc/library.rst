@@ -429,7 +429,7 @@ grid. An arc with both edges gives ``(rise, fall)`` and a rise-only data arc
 gives one number.
 
 The figures of pindo_dombuf_1 at an input slew of 18.6 ps are given in the
-table below, from run CI-3 (section 7).
+table below, from run CI-4 (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -572,7 +572,7 @@ X stayed below 0.0015% of VDD from 1.2 ns to the end of the 1 us hold. The windo
 the edge is counted against the row, which errs on the safe side.
 
 The kit table is printed by ``make check`` from build/signoff/pindo/report.json.
-Its figures in run CI-3 are given in the table below, in ps at 10 fF and
+Its figures in run CI-4 are given in the table below, in ps at 10 fF and
 40 ps slews. The evaluate delay of pindo_dombuf_1 beats the rise delay of
 sg13g2_buf_1 by 3.2 ps at tt and 5.8 ps at ss (the stretch row
 evaluate_lead_dombuf). Cells not built yet print as not built.
@@ -640,16 +640,16 @@ evaluate_lead_dombuf). Cells not built yet print as not built.
 The keeper-gate-cut fault (tests/faults/keeper_gate_cut.patch) removes the
 Metal2 jumper from the keeper's gate pad to X, so the gate floats. signoff's
 faults check rebuilt the layout from the patched recipe and measured
-hold_low_dombuf at 100% of VDD at ss, so the fault is caught.
+hold_low_dombuf at 100% of VDD at tt and ss, so the fault is caught.
 
 7 Run budget
 ------------
 
 CI must finish within 60 minutes on a two-core machine. The planned split and
 the measured one are given in the table below. The measured column is run
-CI-3: ``bash .ci/run`` on a fresh clone of commit b40e5f9 with an empty HOME,
+CI-4: ``bash .ci/run`` on a fresh clone of commit c762917 with an empty HOME,
 held to two cores of the build machine by ``taskset -c 0,1``. It exited 0
-after 162 s. It built, characterised and benched one cell, so the rows for
+after 183 s. It built, characterised and benched one cell, so the rows for
 parts not built yet are empty.
 
 .. list-table::
@@ -658,7 +658,7 @@ parts not built yet are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-3
+     - Measured in CI-4
    * - Tool check and Python dependencies
      -
      - 2
@@ -682,13 +682,14 @@ parts not built yet are empty.
      - 5
      - not built yet
    * - pytest and own benches at ff and fh
-     - 671 tests, hold at fh on 1 cell
+     - 678 tests, hold at fh on 1 cell
      - 4
-     - 6.9 s for pytest, the fh bench not timed on its own
+     - 26.8 s for pytest (ngspice runs of the second-method and kit-delay
+       tests), the fh bench not timed on its own
    * - ``signoff run``, whole
      - drawn and models checks, 5 benches at 2 corners and 1 fault on 1 cell
      - 28
-     - about 30 s (the 39 s ``make check`` step less pytest and the fh
+     - about 31 s (the 60 s ``make check`` step less pytest and the fh
        bench)
    * - Margin
      -
@@ -697,9 +698,9 @@ parts not built yet are empty.
    * - Total
      -
      - 61
-     - 162 s
+     - 183 s
 
-The characterisation times of pindo_dombuf_1 in CI-3 are listed in the table
+The characterisation times of pindo_dombuf_1 in CI-4 are listed in the table
 below. Each arc is one ngspice process of 49 grid points, and two run at a
 time. The cell of CI-2 was smaller (section 3.4) and its whole run took
 35.5 s a corner, so the cost grows with the extracted netlist as well as
@@ -712,11 +713,11 @@ with the count of arcs.
      - Seconds at tt
      - Seconds at ss
    * - Whole cell, 3 arcs with capacitance and leakage
-     - 58.3
-     - 59.1
+     - 58.4
+     - 58.8
 
 Release 1 has 6 evaluate, 6 precharge and 15 data arcs. At the rate of
-CI-3, about 20 s an arc on two cores, that is about 9 minutes at two
+CI-4, about 20 s an arc on two cores, that is about 9 minutes at two
 corners, inside the 12 planned. The drawn checks cost about 20 s a cell on
 two cores, most of it the fixed start-up of the kit's deck, and abutment
 grows with the number of cell pairs up to signoff's 500 junctions. The
@@ -727,7 +728,7 @@ the measured sum passes 60 minutes, the characterisation grid or the upset
 resolution is coarsened, never a check, a window or a limit, and the change
 is written in this section.
 
-signoff ran its checks side by side in CI-3. The times it reported for each
+signoff ran its checks side by side in CI-4. The times it reported for each
 check are listed in the table below.
 
 .. list-table::
@@ -737,25 +738,25 @@ check are listed in the table below.
      - Seconds
      - Work
    * - drc
-     - 24
+     - 21
      - kit deck on pindo_dombuf_1
    * - abutment
-     - 18
+     - 19
      - side-by-side junctions with kit cells, every pair and flip
    * - logic
-     - 18
+     - 22
      - 11 steps at tt and ss
    * - arcs
-     - 24
+     - 23
      - 26 table entries, capacitances and leakage states at tt and ss
    * - spec
-     - 24
+     - 26
      - fmax_dombuf, hold_dombuf and the three kit decks at tt and ss
        (2 fmax searches of 13 runs, 4 hold runs, 6 kit runs)
    * - faults
      - 4
      - keeper_gate_cut: layout rebuilt from the patched recipe, extracted,
-       hold at ss
+       hold_low at tt and ss
    * - lvs, pex, lef, original, rebuilt, liberty
      - under 1 each
      -
@@ -768,7 +769,7 @@ The checks overlap, so their seconds add up to more than the whole run.
 8 Sign-off state
 ----------------
 
-In run CI-3 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+In run CI-4 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
 original, rebuilt, logic, liberty, arcs and faults passed for
 pindo_dombuf_1, and its four binding spec rows passed at tt and ss. Every
 other item that failed is on the pending list (signoff/pending). The open
@@ -778,7 +779,7 @@ checks are listed in the table below.
    :header-rows: 1
 
    * - Check
-     - State in CI-3
+     - State in CI-4
      - Reason
    * - spec
      - open, 4 of 46 rows pass

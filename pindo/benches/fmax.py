@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from pindo import tech
 from pindo.benches.setting import BenchError
-from pindo.benches.waves import WRDATA_SETUP, crossings, read_waves, value_at, wrdata_command
+from pindo.benches.waves import WRDATA_SETUP, Waves, crossings, read_waves, value_at, wrdata_command
 from pindo.characterise.arcs import evaluate, input_vectors
 from pindo.characterise.ngspice import run_deck
 
@@ -188,6 +188,7 @@ class Trial:
     ghz: float
     windows: list = field(default_factory=list)
     note: str = ""       # why a rate failed without a run
+    waves: Waves = None  # the run's waveforms, for the settled delays
 
     @property
     def passed(self):
@@ -251,9 +252,7 @@ def run_trial(definition, setting, ghz, vector, label):
     if not path.is_file():
         raise BenchError(f"{path}: ngspice wrote no waveform")
     waves = read_waves(path.read_text(), [definition.clocks[0], definition.output, "xdut.dyn"], str(path))
-    trial = Trial(ghz, judge_windows(waves, definition.clocks[0], definition.output, setting.vdd))
-    trial.waves = waves
-    return trial
+    return Trial(ghz, judge_windows(waves, definition.clocks[0], definition.output, setting.vdd), waves=waves)
 
 
 def vector_label(definition, vector):
@@ -291,7 +290,7 @@ def lowest(results):
 def report(definition, results):
     """Figures as 'name = value' for signoff, and text lines without '='."""
     worst = lowest(results)
-    passing, failing = worst["passing"], worst["failing"]
+    passing = worst["passing"]
     _, _, evaluate_s = passing.worst("evaluate")
     dyn_s = max(w.used["dyn"] for w in passing.windows if w.kind == "precharge")
     x_s = max(w.used["X"] for w in passing.windows if w.kind == "precharge")

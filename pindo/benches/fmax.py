@@ -4,10 +4,10 @@
 
 from dataclasses import dataclass, field
 
-from pindo import tech
 from pindo.benches.setting import BenchError
 from pindo.benches.waves import WRDATA_SETUP, Waves, crossings, read_waves, value_at, wrdata_command
 from pindo.characterise.arcs import evaluate, input_vectors
+from pindo.characterise.deck import Point, number
 from pindo.characterise.ngspice import run_deck
 
 # the pindo specification, section 5.3
@@ -27,7 +27,7 @@ WAVE_FILE = "waves.txt"
 
 
 def ramp_s():
-    return SLEW_S * 100 / (tech.SLEW_HIGH_PCT - tech.SLEW_LOW_PCT)
+    return Point(SLEW_S * 1e9, LOAD_F * 1e12).ramp
 
 
 # ---------------------------------------------------------------------------
@@ -50,10 +50,6 @@ def least_true_vectors(definition):
 # ---------------------------------------------------------------------------
 # deck at one rate
 # ---------------------------------------------------------------------------
-
-def number(value):
-    return f"{value:.6g}"
-
 
 def clock_wave(period):
     """A 50% clock that starts low for half a period, so that the first

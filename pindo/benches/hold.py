@@ -4,9 +4,10 @@
 
 from dataclasses import dataclass
 
-from pindo.benches.fmax import least_true_vectors, number, ramp_s, vector_label
+from pindo.benches.fmax import least_true_vectors, ramp_s, vector_label
 from pindo.benches.setting import BenchError
 from pindo.benches.waves import WRDATA_SETUP, crossings, extreme, read_waves, wrdata_command
+from pindo.characterise.deck import number, pwl
 from pindo.characterise.ngspice import run_deck
 
 # the pindo specification, sections 5.3 and 7
@@ -22,10 +23,6 @@ MAX_STEP      = {"low": 50e-12, "high": 5e-12}
 TIME_STEP     = 1e-12
 
 WAVE_FILE = "waves.txt"
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{number(time)} {level}" for time, level in points) + ")"
 
 
 def step_up(at):
@@ -89,8 +86,8 @@ class Part:
 def one_crossing(times, values, level, sense, what):
     found = crossings(times, values, level, sense)
     if len(found) != 1:
-        raise BenchError(f"{what} crosses {level:.3g} V {len(found)} times {sense == 'rise' and 'rising' or 'falling'}, "
-                         "once expected")
+        edge = "rising" if sense == "rise" else "falling"
+        raise BenchError(f"{what} crosses {level:.3g} V {len(found)} times {edge}, once expected")
     return found[0]
 
 

@@ -65,8 +65,5 @@ def own(corner_name, cell, bench, build):
     netlist = build / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise BenchError(f"{netlist} not found (make build writes it with signoff extract)")
-    # the characteriser's header, less its title, include and supply sources
-    lines = deck.header("", chosen, netlist)
-    kept = tuple(line for line in lines if line.startswith((".lib", ".temp", ".option", ".param")))
-    return Setting(chosen.name, chosen.vdd, kept, netlist.resolve(),
+    return Setting(chosen.name, chosen.vdd, tuple(deck.corner_lines(chosen)), netlist.resolve(),
                    build / "bench" / bench / chosen.name / cell)

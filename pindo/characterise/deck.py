@@ -71,17 +71,17 @@ def number(value):
 # common parts
 # ---------------------------------------------------------------------------
 
-def header(title, corner, netlist):
+def corner_lines(corner):
     return [
-        f"* {title}",
         f".lib {MODEL_LIBRARY} {corner.section}",
-        f".include {netlist}",
         f".temp {number(corner.temp)}",
         f".option {OPTIONS}",
         f".param vdd={number(corner.vdd)}",
-        f"{SUPPLY} VDD 0 {{vdd}}",
-        "VVSS VSS 0 0",
     ]
+
+
+def header(title, corner, netlist):
+    return [f"* {title}", *corner_lines(corner), f".include {netlist}", f"{SUPPLY} VDD 0 {{vdd}}", "VVSS VSS 0 0"]
 
 
 def instance(definition):

@@ -19,7 +19,7 @@ KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY   := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBNAME_$(corner)).lib)
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/cell.py
+CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/definition.py
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -45,7 +45,7 @@ $(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.py pindo/layout/*.py pindo/t
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/definition.toml pindo/views/lef.py
 	$(PYTHON) -m pindo.views.lef $< $* $@ --definition cells/$*/definition.toml
 
-$(BUILD)/verilog/%.v: cells/%/definition.toml $(TYPICAL) pindo/views/verilog.py pindo/views/liberty.py pindo/cell.py
+$(BUILD)/verilog/%.v: cells/%/definition.toml $(TYPICAL) pindo/views/verilog.py pindo/views/liberty.py pindo/definition.py
 	$(PYTHON) -m pindo.views.verilog $< $@ --liberty $(TYPICAL)
 
 # ---------------------------------------------------------------------------

@@ -57,6 +57,7 @@ CNT_SIZE       = 0.16   # Cnt.a
 CNT_IN_GAT     = 0.07   # Cnt.d
 M1_SPACE       = 0.18   # M1.b
 M1_ENDCAP      = 0.05   # M1.c1
+M1_AREA        = 0.09   # M1.d, um2
 VIA1_SIZE      = 0.19   # V1.a
 VIA1_IN_M1     = 0.01   # V1.c
 VIA1_END_M1    = 0.05   # V1.c1

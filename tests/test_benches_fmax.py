@@ -12,7 +12,7 @@ from pindo.benches.fmax import Trial, Window, bisect, clock_windows, delays, jud
 from pindo.benches.judge import printed_figures
 from pindo.benches.setting import BenchError, Setting
 from pindo.benches.waves import Waves, crossings, extreme, read_waves, value_at
-from pindo.cell import read_definition
+from pindo.definition import read_definition
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES      = REPOSITORY / "tests" / "cases" / "benches"

@@ -16,7 +16,7 @@ from pindo.benches.hold import Part, judge_high, judge_low, worst
 from pindo.benches.judge import judge, printed_figures, read_rows
 from pindo.benches.setting import BenchError, Setting
 from pindo.benches.waves import Waves
-from pindo.cell import read_definition
+from pindo.definition import read_definition
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELLS      = REPOSITORY / "cells"

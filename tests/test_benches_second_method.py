@@ -12,7 +12,7 @@ import pytest
 
 from pindo.benches import fmax, hold, plain, setting
 from pindo.benches.judge import printed_figures
-from pindo.cell import read_definition
+from pindo.definition import read_definition
 
 REPOSITORY  = Path(__file__).resolve().parents[1]
 CASES       = REPOSITORY / "tests" / "cases" / "benches"

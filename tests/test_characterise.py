@@ -10,8 +10,8 @@ import pytest
 from definitions import FOOTED, write_definition
 from fakes import fake_tool
 from pindo import tech
-from pindo.cell import read_definition
-from pindo.characterise import cell, deck
+from pindo.definition import read_definition
+from pindo.characterise import deck, sweep
 from pindo.characterise.__main__ import main
 from pindo.characterise.arcs import Arc, ArcError, arc_states, footed_arcs, slowest
 from pindo.characterise.corners import CORNERS, LIBERTY_CORNERS, CornerError, corner
@@ -317,7 +317,7 @@ FALLING_ROW = {**RISING_ROW, "tout": 1.30e-9, "tfirst": 1.22e-9, "tsecond": 1.42
 
 
 def test_rising_figures_by_hand():
-    figures = cell.arc_figures(RISE_ARC, POINT, RISING_ROW, VDD, LEAKAGE, "case")
+    figures = sweep.arc_figures(RISE_ARC, POINT, RISING_ROW, VDD, LEAKAGE, "case")
 
     # supply 0.12 pJ, leakage 2 uW over 3.1 ns, load 0.05 pF at 1.2 V squared
     assert figures["delay"] == pytest.approx(0.15)
@@ -326,7 +326,7 @@ def test_rising_figures_by_hand():
 
 
 def test_falling_figures_by_hand():
-    figures = cell.arc_figures(FALL_ARC, POINT, FALLING_ROW, VDD, LEAKAGE, "case")
+    figures = sweep.arc_figures(FALL_ARC, POINT, FALLING_ROW, VDD, LEAKAGE, "case")
 
     # no load term where X falls
     assert figures["delay"] == pytest.approx(0.25)
@@ -336,7 +336,7 @@ def test_falling_figures_by_hand():
 
 def test_settled_close_to_the_rail_passes():
     row = {**RISING_ROW, "vend": 1.15}
-    assert cell.arc_figures(RISE_ARC, POINT, row, VDD, LEAKAGE, "case")["delay"] == pytest.approx(0.15)
+    assert sweep.arc_figures(RISE_ARC, POINT, row, VDD, LEAKAGE, "case")["delay"] == pytest.approx(0.15)
 
 
 @pytest.mark.parametrize("arc, row", [
@@ -348,7 +348,7 @@ def test_settled_close_to_the_rail_passes():
 ])
 def test_output_off_its_rail_fails(arc, row):
     with pytest.raises(SimulationError, match="not at its rail"):
-        cell.arc_figures(arc, POINT, row, VDD, LEAKAGE, "case")
+        sweep.arc_figures(arc, POINT, row, VDD, LEAKAGE, "case")
 
 
 @pytest.mark.parametrize("arc, row", [
@@ -358,7 +358,7 @@ def test_output_off_its_rail_fails(arc, row):
 ])
 def test_non_positive_transition_fails(arc, row):
     with pytest.raises(SimulationError, match="is not positive"):
-        cell.arc_figures(arc, POINT, row, VDD, LEAKAGE, "case")
+        sweep.arc_figures(arc, POINT, row, VDD, LEAKAGE, "case")
 
 
 # ---------------------------------------------------------------------------
@@ -374,13 +374,13 @@ STATES = [
 
 
 def test_leakage_of_finds_its_state():
-    assert cell.leakage_of(STATES, {"CLK": 0, "A": 1}) == 82.9
-    assert cell.leakage_of(STATES, {"A": 1, "CLK": 1}) == 99.9
+    assert sweep.leakage_of(STATES, {"CLK": 0, "A": 1}) == 82.9
+    assert sweep.leakage_of(STATES, {"A": 1, "CLK": 1}) == 99.9
 
 
 def test_leakage_of_missing_state_fails():
     with pytest.raises(SimulationError, match="no leakage state"):
-        cell.leakage_of(STATES[:3], {"A": 1, "CLK": 1})
+        sweep.leakage_of(STATES[:3], {"A": 1, "CLK": 1})
 
 
 def printed(tag, rows):
@@ -389,8 +389,8 @@ def printed(tag, rows):
 
 
 def leakage_with(monkeypatch, tmp_path, rows):
-    monkeypatch.setattr(cell, "run_deck", lambda text, folder: printed("leakage", rows))
-    return cell.run_leakage(read_definition(DOMBUF), corner("tt"), SCHEMATIC, tmp_path)
+    monkeypatch.setattr(sweep, "run_deck", lambda text, folder: printed("leakage", rows))
+    return sweep.run_leakage(read_definition(DOMBUF), corner("tt"), SCHEMATIC, tmp_path)
 
 
 def test_leakage_of_every_state(monkeypatch, tmp_path):
@@ -414,8 +414,8 @@ def test_bad_leakage_fails(monkeypatch, tmp_path, rows, message):
 
 
 def test_capacitance_by_hand(monkeypatch, tmp_path):
-    monkeypatch.setattr(cell, "run_deck", lambda text, folder: "capacitance 0 -1.8e-15 2.4e-15 0.01\n")
-    capacitance = cell.run_capacitance(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC, tmp_path)
+    monkeypatch.setattr(sweep, "run_deck", lambda text, folder: "capacitance 0 -1.8e-15 2.4e-15 0.01\n")
+    capacitance = sweep.run_capacitance(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC, tmp_path)
     assert capacitance == {"rise": pytest.approx(0.0015), "fall": pytest.approx(0.002)}
 
 
@@ -425,9 +425,9 @@ def test_capacitance_by_hand(monkeypatch, tmp_path):
     ("capacitance 0 -1.8e-15 -2.4e-15 0.01", "wrong sign"),
 ])
 def test_bad_capacitance_fails(monkeypatch, tmp_path, line, message):
-    monkeypatch.setattr(cell, "run_deck", lambda text, folder: line + "\n")
+    monkeypatch.setattr(sweep, "run_deck", lambda text, folder: line + "\n")
     with pytest.raises(SimulationError, match=message):
-        cell.run_capacitance(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC, tmp_path)
+        sweep.run_capacitance(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC, tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -482,7 +482,7 @@ def arc_of(name):
 def test_single_point_deck_runs(ngspice, tmp_path):
     # One point is what the side-state screen of every multi-candidate arc runs.
     definition, arc = arc_of("CLK_rise_X_rise")
-    rows = cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), SCHEMATIC,
+    rows = sweep.run_arc(definition, arc, arc.candidates[0], corner("tt"), SCHEMATIC,
                         [deck.Point(0.0186, 0.0234)], tmp_path / "run")
     assert len(rows) == 1
     assert set(rows[0]) == set(MEASURES)
@@ -493,9 +493,9 @@ def test_single_point_deck_runs(ngspice, tmp_path):
 def test_schematic_arc_gives_figures(ngspice, tmp_path):
     definition, arc = arc_of("CLK_fall_X_fall")
     points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
-    rows = cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), SCHEMATIC, points,
+    rows = sweep.run_arc(definition, arc, arc.candidates[0], corner("tt"), SCHEMATIC, points,
                         tmp_path / "run")
-    figures = [cell.arc_figures(arc, point, row, 1.2, (80.0, 100.0), f"point {index}")
+    figures = [sweep.arc_figures(arc, point, row, 1.2, (80.0, 100.0), f"point {index}")
                for index, (point, row) in enumerate(zip(points, rows))]
     assert all(0 < figure["delay"] < 1.0 for figure in figures)
     assert figures[1]["delay"] > figures[0]["delay"]
@@ -508,36 +508,36 @@ def test_stuck_output_fails_its_measure(ngspice, tmp_path, name):
     definition, arc = arc_of(name)
     points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
     with pytest.raises(SimulationError, match=r"measure\s+tout"):
-        cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), STUCK, points, tmp_path / "run")
+        sweep.run_arc(definition, arc, arc.candidates[0], corner("tt"), STUCK, points, tmp_path / "run")
 
 
 def test_characterise_stuck_output_fails(ngspice, tmp_path, monkeypatch):
     # Leakage is stood in so that the failed arc measure is what surfaces.
     points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
-    monkeypatch.setattr(cell, "grid_points", lambda: points)
-    monkeypatch.setattr(cell, "run_leakage", lambda *arguments: STATES)
+    monkeypatch.setattr(sweep, "grid_points", lambda: points)
+    monkeypatch.setattr(sweep, "run_leakage", lambda *arguments: STATES)
     with pytest.raises(SimulationError, match=r"measure\s+tout"):
-        cell.characterise(read_definition(DOMBUF), corner("tt"), STUCK, tmp_path / "run", workers=2)
+        sweep.characterise(read_definition(DOMBUF), corner("tt"), STUCK, tmp_path / "run", workers=2)
 
 
 def test_characterise_stuck_output_returns_nothing(ngspice, tmp_path, monkeypatch):
     points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
-    monkeypatch.setattr(cell, "grid_points", lambda: points)
+    monkeypatch.setattr(sweep, "grid_points", lambda: points)
     with pytest.raises(SimulationError):
-        cell.characterise(read_definition(DOMBUF), corner("tt"), STUCK, tmp_path / "run", workers=2)
+        sweep.characterise(read_definition(DOMBUF), corner("tt"), STUCK, tmp_path / "run", workers=2)
 
 
 def test_run_arc_on_missing_netlist_fails(ngspice, tmp_path):
     definition, arc = arc_of("A_rise_X_rise")
     points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
     with pytest.raises(SimulationError, match="Could not find include file"):
-        cell.run_arc(definition, arc, arc.candidates[0], corner("tt"), tmp_path / "nothing.spice",
+        sweep.run_arc(definition, arc, arc.candidates[0], corner("tt"), tmp_path / "nothing.spice",
                      points, tmp_path / "run")
 
 
 def test_characterise_missing_netlist_fails(tmp_path):
     with pytest.raises(SimulationError, match="extracted netlist .* not found"):
-        cell.characterise(read_definition(DOMBUF), corner("tt"), tmp_path / "nothing.spice",
+        sweep.characterise(read_definition(DOMBUF), corner("tt"), tmp_path / "nothing.spice",
                           tmp_path / "run", workers=1)
     assert not (tmp_path / "run").exists()
 
@@ -577,7 +577,7 @@ def test_cli_unknown_cell_fails(tmp_path, capsys):
 
 def test_cli_stuck_netlist_fails(ngspice, tmp_path, capsys, monkeypatch):
     points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
-    monkeypatch.setattr(cell, "grid_points", lambda: points)
+    monkeypatch.setattr(sweep, "grid_points", lambda: points)
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
     shutil.copyfile(STUCK, extracted / "pindo_dombuf_1.spice")

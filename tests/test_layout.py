@@ -8,8 +8,8 @@ import klayout.db as db
 import pytest
 
 from pindo import tech
-from pindo.layout import build, floorplan
-from pindo.layout.cell import CellBuilder, LayoutError
+from pindo.layout import build, devices, floorplan
+from pindo.layout.builder import CellBuilder, LayoutError
 from pindo.template_check import compare_template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,3 +169,67 @@ def test_finger_just_past_ring(place, limit):
     place(limit)
     with pytest.raises(ValueError, match="wider than the ring holds"):
         place(limit + 0.01)
+
+
+# ---------------------------------------------------------------------------
+# islands and the generator's outline
+# ---------------------------------------------------------------------------
+
+def test_island_columns_by_hand():
+    # 0.15 from the Activ edge to the first column, then 0.51 a gate
+    island = floorplan.Island(1.42, 5)
+    assert [island.column(index) for index in range(5)] == pytest.approx([1.57, 2.08, 2.59, 3.10, 3.61])
+    assert island.right == pytest.approx(3.76)
+    assert island.column(-1) == pytest.approx(3.61)
+    assert island.gate(3) == pytest.approx(3.355)
+    assert island.device(0, 2) == pytest.approx(2.08)
+    assert island.device(3, 1) == pytest.approx(3.355)
+
+
+@pytest.mark.parametrize("call", [
+    lambda island: island.column(5),
+    lambda island: island.column(-6),
+    lambda island: island.gate(4),
+    lambda island: island.gate(-1),
+    lambda island: island.device(3, 2),
+    lambda island: island.device(-1, 1),
+    lambda island: island.device(0, 0),
+])
+def test_island_index_just_past_end(call):
+    with pytest.raises(IndexError):
+        call(floorplan.Island(1.42, 5))
+
+
+def test_island_last_device_fits():
+    assert floorplan.Island(1.42, 5).device(2, 2) == pytest.approx(3.10)
+
+
+@pytest.fixture(scope="module")
+def two_fingers(tmp_path_factory):
+    from pindo.cdl import read_cdl
+    subckt = read_cdl(ROOT / "cells" / "pindo_dombuf_1" / "pindo_dombuf_1.cdl")
+    paths = devices.generate(subckt, tmp_path_factory.mktemp("devices"))
+    layout = db.Layout()
+    layout.read(str(paths["MN0"]))
+    return layout, layout.top_cell()
+
+
+def merged(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.find_layer(*layer))).merged()
+
+
+def test_generator_outline(two_fingers):
+    # MN0 is two 0.70 um fingers: three columns, two gates
+    layout, top = two_fingers
+    um = 1 / 1000
+    activ = merged(layout, top, tech.ACTIV).bbox()
+    metal = sorted(merged(layout, top, tech.METAL1).each(), key=lambda shape: shape.bbox().left)
+    gates = sorted(merged(layout, top, tech.GATPOLY).each(), key=lambda shape: shape.bbox().left)
+    assert len(metal) == 3 and len(gates) == 2
+    centres = [shape.bbox().center().x * um for shape in metal]
+    assert centres[1] - centres[0] == pytest.approx(devices.COLUMN_PITCH)
+    assert centres[0] - activ.left * um == pytest.approx(devices.COLUMN_INSET)
+    assert metal[0].bbox().width() * um == pytest.approx(devices.COLUMN_M1)
+    assert (activ.top - metal[0].bbox().top) * um == pytest.approx(devices.COLUMN_M1_END)
+    assert gates[0].bbox().width() * um == pytest.approx(devices.GATE_LENGTH)
+    assert (gates[0].bbox().top - activ.top) * um == pytest.approx(devices.GATE_END)

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from pindo import tech
-from pindo.cell import read_definition
+from pindo.definition import read_definition
 from pindo.characterise.corners import CornerError, corner
 from pindo.views import liberty, verilog
 from pindo.views.liberty import LibertyError, lef_area, library_text, read_library, read_result, table_values

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from definitions import FOOTED, UNFOOTED, write_definition
-from pindo.cell import DefinitionError, parse_expression, read_definition
+from pindo.definition import DefinitionError, parse_expression, read_definition
 from pindo.views.verilog import COMMAND, render_verilog, verilog_expression, write_verilog
 
 REPOSITORY = Path(__file__).resolve().parents[1]

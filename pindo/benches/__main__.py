@@ -9,7 +9,7 @@ from pathlib import Path
 from pindo.benches import fmax, hold
 from pindo.benches.judge import judge, limit_text, printed_figures, read_rows, short_name
 from pindo.benches.setting import BenchError, from_signoff, own
-from pindo.cell import DefinitionError, read_definition
+from pindo.definition import DefinitionError, read_definition
 from pindo.characterise.ngspice import SimulationError
 
 BENCHES = {"fmax": fmax, "hold": hold}

@@ -6,9 +6,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from pindo.cell import DefinitionError, read_definition
+from pindo.definition import DefinitionError, read_definition
 from pindo.characterise.arcs import ArcError
-from pindo.characterise.cell import characterise, worker_count, write_result
+from pindo.characterise.sweep import characterise, worker_count, write_result
 from pindo.characterise.corners import CornerError, corner
 from pindo.characterise.ngspice import SimulationError
 from pindo.tech import KitError

@@ -10,7 +10,7 @@ from pathlib import Path
 from pindo import tech
 from pindo.cdl import read_cdl
 from pindo.layout import devices
-from pindo.layout.cell import CellBuilder, LayoutError
+from pindo.layout.builder import CellBuilder, LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]
 

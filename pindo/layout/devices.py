@@ -11,6 +11,17 @@ from pindo.cdl import Subckt
 
 MAGIC_TIMEOUT_S = 300
 
+# ---------------------------------------------------------------------------
+# outline of a generated device with topc, botc and vias off, um
+# ---------------------------------------------------------------------------
+
+GATE_LENGTH   = 0.13
+COLUMN_PITCH  = 0.51    # contact column to contact column across one gate
+COLUMN_INSET  = 0.15    # Activ edge to the centre of an outer column
+COLUMN_M1     = 0.26    # width of a column's Metal1
+COLUMN_M1_END = 0.07    # column Metal1 stops this far inside the Activ
+GATE_END      = 0.18    # poly past the Activ at both ends
+
 
 class DeviceError(RuntimeError):
     pass

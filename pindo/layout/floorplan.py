@@ -2,7 +2,11 @@
 # floorplan.py  vertical floorplan of a guard-ring pair
 # ---------------------------------------------------------------------------
 
+import math
+from dataclasses import dataclass
+
 from pindo import tech
+from pindo.layout.devices import COLUMN_INSET, COLUMN_PITCH
 
 # The NWell edge is raised over the rings so that the p+ ring holds a wider
 # evaluate stack.  It stays at the template's 1.75 um at both cell sides.
@@ -60,3 +64,64 @@ def nmos_y(width: float) -> float:
     if width > NMOS_MAX_W + 1e-9:
         raise ValueError(f"NMOS finger {width} um is wider than the ring holds ({NMOS_MAX_W} um)")
     return round(NMOS_BOTTOM + width / 2, 3)
+
+# ---------------------------------------------------------------------------
+# islands of abutted fingers
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Island:
+    """Contact columns of one Activ island, numbered from the left."""
+    left: float
+    columns: int
+
+    @property
+    def width(self) -> float:
+        return round(2 * COLUMN_INSET + (self.columns - 1) * COLUMN_PITCH, 3)
+
+    @property
+    def right(self) -> float:
+        return round(self.left + self.width, 3)
+
+    def column(self, index: int) -> float:
+        if not -self.columns <= index < self.columns:
+            raise IndexError(f"column {index} of an island of {self.columns}")
+        return round(self.left + COLUMN_INSET + (index % self.columns) * COLUMN_PITCH, 3)
+
+    def gate(self, index: int) -> float:
+        """The gate between column index and the next one."""
+        if not 0 <= index < self.columns - 1:
+            raise IndexError(f"gate {index} of an island of {self.columns} columns")
+        return round(self.column(index) + COLUMN_PITCH / 2, 3)
+
+    def device(self, first: int, fingers: int) -> float:
+        """Centre of a device whose fingers start at column first."""
+        if first < 0 or fingers < 1 or first + fingers > self.columns - 1:
+            raise IndexError(f"{fingers} fingers from column {first} leave an island of {self.columns}")
+        return round(self.column(first) + fingers * COLUMN_PITCH / 2, 3)
+
+
+def island_after(x: float, columns: int) -> Island:
+    """An island whose Activ starts at x."""
+    return Island(round(x, 3), columns)
+
+
+# ---------------------------------------------------------------------------
+# poly bars and gate pads beside an island
+# ---------------------------------------------------------------------------
+
+BAR_HEIGHT = 0.19
+PAD_HALF   = round(tech.CNT_SIZE / 2 + tech.CNT_IN_GAT, 3)      # poly of a gate pad
+VIA_M1_END = round(tech.VIA1_SIZE / 2 + tech.VIA1_END_M1, 3)    # Via1's Metal1 past its centre
+
+
+def bar_above(y: float, width: float) -> tuple:
+    """Poly bar over an island centred at y, Gat.d above its Activ."""
+    bottom = round(y + width / 2 + tech.GAT_TO_ACT, 3)
+    return bottom, round(bottom + BAR_HEIGHT, 3)
+
+
+# Metal1 on a gate pad with Via1 is too small for M1.d, so it grows this far
+# along the column from the via's Metal1.
+PAD_M1_WIDTH = round(tech.VIA1_SIZE + 2 * tech.VIA1_IN_M1, 3)
+PAD_M1_GROW  = math.ceil((tech.M1_AREA / PAD_M1_WIDTH - tech.VIA1_SIZE - 2 * tech.VIA1_END_M1) * 100 - 1e-6) / 100

@@ -301,7 +301,7 @@ def write_lef(gds_path, cell_name, ports, out_path):
 
 
 def definition_ports(path):
-    from pindo.cell import read_definition
+    from pindo.definition import read_definition
 
     definition = read_definition(path)
     kinds = {"VDD": "power", "VSS": "ground", definition.output: "output"}

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from pindo import tech
-from pindo.cell import DefinitionError, read_definition
+from pindo.definition import DefinitionError, read_definition
 from pindo.characterise.corners import CornerError, corner
 
 COMMAND       = "python3 -m pindo.views.liberty"

@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-from pindo.cell import Definition, DefinitionError, expression_pins, parse_expression, read_definition
+from pindo.definition import Definition, DefinitionError, expression_pins, parse_expression, read_definition
 from pindo.views.liberty import LibertyError, read_library, table_values
 
 REPOSITORY = Path(__file__).resolve().parents[2]

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cell.py  row template, guard rings and wiring primitives
+# builder.py  row template, guard rings and wiring primitives
 # ---------------------------------------------------------------------------
 
 import math
@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from pindo import tech
+from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
 
 NM = 1000
 
@@ -179,13 +180,16 @@ class CellBuilder:
     def poly(self, x0, y0, x1, y1):
         self.add(tech.GATPOLY, x0, y0, x1, y1)
 
-    def gate_pad(self, x, y, via=True):
-        """Poly contact with Metal1, and Via1 stacked on it for a Metal2 jumper."""
+    def gate_pad(self, x, y, via=True, grow=0.0):
+        """Poly contact with Metal1, and Via1 stacked on it for a Metal2
+        jumper. grow lengthens the via's Metal1 up (positive) or down."""
         pad = tech.CNT_SIZE + 2 * tech.CNT_IN_GAT
         self.centred(tech.GATPOLY, x, y, pad, pad)
         self.contact(x, y)
         if via:
             self.via1(x, y)
+            half, end = tech.VIA1_SIZE / 2 + tech.VIA1_IN_M1, tech.VIA1_SIZE / 2 + tech.VIA1_END_M1
+            self.m1(x - half, y - end + min(grow, 0), x + half, y + end + max(grow, 0))
         else:
             self.centred(tech.METAL1, x, y, tech.CNT_SIZE + 2 * tech.M1_ENDCAP, tech.CNT_SIZE)
 
@@ -203,6 +207,14 @@ class CellBuilder:
 
     def m1(self, x0, y0, x1, y1):
         self.add(tech.METAL1, x0, y0, x1, y1)
+
+    def column(self, x, y0, y1):
+        """Metal1 along a contact column, as wide as the generator's."""
+        self.m1(x - COLUMN_M1 / 2, y0, x + COLUMN_M1 / 2, y1)
+
+    def gate_poly(self, x, y0, y1):
+        """Poly as long as a gate, centred on x."""
+        self.poly(x - GATE_LENGTH / 2, y0, x + GATE_LENGTH / 2, y1)
 
     def m2(self, x0, y0, x1, y1):
         self.add(tech.METAL2, x0, y0, x1, y1)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cell.py  characterisation of one cell at one corner
+# sweep.py  characterisation of one cell at one corner
 # ---------------------------------------------------------------------------
 
 import json

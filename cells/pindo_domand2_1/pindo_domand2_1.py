@@ -1,0 +1,134 @@
+# ---------------------------------------------------------------------------
+# pindo_domand2_1.py  placement and wiring of the footed domino AND2
+# ---------------------------------------------------------------------------
+
+from pindo import tech
+from pindo.layout import domino
+from pindo.layout import floorplan as fp
+from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
+from pindo.layout.floorplan import Island
+
+WIDTH = 8.64
+
+# ---------------------------------------------------------------------------
+# finger widths, um
+# ---------------------------------------------------------------------------
+
+STACK_W      = 0.70
+FOOT_W       = 0.96
+PRECHARGE_W  = 0.38
+KEEPER_W     = 0.30
+INV_N_W      = 0.55
+INV_P_W      = 1.10
+
+# ---------------------------------------------------------------------------
+# rules beside the foot island, um
+# ---------------------------------------------------------------------------
+
+ACT_SPACE    = 0.21     # Act.b
+NW_TO_NACT   = 0.31     # NW.d
+EDGE_SPACE   = 0.12     # Activ to the cell side, over half of Act.b
+M2_SPACE     = 0.21     # Mn.b
+
+
+def outside_nmos_y(width: float) -> float:
+    """Centre of an NMOS island outside the rings, which may reach up to NW.d
+    under the template NWell edge."""
+    top = round(tech.NWELL_Y[0] - NW_TO_NACT, 3)
+    if fp.NMOS_BOTTOM + width > top + 1e-9:
+        raise ValueError(f"NMOS finger {width} um does not fit under the template NWell")
+    return round(fp.NMOS_BOTTOM + width / 2, 3)
+
+
+# ---------------------------------------------------------------------------
+# floorplan, um
+# ---------------------------------------------------------------------------
+
+FOOT_ISLAND  = Island(EDGE_SPACE, 5)
+FOOT_Y       = outside_nmos_y(FOOT_W)
+RING_LEFT    = round(FOOT_ISLAND.right + ACT_SPACE, 3)
+NMOS_Y       = fp.nmos_y(STACK_W)
+
+# Two Metal2 rows serve both islands.  n1 runs straight along the low one
+# from the B column into the ring, so it stays one short wire.  The foot
+# strap outside and the dyn via inside take the high one.
+VIA_SPREAD   = round((tech.VIA1_SIZE + 2 * tech.VIA1_END_M2 + M2_SPACE) / 2, 3)
+LOW_VIA      = round(NMOS_Y - VIA_SPREAD, 3)
+HIGH_VIA     = round(NMOS_Y + VIA_SPREAD, 3)
+
+PIN_TOP      = round(tech.VDD_RAIL[0] - tech.M1_SPACE, 3)
+A_PIN_SPACE  = 0.11
+A_PIN_WIDTH  = 0.24
+
+
+def build(cell, devices):
+    frame = domino.rings(cell, RING_LEFT)
+    island = frame.island
+    pad_a = round(frame.nring_m1 - tech.M1_SPACE - fp.VIA_M1_END, 3)
+
+    # ------------------------------------------------------ foot and B
+    # foot, VSS, foot, n1, foot: the foot device on columns 0-2, B on 2-4
+    outside = FOOT_ISLAND
+    foot = outside.column(0), outside.column(2), outside.column(4)
+    n1_outside = outside.column(3)
+    cell.place(devices["MN2"], outside.device(0, 2), FOOT_Y)
+    cell.place(devices["MN1"], outside.device(2, 2), FOOT_Y)
+    cell.column(outside.column(1), 0.0, FOOT_Y)
+    for x in foot:
+        cell.via1(x, HIGH_VIA)
+    cell.m2_path([(foot[0], HIGH_VIA), (foot[-1], HIGH_VIA)])
+
+    # Each gate pair has its own bar over the island, and the pads on the
+    # bars are the bottom ends of the CLK and B pins.  The pins stand over
+    # the island rather than beside it, which saves a pin track and a site.
+    bar = fp.bar_above(FOOT_Y, FOOT_W)
+    pad_y = round(bar[0] + fp.PAD_HALF, 3)
+    clk, b = outside.column(1), outside.column(3)
+    for first, x in ((0, clk), (2, b)):
+        cell.poly(outside.gate(first) - GATE_LENGTH / 2, bar[0], outside.gate(first + 1) + GATE_LENGTH / 2, bar[1])
+        cell.gate_pad(x, pad_y, via=False)
+
+    # ----------------------------------------------------------- A stack
+    # n1, dyn, n1 on the first three frame columns
+    n1 = island.column(0), island.column(2)
+    dyn = island.column(1)
+    cell.place(devices["MN0"], island.device(0, 2), NMOS_Y)
+    for x in (n1_outside,) + n1:
+        cell.via1(x, LOW_VIA)
+    cell.m2_path([(n1_outside, LOW_VIA), (n1[-1], LOW_VIA)])
+
+    a_bar = fp.bar_above(NMOS_Y, STACK_W)
+    cell.poly(island.gate(0) - GATE_LENGTH / 2, a_bar[0], frame.pad_right + fp.PAD_HALF, a_bar[1])
+    cell.gate_pad(frame.pad_right, pad_a, grow=-fp.PAD_M1_GROW)
+
+    # ------------------------------------------------- precharge and keeper
+    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"], PRECHARGE_W, KEEPER_W)
+
+    # ------------------------------------------------------ output inverter
+    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN3"], INV_P_W, INV_N_W)
+
+    # ------------------------------------------------------------ dyn net
+    cell.via1(dyn, HIGH_VIA)
+    cell.m2_path([(dyn, HIGH_VIA), precharge.dyn_via])
+    cell.m2_path([(dyn, inverter.input_pad[1]), inverter.input_pad])
+    cell.net_label("dyn", dyn, NMOS_Y)
+
+    # ------------------------------------------------------------ pins
+    clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
+    pin_bottom = round(pad_y - tech.CNT_SIZE / 2, 3)
+    pin_half = round(tech.CNT_SIZE / 2 + tech.M1_ENDCAP, 3)
+    a_pin = (round(frame.ring_right + A_PIN_SPACE, 3), round(frame.ring_right + A_PIN_SPACE + A_PIN_WIDTH, 3))
+    cell.pin("CLK", clk - pin_half, pin_bottom, clk + pin_half, PIN_TOP)
+    cell.pin("B", b - pin_half, pin_bottom, b + pin_half, PIN_TOP)
+    # A stops short of the dyn jumper to keep coupling onto dyn low
+    cell.pin("A", a_pin[0], 0.40, a_pin[1], 1.45)
+    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
+             keeper_pad[1] + fp.VIA_M1_END)
+
+    a = sum(a_pin) / 2
+    cell.via1(clk, clock_pad[1])
+    cell.m2_path([(clk, clock_pad[1]), clock_pad])
+    cell.via1(a, pad_a)
+    cell.m2_path([(frame.pad_right, pad_a), (a, pad_a)])
+    cell.via1(inverter.x, keeper_pad[1])
+    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])

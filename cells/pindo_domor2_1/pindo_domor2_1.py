@@ -1,0 +1,128 @@
+# ---------------------------------------------------------------------------
+# pindo_domor2_1.py  placement and wiring of the footed domino OR2
+# ---------------------------------------------------------------------------
+
+from pindo import tech
+from pindo.layout import domino
+from pindo.layout import floorplan as fp
+from pindo.layout.devices import COLUMN_M1_END, GATE_LENGTH
+
+WIDTH = 7.68
+
+# ---------------------------------------------------------------------------
+# finger widths, um
+# ---------------------------------------------------------------------------
+
+STACK_W      = 0.70
+FOOT_W       = 0.96
+PRECHARGE_W  = 0.38
+KEEPER_W     = 0.30
+INV_N_W      = 0.55
+INV_P_W      = 1.10
+
+# ---------------------------------------------------------------------------
+# floorplan, um
+# ---------------------------------------------------------------------------
+
+# The foot's fingers are wider than the p+ ring holds, so the foot stands
+# outside the rings at the left edge.  Its top meets NW.d under the template
+# NWell edge, and its Activ starts level with the CLK pin.
+FOOT_LEFT    = 0.14
+FOOT_ISLAND  = fp.Island(FOOT_LEFT, 3)
+FOOT_Y       = round(fp.NMOS_BOTTOM + FOOT_W / 2, 3)
+FOOT_M1_TOP  = round(FOOT_Y + FOOT_W / 2 - COLUMN_M1_END, 3)
+
+# pSD.d keeps the ring's pSD 0.18 um from the foot's n+ Activ
+PSD_TO_NACT  = 0.18
+RING_LEFT    = round(FOOT_ISLAND.right + PSD_TO_NACT + tech.PSD_ENC_PWELL, 3)
+NMOS_Y       = fp.nmos_y(STACK_W)
+
+# foot and dyn via rows, M2.b apart about the stack's centre
+M2_SPACE     = 0.21
+VIA_SPREAD   = round((tech.VIA1_SIZE + 2 * tech.VIA1_END_M2 + M2_SPACE) / 2, 3)
+FOOT_VIA     = round(NMOS_Y - VIA_SPREAD, 3)
+DYN_VIA      = round(NMOS_Y + VIA_SPREAD, 3)
+
+# CLK and A have no room beside the foot, so both pins stand above it,
+# M1.b clear of the foot's column tops.
+PIN_WIDTH    = 0.24
+PIN_TOP      = 3.38
+PIN_SPACE    = 0.11
+CLK_PIN      = (0.14, 0.40)
+CLK_PAD      = round(fp.bar_above(FOOT_Y, FOOT_W)[0] + fp.PAD_HALF, 3)
+A_PIN_BOTTOM = round(FOOT_M1_TOP + tech.M1_SPACE, 3)
+A_VIA        = round(A_PIN_BOTTOM + fp.VIA_M1_END, 3)
+
+
+def build(cell, devices):
+    frame = domino.rings(cell, RING_LEFT)
+    island = frame.island
+    pad_left, pad_right = frame.pad_left, frame.pad_right
+    # input pads sit below the bar's centre to keep M1.b from the ring's top Metal1
+    pad_y = round(frame.nring_m1 - tech.M1_SPACE - fp.VIA_M1_END, 3)
+
+    # ------------------------------------------------------- foot device
+    # foot, VSS, foot, with the CLK pad on the pin at the left edge
+    clocked = FOOT_ISLAND.column(0), FOOT_ISLAND.column(2)
+    cell.place(devices["MN2"], FOOT_ISLAND.device(0, 2), FOOT_Y)
+    cell.column(FOOT_ISLAND.column(1), 0.0, FOOT_Y)
+
+    clk = sum(CLK_PIN) / 2
+    clock_bar = fp.bar_above(FOOT_Y, FOOT_W)
+    cell.poly(clk - fp.PAD_HALF, clock_bar[0], FOOT_ISLAND.gate(1) + GATE_LENGTH / 2, clock_bar[1])
+    cell.gate_pad(clk, CLK_PAD, via=False)
+
+    # ------------------------------------------------------- evaluate stack
+    # foot, dyn, foot, dyn, foot: A on columns 0-2, B on 2-4
+    foot = island.column(0), island.column(2), island.column(4)
+    dyn = island.column(1), island.column(3)
+    cell.place(devices["MN0"], island.device(0, 2), NMOS_Y)
+    cell.place(devices["MN1"], island.device(2, 2), NMOS_Y)
+
+    # A's bar runs left to its pad, B's right
+    bar = fp.bar_above(NMOS_Y, STACK_W)
+    cell.poly(pad_left - fp.PAD_HALF, bar[0], island.gate(1) + GATE_LENGTH / 2, bar[1])
+    cell.gate_pad(pad_left, pad_y, grow=-fp.PAD_M1_GROW)
+    cell.poly(island.gate(2) - GATE_LENGTH / 2, bar[0], pad_right + fp.PAD_HALF, bar[1])
+    cell.gate_pad(pad_right, pad_y, grow=-fp.PAD_M1_GROW)
+
+    # ------------------------------------------------------- foot net
+    # one Metal2 strap from the foot device into the ring
+    for x in clocked + foot:
+        cell.via1(x, FOOT_VIA)
+    cell.m2_path([(clocked[0], FOOT_VIA), (foot[-1], FOOT_VIA)])
+
+    # ------------------------------------------------- precharge and keeper
+    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"], PRECHARGE_W, KEEPER_W)
+
+    # ------------------------------------------------------ output inverter
+    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN3"], INV_P_W, INV_N_W)
+
+    # ------------------------------------------------------------ dyn net
+    for x in dyn:
+        cell.via1(x, DYN_VIA)
+    cell.m2_path([(dyn[0], DYN_VIA), (dyn[1], DYN_VIA)])
+    cell.m2_path([(dyn[1], DYN_VIA), (dyn[1], domino.DYN_VIA_P), precharge.dyn_via])
+    cell.m2_path([(dyn[1], inverter.input_pad[1]), inverter.input_pad])
+    cell.net_label("dyn", dyn[1], NMOS_Y)
+
+    # ------------------------------------------------------------ pins
+    clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
+    a_pin = (round(RING_LEFT - PIN_SPACE - PIN_WIDTH, 3), round(RING_LEFT - PIN_SPACE, 3))
+    b_pin = (round(frame.ring_right + PIN_SPACE, 3), round(frame.ring_right + PIN_SPACE + PIN_WIDTH, 3))
+    cell.pin("CLK", CLK_PIN[0], CLK_PAD - tech.CNT_SIZE / 2, CLK_PIN[1], PIN_TOP)
+    cell.pin("A", a_pin[0], A_PIN_BOTTOM, a_pin[1], PIN_TOP)
+    # B stops short of the dyn jumper to keep coupling onto dyn low
+    cell.pin("B", b_pin[0], 0.40, b_pin[1], 1.45)
+    cell.pin("X", inverter.x - 0.13, inverter.nmos_y - 0.14, inverter.x + 0.13, keeper_pad[1] + fp.VIA_M1_END)
+
+    a = sum(a_pin) / 2
+    b = sum(b_pin) / 2
+    cell.via1(clk, clock_pad[1])
+    cell.m2_path([(clk, clock_pad[1]), clock_pad])
+    cell.via1(a, A_VIA)
+    cell.m2_path([(pad_left, pad_y), (a, pad_y), (a, A_VIA)])
+    cell.via1(b, pad_y)
+    cell.m2_path([(pad_right, pad_y), (b, pad_y)])
+    cell.via1(inverter.x, keeper_pad[1])
+    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])

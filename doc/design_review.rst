@@ -8,7 +8,8 @@ below is a failing case worked through the plan, with the fix made in the
 pindo specification (its sections are cited by number) and the test or run
 that must confirm it on the real cells. Figures come from schematic ngspice
 probes with devices sized by the plan's rules, unless a row says otherwise.
-N1 to N3 were found while drawing and benching the first cell, and C1 to C3
+N1 to N3 were found while drawing and benching the first cell, N4 to N6
+while adding pindo_domor2_1 and pindo_domand2_1, and C1 to C3
 are the cases of a second review. "The thesis" is *Clock Logic Domino
 Circuits for High-Speed and Energy Efficient Microprocessor Pipelines*. The
 findings are listed in the table below.
@@ -209,6 +210,44 @@ findings are listed in the table below.
      - fmax rows at tt and ss, and the stretch row evaluate_lead_dombuf
      - pass: 2.930 and 1.855 GHz, evaluate 3.2 ps (tt) and 5.8 ps (ss)
        ahead of sg13g2_buf_1 (run CI-4)
+   * - N4
+     - medium
+     - Found while drawing pindo_domor2_1 and pindo_domand2_1. The precharge
+       and keeper islands of every cell are 0.21 um apart inside the n+
+       ring, and both hold ``dyn``. HR.S, read as written, asks 0.60 um
+       between an island holding ``dyn`` and any other island, so the rule
+       deck will flag every cell once it exists.
+     - None yet. The two islands are on one net inside one ring, where a
+       strike collects on ``dyn`` either way, so the rule's intent is not
+       clear for this case. Merging them needs the keeper at the precharge
+       finger width (0.38 um against 0.30 um), which trades evaluate speed
+       for critical charge. The rule deck's issue decides between the two.
+     - Rule deck HR.S on every cell, and its test cases
+     - open, with the rule deck's pending row
+   * - N5
+     - low
+     - Charge sharing in pindo_domand2_1: A rises while B stays low, with n1
+       discharged in the cycle before. A probe deck on the extracted cell of
+       commit 57177e5 (10 fF load, not part of CI) gave a ``dyn`` droop of
+       104 mV at tt and 103 mV at ss, and X peaks of 3.9 mV and 4.8 mV,
+       far below the 0.30 V input noise level.
+     - None needed. n1 is kept to one straight Metal2 wire and B and the foot
+       sit next to the ring (*pindo library*, section 3.6).
+     - No spec row holds it. The droop bench of pindo_domao22_1 is the
+       place to add this pattern if a row is wanted.
+     - noted
+   * - N6
+     - medium
+     - Found while writing a second-method test for pindo_domor2_1. The fmax
+       bench printed the evaluate and precharge delays of the vector that
+       set fmax, so a cell whose other input evaluates later would print a
+       delay shorter than its slowest, and the kit table would flatter it.
+     - The bench prints the longest delay of each kind over every vector,
+       and fmax from the vector with the lowest rate.
+     - tests/test_benches_fmax.py, both orders of two vectors whose delays
+       cross; the fmax evaluate delay of pindo_domor2_1 against the
+       kit_or2 deck's slower input, within 1 ps
+     - fixed
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring

@@ -306,6 +306,145 @@ measured across the corner of the recess) sets the cell width. The A pin
 stops at y = 1.45 um, below the ``dyn`` jumper to the inverter, to keep
 coupling onto ``dyn`` low.
 
+3.5 pindo_domor2_1
+~~~~~~~~~~~~~~~~~~
+
+pindo_domor2_1 is 7.68 um wide (16 sites), against 2.40 um for
+sg13g2_or2_1. Its devices are listed in the table below, from
+cells/pindo_domor2_1/pindo_domor2_1.cdl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Drain, gate, source
+     - Place
+   * - MP0
+     - sg13_lv_pmos
+     - 0.76/0.13
+     - 2
+     - dyn, CLK, VDD
+     - n+ ring
+   * - MP1
+     - sg13_lv_pmos
+     - 0.30/0.13
+     - 1
+     - dyn, X, VDD
+     - n+ ring
+   * - MN0
+     - sg13_lv_nmos
+     - 1.40/0.13
+     - 2
+     - dyn, A, foot
+     - p+ ring
+   * - MN1
+     - sg13_lv_nmos
+     - 1.40/0.13
+     - 2
+     - dyn, B, foot
+     - p+ ring
+   * - MN2
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - foot, CLK, VSS
+     - outside
+   * - MP2
+     - sg13_lv_pmos
+     - 2.20/0.13
+     - 2
+     - X, dyn, VDD
+     - outside
+   * - MN3
+     - sg13_lv_nmos
+     - 0.55/0.13
+     - 1
+     - X, dyn, VSS
+     - outside
+
+Only devices that drain on ``dyn`` sit inside a ring. A and B share the
+buffer's five-column island in the p+ ring (foot, dyn, foot, dyn, foot), with
+A's gates contacted left of the island and B's right of it. The foot has
+0.96 um fingers, wider than the ring holds, so it stands outside the rings at
+the left edge, where an NMOS finger may reach NW.d below the template NWell.
+Its foot columns join the island's on one Metal2 strap. The CLK and A pins
+stand above the foot device, because no pin track fits beside it. The
+precharge stage and the output inverter are the buffer's. The widths come
+from schematic fmax runs, in which a 1.40 um and a 2.10 um foot gave the
+same fmax and the wider one a 7 ps shorter evaluate delay.
+
+3.6 pindo_domand2_1
+~~~~~~~~~~~~~~~~~~~
+
+pindo_domand2_1 is 8.64 um wide (18 sites), against 2.40 um for
+sg13g2_and2_1. Its devices are listed in the table below, from
+cells/pindo_domand2_1/pindo_domand2_1.cdl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Drain, gate, source
+     - Place
+   * - MP0
+     - sg13_lv_pmos
+     - 0.76/0.13
+     - 2
+     - dyn, CLK, VDD
+     - n+ ring
+   * - MP1
+     - sg13_lv_pmos
+     - 0.30/0.13
+     - 1
+     - dyn, X, VDD
+     - n+ ring
+   * - MN0
+     - sg13_lv_nmos
+     - 1.40/0.13
+     - 2
+     - dyn, A, n1
+     - p+ ring
+   * - MN1
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - n1, B, foot
+     - outside
+   * - MN2
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - foot, CLK, VSS
+     - outside
+   * - MP2
+     - sg13_lv_pmos
+     - 2.20/0.13
+     - 2
+     - X, dyn, VDD
+     - outside
+   * - MN3
+     - sg13_lv_nmos
+     - 0.55/0.13
+     - 1
+     - X, dyn, VSS
+     - outside
+
+Only A drains on ``dyn``, so the p+ ring holds one three-column island
+(n1, dyn, n1) and B and the foot form one island outside the rings (foot,
+VSS, foot, n1, foot). The stack of three is tapered and widened: B and the
+foot are 1.92 um against A's 1.40 um. In schematic fmax runs this cut the
+evaluate delay from 99 to 86 ps at tt against three 1.40 um devices, at the
+same fmax. n1 is one straight Metal2 wire from B's drain column into the
+ring, kept short because it shares charge with ``dyn`` when A rises and B
+stays low. The CLK and B pins stand on their gate pads above the outside
+island.
+
 4 Build flow
 ------------
 

@@ -71,6 +71,10 @@ PSD_SPACE      = 0.31   # pSD.b
 NW_ENC_NTIE    = 0.24   # NW.e
 NW_TO_PTIE     = 0.24   # NW.f
 NW_NOTCH       = 0.62   # NW.b
+NW_TO_NACT     = 0.31   # NW.d
+ACT_SPACE      = 0.21   # Act.b
+PSD_TO_NACT    = 0.18   # pSD.d
+M2_SPACE       = 0.21   # Mn.b
 
 
 class KitError(RuntimeError):

@@ -526,3 +526,17 @@ def test_report_prints_the_lowest_vector(tmp_path, order):
     text = [line for line in lines if line.startswith("#")]
     assert len(text) == 2
     assert any(line.startswith("# high B: fmax 1.8500 GHz; the evaluate (X) window fails") for line in text)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_takes_each_delay_from_the_slower_vector(tmp_path, order):
+    # A sets neither fmax nor the precharge delay, but has the longer evaluate delay
+    definition = two_input(tmp_path, "pindo_domor2_1", "A | B", ["A", "B"])
+    pair = [result({"A": 1, "B": 0}, 2.4, 150e-12), result({"A": 0, "B": 1}, 1.85, 210e-12)]
+    pair[0]["delays"] = {"evaluate": 120e-12, "precharge": 150e-12}
+    pair[1]["delays"] = {"evaluate": 100e-12, "precharge": 190e-12}
+    lines = fmax.report(definition, [pair[order[0]], pair[order[1]]])
+    figures = printed_figures("\n".join(lines), "fmax_domor2")
+    assert figures["ghz"] == 1.85
+    assert figures["evaluate_delay_ps"] == 120.0
+    assert figures["precharge_delay_ps"] == 190.0

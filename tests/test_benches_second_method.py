@@ -22,6 +22,10 @@ DEFINITION  = REPOSITORY / "cells" / CELL / "definition.toml"
 EXTRACTED   = BUILD / "extracted" / f"{CELL}.spice"
 KIT_SPICE   = BUILD / "extracted" / "sg13g2_buf_1.spice"
 KIT_BUF     = REPOSITORY / "benches" / "kit_buf.sp"
+OR2         = "pindo_domor2_1"
+OR2_SPICE   = BUILD / "extracted" / f"{OR2}.spice"
+KIT_OR2     = REPOSITORY / "benches" / "kit_or2.sp"
+KIT_OR2_NET = BUILD / "extracted" / "sg13g2_or2_1.spice"
 WINDOW_DECK = CASES / "fmax_window_1ghz.sp"
 HIGH_DECK   = CASES / "hold_high.sp"
 LOW_DECK    = CASES / "hold_low.sp"
@@ -52,10 +56,10 @@ def own_setting(corner, cell, bench, folder):
 # benches run as signoff runs them
 # ---------------------------------------------------------------------------
 
-def bench_figures(tmp_path, bench, corner):
+def bench_figures(tmp_path, bench, corner, cell=CELL, netlist=EXTRACTED):
     """The bench command's printed figures, run with the signoff variables
     on the extracted netlist and the characteriser's header for the corner."""
-    chosen = own_setting(corner, CELL, bench, tmp_path / "bench")
+    chosen = own_setting(corner, cell, bench, tmp_path / "bench")
     header = tmp_path / "header.sp"
     header.write_text("\n".join(chosen.header) + "\n")
     environment = {**os.environ,
@@ -63,12 +67,12 @@ def bench_figures(tmp_path, bench, corner):
                    "SIGNOFF_CORNER":  chosen.corner,
                    "SIGNOFF_VDD":     str(chosen.vdd),
                    "SIGNOFF_HEADER":  str(header),
-                   "SIGNOFF_NETLIST": str(EXTRACTED),
+                   "SIGNOFF_NETLIST": str(netlist),
                    "SIGNOFF_DIR":     str(chosen.folder)}
-    result = subprocess.run([sys.executable, "-m", "pindo.benches", bench, CELL],
+    result = subprocess.run([sys.executable, "-m", "pindo.benches", bench, cell],
                             cwd=REPOSITORY, env=environment, capture_output=True, text=True)
-    assert result.returncode == 0, f"{bench} {CELL} at {corner} failed: {result.stderr.strip()}"
-    return printed_figures(result.stdout, f"{bench} {CELL}"), result.stdout
+    assert result.returncode == 0, f"{bench} {cell} at {corner} failed: {result.stderr.strip()}"
+    return printed_figures(result.stdout, f"{bench} {cell}"), result.stdout
 
 
 def assert_same_stimulus(deck, bench_text):
@@ -114,6 +118,22 @@ def test_fmax_evaluate_delay_matches_the_kit_buf_deck(ngspice, tmp_path):
     bench_ps, deck_ps = figures["evaluate_delay_ps"], deck["evaluate_ps"]
     assert abs(bench_ps - deck_ps) <= DELAY_PS, \
         f"fmax evaluate_delay_ps {bench_ps:.1f} against kit_buf evaluate_ps {deck_ps:.2f}, tolerance {DELAY_PS} ps"
+
+
+def test_fmax_worst_input_matches_the_kit_or2_deck(ngspice, tmp_path):
+    # The bench keeps the slower of its two vectors (A alone, B alone); the
+    # deck measures each input on its own domino OR2 and takes the larger.
+    extracted(OR2_SPICE, KIT_OR2_NET)
+    figures, _ = bench_figures(tmp_path, "fmax", "tt", OR2, OR2_SPICE)
+
+    typical = own_setting("tt", "sg13g2_or2_1", "kit_or2", tmp_path / "kit")
+    deck = plain.run_plain(KIT_OR2, typical, [KIT_OR2_NET, OR2_SPICE],
+                           ["a_evaluate_s", "b_evaluate_s", "evaluate_ps"])
+
+    bench_ps, deck_ps = figures["evaluate_delay_ps"], deck["evaluate_ps"]
+    numbers = (f"fmax evaluate_delay_ps {bench_ps:.1f} against kit_or2 evaluate_ps {deck_ps:.2f} "
+               f"(A {deck['a_evaluate_s'] * 1e12:.2f}, B {deck['b_evaluate_s'] * 1e12:.2f}), tolerance {DELAY_PS} ps")
+    assert abs(bench_ps - deck_ps) <= DELAY_PS, numbers
 
 
 # ---------------------------------------------------------------------------

@@ -23,6 +23,7 @@ CASES      = REPOSITORY / "tests" / "cases" / "benches"
 REPORT     = CASES / "report.json"
 KIT_OR2    = REPOSITORY / "benches" / "kit_or2.sp"
 OR2_SPICE  = REPOSITORY / "build" / "extracted" / "sg13g2_or2_1.spice"
+DOMOR2     = REPOSITORY / "build" / "extracted" / "pindo_domor2_1.spice"
 KIT_TYP    = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 SLEW_NS    = 0.04
@@ -48,7 +49,7 @@ def test_read_figures_keeps_spec_rows():
     assert figures["kit_or2_fall_tt"] == 121.133
     assert figures["fmax_dombuf_tt"] == 1.8499
     assert "drc.pindo_dombuf_1" not in figures
-    assert len(figures) == 18
+    assert len(figures) == 22
 
 
 @pytest.mark.parametrize("case, message", [
@@ -87,8 +88,10 @@ def test_table_of_the_built_buffer():
     assert lines[1] == ["sg13g2_buf_1", "ss", "122.1", "122.5", "pindo_dombuf_1", "172.8", "297.3", "1.127"]
     assert lines[2] == ["sg13g2_or2_1", "tt", "87.0", "121.1", "pindo_domor2_1", "not built", "", ""]
     assert lines[3] == ["sg13g2_or2_1", "ss", "130.3", "187.1", "pindo_domor2_1", "not built", "", ""]
-    assert [line[4] for line in lines[4:]] == ["pindo_domao21_1", "pindo_domao21u_1"] * 2
-    assert [line[5] for line in lines[4:]] == ["not built"] * 4
+    assert lines[4] == ["sg13g2_and2_1", "tt", "102.0", "88.8", "pindo_domand2_1", "not built", "", ""]
+    assert lines[5] == ["sg13g2_and2_1", "ss", "157.1", "133.0", "pindo_domand2_1", "not built", "", ""]
+    assert [line[4] for line in lines[6:]] == ["pindo_domao21_1", "pindo_domao21u_1"] * 2
+    assert [line[5] for line in lines[6:]] == ["not built"] * 4
 
 
 def test_built_cell_without_its_figure_fails():
@@ -239,10 +242,11 @@ def agrees(deck_ps, liberty_ps):
 
 
 def test_kit_or2_deck_agrees_with_the_kit_liberty(ngspice, tmp_path):
-    if not OR2_SPICE.is_file():
-        pytest.fail(f"{OR2_SPICE} not found; run make build, which extracts it with signoff extract")
+    for netlist in (OR2_SPICE, DOMOR2):
+        if not netlist.is_file():
+            pytest.fail(f"{netlist} not found; run make build, which extracts it with signoff extract")
     typical = replace(setting.own("tt", "sg13g2_or2_1", "kit_or2", REPOSITORY / "build"), folder=tmp_path / "run")
-    deck = plain.run_plain(KIT_OR2, typical, [typical.netlist], ["rise_ps", "fall_ps"])
+    deck = plain.run_plain(KIT_OR2, typical, [typical.netlist, DOMOR2], ["rise_ps", "fall_ps"])
     liberty = liberty_delays_ps()
     numbers = (f"deck rise {deck['rise_ps']:.1f} ps and fall {deck['fall_ps']:.1f} ps, kit Liberty rise "
                f"{liberty['rise']:.1f} ps and fall {liberty['fall']:.1f} ps, tolerance {TOLERANCE:.0%}")

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from pindo import tech
+from pindo.definition import read_definition
 from pindo.layout import build, devices, floorplan
 from pindo.layout.builder import CellBuilder, LayoutError
 from pindo.template_check import compare_template
@@ -15,12 +16,24 @@ from pindo.template_check import compare_template
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def dombuf(tmp_path_factory):
-    out = build.build_cell("pindo_dombuf_1", tmp_path_factory.mktemp("build"))
+CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1")
+
+
+def built(tmp_path_factory, name):
+    out = build.build_cell(name, tmp_path_factory.mktemp("build"))
     layout = db.Layout()
     layout.read(str(out))
     return layout, layout.top_cell()
+
+
+@pytest.fixture(scope="module")
+def dombuf(tmp_path_factory):
+    return built(tmp_path_factory, "pindo_dombuf_1")
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def drawn(request, tmp_path_factory):
+    return request.param, built(tmp_path_factory, request.param)
 
 
 def texts(layout, cell, layer):
@@ -34,28 +47,29 @@ def texts(layout, cell, layer):
 # built cell
 # ---------------------------------------------------------------------------
 
-def test_one_flat_top_cell(dombuf):
-    layout, top = dombuf
-    assert top.name == "pindo_dombuf_1"
+def test_one_flat_top_cell(drawn):
+    name, (layout, top) = drawn
+    assert top.name == name
     assert layout.cells() == 1
 
 
-def test_ports_and_dyn_label(dombuf):
-    layout, top = dombuf
-    assert texts(layout, top, tech.METAL1_PIN) == ["A", "CLK", "VDD", "VSS", "X"]
+def test_ports_and_dyn_label(drawn):
+    name, (layout, top) = drawn
+    definition = read_definition(ROOT / "cells" / name / "definition.toml")
+    assert texts(layout, top, tech.METAL1_PIN) == sorted(definition.ports)
     # the generator's own D and S labels must not reach the cell
     assert texts(layout, top, tech.METAL1_TEXT) == ["dyn"]
 
 
-def test_follows_row_template(dombuf):
+def test_follows_row_template(drawn):
     # NWell and the PMOS pSD band change inside the cell, so they are held to
     # the template at the two sides only.
-    _, top = dombuf
+    _, (_, top) = drawn
     assert compare_template(top, cell_sides=True) == []
 
 
-def test_nothing_above_metal2(dombuf):
-    layout, top = dombuf
+def test_nothing_above_metal2(drawn):
+    _, (layout, top) = drawn
     allowed = {tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.METAL1_PIN, tech.METAL1_TEXT,
                tech.PSD, tech.VIA1, tech.METAL2, tech.NWELL, tech.PR_BOUNDARY}
     drawn = {(layout.get_info(index).layer, layout.get_info(index).datatype)
@@ -63,8 +77,8 @@ def test_nothing_above_metal2(dombuf):
     assert drawn <= allowed
 
 
-def test_ring_contacts_on_grid(dombuf):
-    layout, top = dombuf
+def test_ring_contacts_on_grid(drawn):
+    _, (layout, top) = drawn
     for shape in top.shapes(layout.find_layer(*tech.CONT)).each():
         box = shape.box
         assert box.width() == box.height() == 160
@@ -164,16 +178,24 @@ def test_floorplan_by_hand():
     assert floorplan.PMOS_TOP == pytest.approx(3.30)
 
 
-@pytest.mark.parametrize("place, limit", [(floorplan.nmos_y, 0.70), (floorplan.pmos_y, 0.38)])
+@pytest.mark.parametrize("place, limit", [(floorplan.nmos_y, 0.70), (floorplan.pmos_y, 0.38),
+                                          (floorplan.outer_nmos_y, 0.96)])
 def test_finger_just_past_ring(place, limit):
     place(limit)
-    with pytest.raises(ValueError, match="wider than the ring holds"):
+    with pytest.raises(ValueError, match="wider than the (ring|row) holds"):
         place(limit + 0.01)
 
 
 # ---------------------------------------------------------------------------
 # islands and the generator's outline
 # ---------------------------------------------------------------------------
+
+def test_outer_nmos_and_via_rows_by_hand():
+    # template NWell 1.75 less NW.d 0.31 is the top outside the rings
+    assert floorplan.OUTER_NMOS_TOP == pytest.approx(1.44)
+    # Via1 0.19 with 0.05 of Metal2 at each end, and M2.b 0.21 between rows
+    assert floorplan.via_rows(0.83) == pytest.approx((0.58, 1.08))
+
 
 def test_island_columns_by_hand():
     # 0.15 from the Activ edge to the first column, then 0.51 a gate

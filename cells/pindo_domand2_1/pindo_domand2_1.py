@@ -22,39 +22,20 @@ INV_N_W      = 0.55
 INV_P_W      = 1.10
 
 # ---------------------------------------------------------------------------
-# rules beside the foot island, um
-# ---------------------------------------------------------------------------
-
-ACT_SPACE    = 0.21     # Act.b
-NW_TO_NACT   = 0.31     # NW.d
-EDGE_SPACE   = 0.12     # Activ to the cell side, over half of Act.b
-M2_SPACE     = 0.21     # Mn.b
-
-
-def outside_nmos_y(width: float) -> float:
-    """Centre of an NMOS island outside the rings, which may reach up to NW.d
-    under the template NWell edge."""
-    top = round(tech.NWELL_Y[0] - NW_TO_NACT, 3)
-    if fp.NMOS_BOTTOM + width > top + 1e-9:
-        raise ValueError(f"NMOS finger {width} um does not fit under the template NWell")
-    return round(fp.NMOS_BOTTOM + width / 2, 3)
-
-
-# ---------------------------------------------------------------------------
 # floorplan, um
 # ---------------------------------------------------------------------------
 
+# The foot island's Activ starts over half of Act.b from the cell side.
+EDGE_SPACE   = 0.12
 FOOT_ISLAND  = Island(EDGE_SPACE, 5)
-FOOT_Y       = outside_nmos_y(FOOT_W)
-RING_LEFT    = round(FOOT_ISLAND.right + ACT_SPACE, 3)
+FOOT_Y       = fp.outer_nmos_y(FOOT_W)
+RING_LEFT    = round(FOOT_ISLAND.right + tech.ACT_SPACE, 3)
 NMOS_Y       = fp.nmos_y(STACK_W)
 
 # Two Metal2 rows serve both islands.  n1 runs straight along the low one
 # from the B column into the ring, so it stays one short wire.  The foot
 # strap outside and the dyn via inside take the high one.
-VIA_SPREAD   = round((tech.VIA1_SIZE + 2 * tech.VIA1_END_M2 + M2_SPACE) / 2, 3)
-LOW_VIA      = round(NMOS_Y - VIA_SPREAD, 3)
-HIGH_VIA     = round(NMOS_Y + VIA_SPREAD, 3)
+LOW_VIA, HIGH_VIA = fp.via_rows(NMOS_Y)
 
 PIN_TOP      = round(tech.VDD_RAIL[0] - tech.M1_SPACE, 3)
 A_PIN_SPACE  = 0.11

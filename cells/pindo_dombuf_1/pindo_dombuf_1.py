@@ -5,7 +5,7 @@
 from pindo import tech
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import GATE_LENGTH
+from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
 
 WIDTH = 6.72
 
@@ -27,11 +27,8 @@ RING_LEFT    = 0.62
 NMOS_Y       = fp.nmos_y(STACK_W)
 
 # A full-height stack leaves no room for a Metal1 foot strap under the ring's
-# top bar, so foot is strapped on Metal2 below the dyn via, M2.b apart.
-M2_SPACE     = 0.21
-VIA_SPREAD   = round((tech.VIA1_SIZE + 2 * tech.VIA1_END_M2 + M2_SPACE) / 2, 3)
-FOOT_VIA     = round(NMOS_Y - VIA_SPREAD, 3)
-DYN_VIA      = round(NMOS_Y + VIA_SPREAD, 3)
+# top bar, so foot is strapped on Metal2 below the dyn via.
+FOOT_VIA, DYN_VIA = fp.via_rows(NMOS_Y)
 
 PAD_CLK_N    = 0.56
 CLK_PIN      = (0.14, 0.40)
@@ -84,7 +81,8 @@ def build(cell, devices):
     cell.pin("CLK", CLK_PIN[0], 0.40, CLK_PIN[1], 3.38)
     # A stops short of the dyn jumper to keep coupling onto dyn low
     cell.pin("A", a_pin[0], 0.40, a_pin[1], 1.45)
-    cell.pin("X", inverter.x - 0.13, inverter.nmos_y - 0.14, inverter.x + 0.13, keeper_pad[1] + fp.VIA_M1_END)
+    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
+             keeper_pad[1] + fp.VIA_M1_END)
 
     clk = sum(CLK_PIN) / 2
     a = sum(a_pin) / 2

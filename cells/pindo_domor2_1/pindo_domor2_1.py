@@ -5,7 +5,7 @@
 from pindo import tech
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import COLUMN_M1_END, GATE_LENGTH
+from pindo.layout.devices import COLUMN_M1, COLUMN_M1_END, GATE_LENGTH
 
 WIDTH = 7.68
 
@@ -29,19 +29,14 @@ INV_P_W      = 1.10
 # NWell edge, and its Activ starts level with the CLK pin.
 FOOT_LEFT    = 0.14
 FOOT_ISLAND  = fp.Island(FOOT_LEFT, 3)
-FOOT_Y       = round(fp.NMOS_BOTTOM + FOOT_W / 2, 3)
+FOOT_Y       = fp.outer_nmos_y(FOOT_W)
 FOOT_M1_TOP  = round(FOOT_Y + FOOT_W / 2 - COLUMN_M1_END, 3)
 
-# pSD.d keeps the ring's pSD 0.18 um from the foot's n+ Activ
-PSD_TO_NACT  = 0.18
-RING_LEFT    = round(FOOT_ISLAND.right + PSD_TO_NACT + tech.PSD_ENC_PWELL, 3)
+# pSD.d keeps the ring's pSD from the foot's n+ Activ
+RING_LEFT    = round(FOOT_ISLAND.right + tech.PSD_TO_NACT + tech.PSD_ENC_PWELL, 3)
 NMOS_Y       = fp.nmos_y(STACK_W)
 
-# foot and dyn via rows, M2.b apart about the stack's centre
-M2_SPACE     = 0.21
-VIA_SPREAD   = round((tech.VIA1_SIZE + 2 * tech.VIA1_END_M2 + M2_SPACE) / 2, 3)
-FOOT_VIA     = round(NMOS_Y - VIA_SPREAD, 3)
-DYN_VIA      = round(NMOS_Y + VIA_SPREAD, 3)
+FOOT_VIA, DYN_VIA = fp.via_rows(NMOS_Y)
 
 # CLK and A have no room beside the foot, so both pins stand above it,
 # M1.b clear of the foot's column tops.
@@ -114,7 +109,8 @@ def build(cell, devices):
     cell.pin("A", a_pin[0], A_PIN_BOTTOM, a_pin[1], PIN_TOP)
     # B stops short of the dyn jumper to keep coupling onto dyn low
     cell.pin("B", b_pin[0], 0.40, b_pin[1], 1.45)
-    cell.pin("X", inverter.x - 0.13, inverter.nmos_y - 0.14, inverter.x + 0.13, keeper_pad[1] + fp.VIA_M1_END)
+    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
+             keeper_pad[1] + fp.VIA_M1_END)
 
     a = sum(a_pin) / 2
     b = sum(b_pin) / 2

@@ -283,10 +283,17 @@ def lowest(results):
     return chosen
 
 
+def slowest_delays(results):
+    """The longest evaluate and precharge delays over every vector, which
+    need not be those of the vector that sets fmax."""
+    return {kind: max(result["delays"][kind] for result in results) for kind in ("evaluate", "precharge")}
+
+
 def report(definition, results):
     """Figures as 'name = value' for signoff, and text lines without '='."""
     worst = lowest(results)
     passing = worst["passing"]
+    settled = slowest_delays(results)
     _, _, evaluate_s = passing.worst("evaluate")
     dyn_s = max(w.used["dyn"] for w in passing.windows if w.kind == "precharge")
     x_s = max(w.used["X"] for w in passing.windows if w.kind == "precharge")
@@ -294,8 +301,8 @@ def report(definition, results):
              f"evaluate_ps = {evaluate_s * 1e12:.1f}",
              f"precharge_dyn_ps = {dyn_s * 1e12:.1f}",
              f"precharge_x_ps = {x_s * 1e12:.1f}",
-             f"evaluate_delay_ps = {worst['delays']['evaluate'] * 1e12:.1f}",
-             f"precharge_delay_ps = {worst['delays']['precharge'] * 1e12:.1f}",
+             f"evaluate_delay_ps = {settled['evaluate'] * 1e12:.1f}",
+             f"precharge_delay_ps = {settled['precharge'] * 1e12:.1f}",
              f"step_ghz = {(HIGH_GHZ - LOW_GHZ) / 2 ** STEPS:.4f}"]
     for result in results:
         high = ", ".join(pin for pin in definition.inputs if result["vector"][pin])

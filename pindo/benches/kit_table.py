@@ -17,6 +17,7 @@ CORNERS = ("tt", "ss")
 KIT_ROWS = (
     ("sg13g2_buf_1",  "kit_buf",  ("pindo_dombuf_1",)),
     ("sg13g2_or2_1",  "kit_or2",  ("pindo_domor2_1",)),
+    ("sg13g2_and2_1", "kit_and2", ("pindo_domand2_1",)),
     ("sg13g2_a21o_1", "kit_a21o", ("pindo_domao21_1", "pindo_domao21u_1")),
 )
 

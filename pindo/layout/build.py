@@ -5,6 +5,7 @@
 import argparse
 import importlib.util
 import sys
+import time
 from pathlib import Path
 
 from pindo import tech
@@ -51,12 +52,13 @@ def main(argv=None):
     parser.add_argument("--kit", default=tech.KIT)
     args = parser.parse_args(argv)
     for name in args.cells:
+        start = time.monotonic()
         try:
             out = build_cell(name, Path(args.build).resolve(), args.kit)
         except (LayoutError, devices.DeviceError, tech.KitError, ValueError) as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             return 1
-        print(f"{name}: {out}")
+        print(f"{name}: {out} ({time.monotonic() - start:.1f} s)")
     return 0
 
 

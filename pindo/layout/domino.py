@@ -22,8 +22,9 @@ FRAME_COLUMNS = 5
 # precharge pads sit M1.b under the VDD rail
 PAD_P = round(tech.VDD_RAIL[0] - tech.M1_SPACE - fp.VIA_M1_END, 3)
 
-# dyn leaves the n+ ring on Metal2 from a via row under the PMOS islands
-DYN_VIA_P = 2.855
+# dyn leaves the n+ ring on Metal2 from a via row under the PMOS islands,
+# whose Metal1 overlaps the columns' by 0.01 um
+DYN_VIA_P = round(fp.PMOS_BOTTOM + COLUMN_M1_END - fp.VIA_M1_END + 0.01, 3)
 
 
 @dataclass(frozen=True)

@@ -29,6 +29,10 @@ NBAR_LOW       = (round(tech.SUB_TIE[1] + tech.GAT_TO_ACT, 3),
 NBAR_HIGH      = (round(NMOS_TOP + tech.GAT_TO_ACT, 3),
                   round(NRING_INNER - tech.GAT_TO_ACT, 3))
 
+# NMOS outside the rings, below NW.d from the template NWell edge
+OUTER_NMOS_TOP   = round(tech.NWELL_Y[0] - tech.NW_TO_NACT, 3)
+OUTER_NMOS_MAX_W = round(OUTER_NMOS_TOP - NMOS_BOTTOM, 3)
+
 # ---------------------------------------------------------------------------
 # n+ ring around precharge and keeper, closed by the well tie strip
 # ---------------------------------------------------------------------------
@@ -57,6 +61,21 @@ def pmos_y(width: float) -> float:
     if width > PMOS_MAX_W + 1e-9:
         raise ValueError(f"PMOS finger {width} um is wider than the ring holds ({PMOS_MAX_W} um)")
     return round(PMOS_BOTTOM + width / 2, 3)
+
+
+def outer_nmos_y(width: float) -> float:
+    """Centre of an NMOS island outside the rings, which may reach NW.d
+    under the template NWell edge."""
+    if width > OUTER_NMOS_MAX_W + 1e-9:
+        raise ValueError(f"NMOS finger {width} um is wider than the row holds outside the rings "
+                         f"({OUTER_NMOS_MAX_W} um)")
+    return round(NMOS_BOTTOM + width / 2, 3)
+
+
+def via_rows(y: float) -> tuple:
+    """Two Via1 rows about an island's centre, M2.b apart on Metal2."""
+    spread = round((tech.VIA1_SIZE + 2 * tech.VIA1_END_M2 + tech.M2_SPACE) / 2, 3)
+    return round(y - spread, 3), round(y + spread, 3)
 
 
 def nmos_y(width: float) -> float:

@@ -81,12 +81,12 @@ and precharges only while CLK and CLK2 are both low.
      - X = A + B
      - CLK
      - sg13g2_or2_1
-     - not built yet
+     - drawn, characterised and benched, every check of its own passes (section 8)
    * - pindo_domand2_1
      - X = A·B
      - CLK
      - sg13g2_and2_1
-     - not built yet
+     - drawn, characterised and benched, every check of its own passes (section 8)
    * - pindo_domao21_1
      - X = B1 + A1·A2
      - CLK
@@ -373,8 +373,10 @@ the left edge, where an NMOS finger may reach NW.d below the template NWell.
 Its foot columns join the island's on one Metal2 strap. The CLK and A pins
 stand above the foot device, because no pin track fits beside it. The
 precharge stage and the output inverter are the buffer's. The widths come
-from schematic fmax runs, in which a 1.40 um and a 2.10 um foot gave the
-same fmax and the wider one a 7 ps shorter evaluate delay.
+from fmax runs on schematic netlists of the sizes (not part of CI), in which
+a 1.40 um and a 2.10 um foot gave the same fmax at tt (2.97 and 2.98 GHz) and
+the wider one a 7 ps shorter evaluate delay (73 against 80 ps). The drawn
+foot is two 0.96 um fingers, the widest that fit outside the rings.
 
 3.6 pindo_domand2_1
 ~~~~~~~~~~~~~~~~~~~
@@ -438,12 +440,14 @@ cells/pindo_domand2_1/pindo_domand2_1.cdl.
 Only A drains on ``dyn``, so the p+ ring holds one three-column island
 (n1, dyn, n1) and B and the foot form one island outside the rings (foot,
 VSS, foot, n1, foot). The stack of three is tapered and widened: B and the
-foot are 1.92 um against A's 1.40 um. In schematic fmax runs this cut the
-evaluate delay from 99 to 86 ps at tt against three 1.40 um devices, at the
-same fmax. n1 is one straight Metal2 wire from B's drain column into the
-ring, kept short because it shares charge with ``dyn`` when A rises and B
-stays low. The CLK and B pins stand on their gate pads above the outside
-island.
+foot are 1.92 um against A's 1.40 um. In the same schematic fmax runs,
+widening B and the foot to 2.10 um cut the evaluate delay at tt from 99 to
+86 ps against three 1.40 um devices, at the same fmax (3.02 GHz). Two
+0.96 um fingers, the widest that fit outside the rings, give 1.92 um. n1 is
+one straight Metal2 wire from B's drain column into the ring, kept short
+because it shares charge with ``dyn`` when A rises and B stays low
+(design review, N5). The CLK and B pins stand on their gate pads above the
+outside island.
 
 4 Build flow
 ------------
@@ -486,6 +490,13 @@ stand in signoff/pending.
    * - Datasheet
      - pindo/datasheet.py
      - doc/datasheets/NAME.rst
+
+A recipe holds only the placement and wiring of its cell. It places devices
+on the contact columns of floorplan.Island and takes the guard rings, the
+precharge stage and the output inverter from pindo/layout/domino.py, so that
+no offset of a generated device is repeated in a recipe. The generator's
+outline (column pitch, column inset, Metal1 width, gate length) is kept in
+pindo/layout/devices.py and tested against a generated device.
 
 Every cell is built in its own run folder under build/. GDS, extraction
 output, waveforms and routed results stay under build/ and are never
@@ -567,56 +578,90 @@ index (18.6 ps) and at the load index nearest 10 fF, which is 1 fF in this
 grid. An arc with both edges gives ``(rise, fall)`` and a rise-only data arc
 gives one number.
 
-The figures of pindo_dombuf_1 at an input slew of 18.6 ps are given in the
-table below, from run CI-4 (section 7).
+The figures of the three cells at an input slew of 18.6 ps are given in the
+table below, from the Liberty of run CI-7 (section 7). Capacitances and
+leakage do not depend on the load.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Load
-     - tt
-     - ss
+   * - Figure (delays and transitions at 1 fF / 23.4 fF)
+     - dombuf tt
+     - dombuf ss
+     - domor2 tt
+     - domor2 ss
+     - domand2 tt
+     - domand2 ss
    * - CLK rise to X rise, delay
-     - 1 fF / 23.4 fF
      - 53.2 / 90.4 ps
-     - 82.9 / 140.8 ps
+     - 82.8 / 140.8 ps
+     - 53.2 / 89.9 ps
+     - 82.9 / 140.1 ps
+     - 65.2 / 104.9 ps
+     - 102.5 / 164.3 ps
    * - CLK fall to X fall, delay
-     - 1 fF / 23.4 fF
-     - 93.4 / 168.5 ps
-     - 145.7 / 270.5 ps
-   * - A rise to X rise, delay
-     - 1 fF / 23.4 fF
-     - 46.9 / 84.1 ps
-     - 72.9 / 130.7 ps
+     - 93.3 / 168.4 ps
+     - 145.6 / 270.4 ps
+     - 114.1 / 191.0 ps
+     - 178.8 / 306.3 ps
+     - 110.1 / 187.5 ps
+     - 171.7 / 300.1 ps
+   * - Data rise to X rise, slower input, delay
+     - A: 46.9 / 84.0 ps
+     - A: 72.9 / 130.6 ps
+     - B: 46.3 / 83.0 ps
+     - B: 71.8 / 128.9 ps
+     - B: 60.5 / 100.2 ps
+     - B: 95.4 / 157.2 ps
    * - X rise transition (CLK arc)
-     - 1 fF / 23.4 fF
-     - 14.3 / 58.6 ps
-     - 22.4 / 90.8 ps
+     - 14.2 / 58.6 ps
+     - 22.3 / 90.8 ps
+     - 13.9 / 58.0 ps
+     - 21.7 / 89.9 ps
+     - 15.9 / 60.4 ps
+     - 24.9 / 93.5 ps
    * - X fall transition (CLK arc)
-     - 1 fF / 23.4 fF
-     - 27.3 / 115.2 ps
-     - 44.4 / 191.9 ps
-   * - Internal energy, evaluate plus precharge
-     - 1 fF
-     - 22.4 fJ
+     - 27.3 / 115.1 ps
+     - 44.3 / 191.8 ps
+     - 29.5 / 116.2 ps
+     - 47.7 / 193.4 ps
+     - 29.4 / 117.4 ps
+     - 47.6 / 195.3 ps
+   * - Internal energy, evaluate plus precharge, at 1 fF
+     - 22.3 fJ
      - 18.1 fJ
-   * - Capacitance of A, rise / fall
-     -
-     - 1.98 / 2.25 fF
-     - 1.98 / 2.24 fF
+     - 26.9 fJ
+     - 21.8 fJ
+     - 26.9 fJ
+     - 21.7 fJ
+   * - Capacitance of the larger data input, rise / fall
+     - A: 1.98 / 2.25 fF
+     - A: 1.98 / 2.24 fF
+     - A: 2.12 / 2.48 fF
+     - A: 2.12 / 2.47 fF
+     - A: 2.10 / 2.38 fF
+     - A: 2.10 / 2.36 fF
    * - Capacitance of CLK, rise / fall
-     -
-     - 4.44 / 4.28 fF
-     - 4.30 / 4.14 fF
+     - 4.43 / 4.27 fF
+     - 4.30 / 4.13 fF
+     - 4.48 / 4.32 fF
+     - 4.31 / 4.14 fF
+     - 4.46 / 4.30 fF
+     - 4.29 / 4.12 fF
    * - Leakage, lowest / highest state
-     -
      - 145.8 / 207.3 pW
      - 509.3 / 1171.2 pW
+     - 151.0 / 264.5 pW
+     - 513.0 / 1409.4 pW
+     - 144.1 / 294.5 pW
+     - 524.1 / 1260.5 pW
 
 The precharge edge stays the slower one, because the output inverter is
 skewed 4:1 for a fast rising X. The fmax bench of section 6 shows that it
-sets the clock rate.
+sets the clock rate. The OR2 precharges more slowly than the buffer, because
+``dyn`` carries two drain columns. The AND2 evaluates more slowly, through its
+stack of three, and B, at the bottom of its input stack, is its slower data
+input.
 
 6 Benches
 ---------
@@ -629,7 +674,7 @@ that signoff extracts from the layout under test, so a planted layout fault
 reaches them. fmax and hold are Python commands (``python3 -m pindo.benches
 fmax CELL``) that signoff runs once for each corner as ``[[bench]]`` entries
 with the cell named. The kit cells are measured by plain decks
-(benches/kit_buf.sp, kit_or2.sp and kit_a21o.sp), in which signoff puts the
+(benches/kit_buf.sp, kit_or2.sp, kit_and2.sp and kit_a21o.sp), in which signoff puts the
 kit cell extracted from the kit's own layout. Every run uses one ngspice
 thread, Gear integration and its own folder. The benches are defined in the
 table below.
@@ -651,21 +696,24 @@ table below.
        least true vectors. A window passes when X reaches 90% of VDD
        (evaluate), or ``dyn`` reaches 90% and X 10% (precharge), inside the
        window and is still there at its end. The slowest window time at
-       that rate, the 50% delays of evaluate (CLK rising to X rising) and
-       precharge (CLK falling to X falling), and the window that failed
-       first are printed too.
+       that rate and the window that failed first are printed too, with
+       the 50% delays of evaluate (CLK rising to X rising) and precharge
+       (CLK falling to X falling) at 0.1 GHz, each the longest over every
+       least true vector.
    * - hold
      - Part low: every data input at 0.30 V, CLK rises after a 1 ns
        precharge and stays high for 1 us. Part high: each least true vector
        rises with CLK and falls 2 ns later, and X is held for 20 ns.
      - ``x_peak_pct``: the highest X in part low, in % of VDD.
        ``x_min_pct``: the lowest X in part high.
-   * - kit_buf, kit_or2, kit_a21o
+   * - kit_buf, kit_or2, kit_and2, kit_a21o
      - One input at a time rises and falls with 40 ps edges, the others at
-       their non-controlling level, 10 fF on the output. kit_buf drives
-       pindo_dombuf_1 with A and CLK on the same edge beside sg13g2_buf_1.
+       their non-controlling level, 10 fF on the output. kit_buf, kit_or2
+       and kit_and2 also drive the nearest pindo cell beside the kit cell,
+       with each input in turn on the same edge as CLK.
      - 50% rise and fall delays of the slower input. ``lead_ps`` is the
-       kit buffer's rise delay less the domino buffer's evaluate delay.
+       kit cell's rise delay less the pindo cell's evaluate delay, each of
+       its slower input.
 
 The hold bench at fh is the project's own run in ``make check``. It is
 judged by the same hold rows of signoff/pindo.limits.toml that signoff
@@ -676,10 +724,11 @@ tests/test_benches_second_method.py and tests/test_kit_table.py.
 6.2 Results
 ~~~~~~~~~~~
 
-The results of pindo_dombuf_1 in run CI-4 (section 7) are given in the table
-below. Every row of the specification passes. In each fmax search the
-precharge window failed first, at X falling to 10% of VDD through the output
-NMOS.
+The results of run CI-7 (section 7) are given in the table below. Every row
+of the specification passes for the three built cells. In each fmax search
+the precharge window failed first, at X falling to 10% of VDD through the
+output NMOS. The vector that set fmax was A for the buffer, B for the OR2
+and A with B for the AND2.
 
 .. list-table::
    :header-rows: 1
@@ -691,30 +740,65 @@ NMOS.
      - fh (own bench)
    * - fmax_dombuf
      - ≥ 2.0 GHz (tt), ≥ 1.0 GHz (ss)
-     - 2.930 GHz
+     - 2.933 GHz
      - 1.855 GHz
+     -
+   * - fmax_domor2
+     - ≥ 2.0 GHz (tt), ≥ 1.0 GHz (ss)
+     - 2.776 GHz
+     - 1.753 GHz
+     -
+   * - fmax_domand2
+     - ≥ 2.0 GHz (tt), ≥ 1.0 GHz (ss)
+     - 2.889 GHz
+     - 1.828 GHz
      -
    * - hold_low_dombuf
      - ≤ 10% of VDD
      - 0.09%
      - 0.19%
      - 0.04%
+   * - hold_low_domor2
+     - ≤ 10% of VDD
+     - 0.07%
+     - 0.17%
+     - 0.01%
+   * - hold_low_domand2
+     - ≤ 10% of VDD
+     - 0.09%
+     - 0.18%
+     - 0.07%
    * - hold_high_dombuf
      - ≥ 90% of VDD
      - 99.68%
      - 99.57%
      - 99.74%
+   * - hold_high_domor2
+     - ≥ 90% of VDD
+     - 99.73%
+     - 99.63%
+     - 99.78%
+   * - hold_high_domand2
+     - ≥ 90% of VDD
+     - 99.61%
+     - 99.48%
+     - 99.69%
 
 The hold_low figure at ss is the coupling of the rising CLK edge onto X, at
-its peak 2 ps after CLK crosses VDD/2. In a probe at ss (not part of CI)
-X stayed below 0.0015% of VDD from 1.2 ns to the end of the 1 us hold. The window starts at the clock's 50% point, so
-the edge is counted against the row, which errs on the safe side.
+its peak 2 ps after CLK crosses VDD/2. In a probe of pindo_dombuf_1 at ss
+(not part of CI) X stayed below 0.0015% of VDD from 1.2 ns to the end of the
+1 us hold. The window starts at the clock's 50% point, so the edge is
+counted against the row, which errs on the safe side.
 
 The kit table is printed by ``make check`` from build/signoff/pindo/report.json.
-Its figures in run CI-4 are given in the table below, in ps at 10 fF and
-40 ps slews. The evaluate delay of pindo_dombuf_1 beats the rise delay of
-sg13g2_buf_1 by 3.2 ps at tt and 5.8 ps at ss (the stretch row
-evaluate_lead_dombuf). Cells not built yet print as not built.
+Its figures in run CI-7 are given in the table below, in ps at 10 fF and
+40 ps slews. Every built pindo cell evaluates ahead of the rise delay of its
+kit cell (the stretch rows evaluate_lead_dombuf, _domor2 and _domand2), by
+3.3 and 5.9 ps for the buffer, 9.9 and 16.5 ps for the OR2 and 7.9 and
+15.5 ps for the AND2 (tt and ss). The precharge delay is longer than the
+kit cell's fall delay in every row, because the output inverter is skewed
+for a fast rising X.
+Cells not built yet print as not built.
 
 .. list-table::
    :header-rows: 1
@@ -732,33 +816,49 @@ evaluate_lead_dombuf). Cells not built yet print as not built.
      - 82.0
      - 81.9
      - pindo_dombuf_1
-     - 78.8
-     - 123.3
-     - 2.930 GHz
+     - 78.7
+     - 123.2
+     - 2.933 GHz
    * - sg13g2_buf_1
      - ss
      - 122.2
      - 122.5
      - pindo_dombuf_1
      - 116.3
-     - 190.8
+     - 190.7
      - 1.855 GHz
    * - sg13g2_or2_1
      - tt
      - 87.0
      - 121.1
      - pindo_domor2_1
-     - not built
-     -
-     -
+     - 77.1
+     - 132.5
+     - 2.776 GHz
    * - sg13g2_or2_1
      - ss
      - 130.3
      - 187.1
      - pindo_domor2_1
-     - not built
-     -
-     -
+     - 113.8
+     - 206.0
+     - 1.753 GHz
+   * - sg13g2_and2_1
+     - tt
+     - 102.0
+     - 88.8
+     - pindo_domand2_1
+     - 90.3
+     - 125.8
+     - 2.889 GHz
+   * - sg13g2_and2_1
+     - ss
+     - 157.1
+     - 133.0
+     - pindo_domand2_1
+     - 135.1
+     - 194.7
+     - 1.828 GHz
    * - sg13g2_a21o_1
      - tt
      - 111.5
@@ -777,18 +877,18 @@ evaluate_lead_dombuf). Cells not built yet print as not built.
      -
 
 The keeper-gate-cut fault (tests/faults/keeper_gate_cut.patch) removes the
-Metal2 jumper from the keeper's gate pad to X, so the gate floats. signoff's
-faults check rebuilt the layout from the patched recipe and measured
-hold_low_dombuf at 100% of VDD at tt and ss, so the fault is caught.
+Metal2 jumper from the keeper's gate pad of pindo_dombuf_1 to X, so the gate
+floats. signoff's faults check rebuilt the layout from the patched recipe and
+measured hold_low_dombuf at 100% of VDD at tt and ss, so the fault is caught.
 
 7 Run budget
 ------------
 
 CI must finish within 60 minutes on a two-core machine. The planned split and
 the measured one are given in the table below. The measured column is run
-CI-4: ``bash .ci/run`` on a fresh clone of commit c762917 with an empty HOME,
+CI-7: ``bash .ci/run`` on a fresh clone of commit 986d3d8 with an empty HOME,
 held to two cores of the build machine by ``taskset -c 0,1``. It exited 0
-after 183 s. It built, characterised and benched one cell, so the rows for
+after 837 s. It built, characterised and benched three cells, so the rows for
 parts not built yet are empty.
 
 .. list-table::
@@ -797,7 +897,7 @@ parts not built yet are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-4
+     - Measured in CI-7
    * - Tool check and Python dependencies
      -
      - 2
@@ -805,8 +905,8 @@ parts not built yet are empty.
    * - Generate cells (Magic and klayout.db)
      - 6 cells
      - 3
-     - 5 s for 1 cell with extraction and views (the 122 s build step less
-       characterisation)
+     - 13 s for 3 cells with extraction and views (the 645 s build step
+       less characterisation)
    * - Rule deck
      - 6 cells
      - 1
@@ -815,21 +915,20 @@ parts not built yet are empty.
      - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per
        arc and corner
      - 12
-     - 117 s for 1 cell (3 arcs × 2 corners)
+     - 632 s for 3 cells (11 arcs × 2 corners)
    * - Block place and route
      - about 150 instances
      - 5
      - not built yet
    * - pytest and own benches at ff and fh
-     - 678 tests, hold at fh on 1 cell
+     - 703 tests, hold at fh on 3 cells
      - 4
-     - 26.8 s for pytest (ngspice runs of the second-method and kit-delay
-       tests), the fh bench not timed on its own
+     - 75 s for pytest, the fh benches not timed on their own
    * - ``signoff run``, whole
-     - drawn and models checks, 5 benches at 2 corners and 1 fault on 1 cell
+     - drawn and models checks, 10 benches at 2 corners and 1 fault on 3 cells
      - 28
-     - about 31 s (the 60 s ``make check`` step less pytest and the fh
-       bench)
+     - about 110 s (the 191 s ``make check`` step less pytest and the fh
+       benches)
    * - Margin
      -
      - 6
@@ -837,37 +936,57 @@ parts not built yet are empty.
    * - Total
      -
      - 61
-     - 183 s
+     - 837 s
 
-The characterisation times of pindo_dombuf_1 in CI-4 are listed in the table
-below. Each arc is one ngspice process of 49 grid points, and two run at a
-time. The cell of CI-2 was smaller (section 3.4) and its whole run took
-35.5 s a corner, so the cost grows with the extracted netlist as well as
-with the count of arcs.
+The time of each cell in CI-7 is listed in the table below. Generation is
+the layout step alone, Magic's devices and klayout.db's placement, as the
+build prints it. signoff runs drc on the cells side by side and abutment on
+one array of 57 junctions in 12 rows (the three pindo cells with each other
+and with three kit cells, in every flip), so each cell's share of those two
+checks is their time divided by three.
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - Seconds at tt
-     - Seconds at ss
-   * - Whole cell, 3 arcs with capacitance and leakage
-     - 58.4
-     - 58.8
+   * - Cell
+     - Generation
+     - drc share
+     - Abutment share
+     - Characterisation at tt
+     - Characterisation at ss
+   * - pindo_dombuf_1 (3 arcs)
+     - 0.4 s
+     - 5.9 s
+     - 13.4 s
+     - 68.1 s
+     - 77.3 s
+   * - pindo_domor2_1 (4 arcs)
+     - 0.4 s
+     - 5.9 s
+     - 13.4 s
+     - 113.8 s
+     - 124.0 s
+   * - pindo_domand2_1 (4 arcs)
+     - 0.4 s
+     - 5.9 s
+     - 13.4 s
+     - 118.7 s
+     - 130.2 s
 
-Release 1 has 6 evaluate, 6 precharge and 15 data arcs. At the rate of
-CI-4, about 20 s an arc on two cores, that is about 9 minutes at two
-corners, inside the 12 planned. The drawn checks cost about 20 s a cell on
-two cores, most of it the fixed start-up of the kit's deck, and abutment
-grows with the number of cell pairs up to signoff's 500 junctions. The
-planned minutes of section 9 of the pindo specification add up to 61, one
-more than the limit when the margin is counted in full. The upset bench
-inside signoff (28 minutes) remains the cost to measure, once it exists. If
-the measured sum passes 60 minutes, the characterisation grid or the upset
-resolution is coarsened, never a check, a window or a limit, and the change
-is written in this section.
+Characterisation dominates the run. Each arc is one ngspice process of 49
+grid points, two run at a time, and a cell with more than one candidate
+side state first runs each candidate at one grid point to pick the slowest.
+The two-input cells therefore cost more than their arc count suggests,
+about 30 s an arc on two cores against 24 s for the buffer. Release 1 has 6
+evaluate, 6 precharge and 15 data arcs. At the rate of CI-7 that is about
+27 minutes at two corners, well over the 12 planned, and the whole run would
+come to about 35 minutes before the block and the upset bench are counted.
+The upset bench inside signoff (28 minutes planned) remains the cost to
+measure, once it exists. If the measured sum passes 60 minutes, the
+characterisation grid or the upset resolution is coarsened, never a check, a
+window or a limit, and the change is written in this section.
 
-signoff ran its checks side by side in CI-4. The times it reported for each
+signoff ran its checks side by side in CI-7. The times it reported for each
 check are listed in the table below.
 
 .. list-table::
@@ -877,27 +996,26 @@ check are listed in the table below.
      - Seconds
      - Work
    * - drc
-     - 21
-     - kit deck on pindo_dombuf_1
+     - 18
+     - kit deck on the three cells
    * - abutment
-     - 19
-     - side-by-side junctions with kit cells, every pair and flip
+     - 40
+     - 57 side-by-side junctions in 12 rows, every pair and flip
    * - logic
-     - 22
-     - 11 steps at tt and ss
+     - 49
+     - 13 items at tt and ss
    * - arcs
-     - 23
-     - 26 table entries, capacitances and leakage states at tt and ss
+     - 79
+     - 90 items: table entries, capacitances and leakage states at tt and ss
    * - spec
-     - 26
-     - fmax_dombuf, hold_dombuf and the three kit decks at tt and ss
-       (2 fmax searches of 13 runs, 4 hold runs, 6 kit runs)
+     - 93
+     - fmax and hold on three cells and the four kit decks at tt and ss
    * - faults
-     - 4
+     - 7
      - keeper_gate_cut: layout rebuilt from the patched recipe, extracted,
        hold_low at tt and ss
    * - lvs, pex, lef, original, rebuilt, liberty
-     - under 1 each
+     - 2 or less each
      -
    * - routed
      - 0
@@ -908,20 +1026,20 @@ The checks overlap, so their seconds add up to more than the whole run.
 8 Sign-off state
 ----------------
 
-In run CI-4 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
-original, rebuilt, logic, liberty, arcs and faults passed for
-pindo_dombuf_1, and its four binding spec rows passed at tt and ss. Every
-other item that failed is on the pending list (signoff/pending). The open
-checks are listed in the table below.
+In run CI-7 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+original, rebuilt, logic, liberty, arcs and faults passed for pindo_dombuf_1,
+pindo_domor2_1 and pindo_domand2_1, and their twelve binding spec rows
+passed at tt and ss. Every other item that failed is on the pending list
+(signoff/pending). The open checks are listed in the table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - State in CI-4
+     - State in CI-7
      - Reason
    * - spec
-     - open, 4 of 46 rows pass
+     - open, 12 of 46 rows pass
      - the other cells, the upset and droop benches, the rule deck and the
        block are not built yet
    * - routed

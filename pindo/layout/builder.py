@@ -182,7 +182,9 @@ class CellBuilder:
 
     def gate_pad(self, x, y, via=True, grow=0.0):
         """Poly contact with Metal1, and Via1 stacked on it for a Metal2
-        jumper. grow lengthens the via's Metal1 up (positive) or down."""
+        jumper. grow lengthens the via's Metal1 up (positive) or down.
+        Without the via the Metal1 is below M1.d, so it must join a wire
+        or a pin."""
         pad = tech.CNT_SIZE + 2 * tech.CNT_IN_GAT
         self.centred(tech.GATPOLY, x, y, pad, pad)
         self.contact(x, y)
@@ -251,8 +253,8 @@ class CellBuilder:
             # 0.31 um between them breaks pSD.b.  The bridge runs 0.31 um past
             # the n+ ring cut on each side to avoid a narrow corner (pSD.a).
             margin = tech.PSD_SPACE + tech.PSD_TO_NACT_NW
-            psd.insert(box(max(0.0, x_left - margin), y_top, min(self.width, x_right + margin),
-                           tech.PSD_PMOS_Y[0] + 0.01))
+            psd.insert(box(max(0.0, x_left - margin), tech.PSD_PMOS_Y[0] + 0.01,
+                           min(self.width, x_right + margin), y_top))
         band = db.Region(box(-tech.PSD_SIDE, tech.PSD_PMOS_Y[0], self.width + tech.PSD_SIDE,
                              tech.PSD_PMOS_Y[1]))
         for x_left, x_right, y_bottom, ring_width in self.pmos_rings:

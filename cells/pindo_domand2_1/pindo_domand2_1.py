@@ -45,7 +45,7 @@ A_PIN_WIDTH  = 0.24
 def build(cell, devices):
     frame = domino.rings(cell, RING_LEFT)
     island = frame.island
-    pad_a = round(frame.nring_m1 - tech.M1_SPACE - fp.VIA_M1_END, 3)
+    pad_a = frame.input_pad_y
 
     # ------------------------------------------------------ foot and B
     # foot, VSS, foot, n1, foot: the foot device on columns 0-2, B on 2-4
@@ -55,9 +55,7 @@ def build(cell, devices):
     cell.place(devices["MN2"], outside.device(0, 2), FOOT_Y)
     cell.place(devices["MN1"], outside.device(2, 2), FOOT_Y)
     cell.column(outside.column(1), 0.0, FOOT_Y)
-    for x in foot:
-        cell.via1(x, HIGH_VIA)
-    cell.m2_path([(foot[0], HIGH_VIA), (foot[-1], HIGH_VIA)])
+    cell.strap(foot, HIGH_VIA)
 
     # Each gate pair has its own bar over the island, and the pads on the
     # bars are the bottom ends of the CLK and B pins.  The pins stand over
@@ -74,9 +72,7 @@ def build(cell, devices):
     n1 = island.column(0), island.column(2)
     dyn = island.column(1)
     cell.place(devices["MN0"], island.device(0, 2), NMOS_Y)
-    for x in (n1_outside,) + n1:
-        cell.via1(x, LOW_VIA)
-    cell.m2_path([(n1_outside, LOW_VIA), (n1[-1], LOW_VIA)])
+    cell.strap((n1_outside,) + n1, LOW_VIA)
 
     a_bar = fp.bar_above(NMOS_Y, STACK_W)
     cell.poly(island.gate(0) - GATE_LENGTH / 2, a_bar[0], frame.pad_right + fp.PAD_HALF, a_bar[1])

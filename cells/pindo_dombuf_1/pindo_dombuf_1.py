@@ -2,7 +2,6 @@
 # pindo_dombuf_1.py  placement and wiring of the footed domino buffer
 # ---------------------------------------------------------------------------
 
-from pindo import tech
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
 from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
@@ -39,8 +38,7 @@ def build(cell, devices):
     frame = domino.rings(cell, RING_LEFT)
     island = frame.island
     pad_left, pad_right = frame.pad_left, frame.pad_right
-    # the A pad sits below the bar's centre to keep M1.b from the ring's top Metal1
-    pad_a = round(frame.nring_m1 - tech.M1_SPACE - fp.VIA_M1_END, 3)
+    pad_a = frame.input_pad_y
 
     # ------------------------------------------------------- evaluate stack
     # foot, VSS, foot, dyn, foot: the foot device on columns 0-2, A on 2-4
@@ -49,9 +47,7 @@ def build(cell, devices):
     cell.place(devices["MN1"], island.device(0, 2), NMOS_Y)
     cell.place(devices["MN0"], island.device(2, 2), NMOS_Y)
     cell.column(island.column(1), 0.0, NMOS_Y)
-    for x in foot:
-        cell.via1(x, FOOT_VIA)
-    cell.m2_path([(foot[0], FOOT_VIA), (foot[-1], FOOT_VIA)])
+    cell.strap(foot, FOOT_VIA)
 
     # CLK under the stack, A over it
     clock_gate, a_gate = island.gate(1), island.gate(2)

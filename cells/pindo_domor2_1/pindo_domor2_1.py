@@ -53,8 +53,7 @@ def build(cell, devices):
     frame = domino.rings(cell, RING_LEFT)
     island = frame.island
     pad_left, pad_right = frame.pad_left, frame.pad_right
-    # input pads sit below the bar's centre to keep M1.b from the ring's top Metal1
-    pad_y = round(frame.nring_m1 - tech.M1_SPACE - fp.VIA_M1_END, 3)
+    pad_y = frame.input_pad_y
 
     # ------------------------------------------------------- foot device
     # foot, VSS, foot, with the CLK pad on the pin at the left edge
@@ -83,9 +82,7 @@ def build(cell, devices):
 
     # ------------------------------------------------------- foot net
     # one Metal2 strap from the foot device into the ring
-    for x in clocked + foot:
-        cell.via1(x, FOOT_VIA)
-    cell.m2_path([(clocked[0], FOOT_VIA), (foot[-1], FOOT_VIA)])
+    cell.strap(clocked + foot, FOOT_VIA)
 
     # ------------------------------------------------- precharge and keeper
     precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"], PRECHARGE_W, KEEPER_W)
@@ -94,9 +91,7 @@ def build(cell, devices):
     inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN3"], INV_P_W, INV_N_W)
 
     # ------------------------------------------------------------ dyn net
-    for x in dyn:
-        cell.via1(x, DYN_VIA)
-    cell.m2_path([(dyn[0], DYN_VIA), (dyn[1], DYN_VIA)])
+    cell.strap(dyn, DYN_VIA)
     cell.m2_path([(dyn[1], DYN_VIA), (dyn[1], domino.DYN_VIA_P), precharge.dyn_via])
     cell.m2_path([(dyn[1], inverter.input_pad[1]), inverter.input_pad])
     cell.net_label("dyn", dyn[1], NMOS_Y)

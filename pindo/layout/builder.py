@@ -221,6 +221,12 @@ class CellBuilder:
     def m2(self, x0, y0, x1, y1):
         self.add(tech.METAL2, x0, y0, x1, y1)
 
+    def strap(self, xs, y):
+        """Via1 on each column at y, joined by one Metal2 wire."""
+        for x in xs:
+            self.via1(x, y)
+        self.m2_path([(min(xs), y), (max(xs), y)])
+
     def m2_path(self, points, width=tech.M2_WIDTH):
         """Manhattan Metal2 path through points, square ends past each point."""
         half = width / 2

@@ -52,6 +52,11 @@ class Frame:
         return round(self.ring_right + tech.NW_TO_PTIE, 3)
 
     @property
+    def input_pad_y(self) -> float:
+        """Gate pads in the p+ ring, M1.b below the ring's top Metal1."""
+        return round(self.nring_m1 - tech.M1_SPACE - fp.VIA_M1_END, 3)
+
+    @property
     def nring_m1(self) -> float:
         """Lower edge of the p+ ring's top Metal1."""
         return round(fp.NRING_TOP - fp.RING_WIDTH / 2 - tech.CNT_SIZE / 2, 3)
@@ -112,8 +117,7 @@ def precharge_stage(cell, frame, precharge, keeper, precharge_w, keeper_w) -> Pr
     dyn = island.column(1), island.column(3)
     for x in dyn:
         cell.column(x, round(DYN_VIA_P - fp.VIA_M1_END - 0.01, 3), keeper_y)
-        cell.via1(x, DYN_VIA_P)
-    cell.m2_path([(dyn[0], DYN_VIA_P), (dyn[1], DYN_VIA_P)])
+    cell.strap(dyn, DYN_VIA_P)
     return Precharge((frame.pad_left, PAD_P), (frame.pad_right, PAD_P), (dyn[0], DYN_VIA_P))
 
 

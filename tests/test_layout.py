@@ -9,7 +9,7 @@ import pytest
 
 from pindo import tech
 from pindo.definition import read_definition
-from pindo.layout import build, devices, floorplan
+from pindo.layout import build, devices, domino, floorplan
 from pindo.layout.builder import CellBuilder, LayoutError
 from pindo.template_check import compare_template
 
@@ -255,3 +255,26 @@ def test_generator_outline(two_fingers):
     assert (activ.top - metal[0].bbox().top) * um == pytest.approx(devices.COLUMN_M1_END)
     assert gates[0].bbox().width() * um == pytest.approx(devices.GATE_LENGTH)
     assert (gates[0].bbox().top - activ.top) * um == pytest.approx(devices.GATE_END)
+
+
+def test_strap_vias_and_one_wire():
+    cell = CellBuilder("strap", 4.80)
+    cell.strap((2.0, 1.0, 1.5), 0.6)
+    vias = cell.region(tech.VIA1).merged()
+    metal = cell.region(tech.METAL2).merged()
+    assert vias.count() == 3
+    assert metal.count() == 1
+    # a 0.20 um wire from the left via to the right one, square ends past both
+    assert metal.bbox().left == 1000 - 100 and metal.bbox().right == 2000 + 100
+
+
+def test_frame_by_hand():
+    # ring 0.30 and side zone 0.50 to the island, five columns, and back out
+    frame = domino.Frame(0.62)
+    assert frame.island.left == pytest.approx(1.42)
+    assert frame.ring_right == pytest.approx(4.56)
+    assert (frame.pad_left, frame.pad_right) == pytest.approx((1.14, 4.04))
+    # ring top 1.81 less half its width and half a contact is its Metal1,
+    # then M1.b and the via's Metal1 to the pad centre
+    assert frame.nring_m1 == pytest.approx(1.58)
+    assert frame.input_pad_y == pytest.approx(1.255)

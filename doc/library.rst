@@ -494,8 +494,11 @@ stand in signoff/pending.
 A recipe holds only the placement and wiring of its cell. It places devices
 on the contact columns of floorplan.Island and takes the guard rings, the
 precharge stage and the output inverter from pindo/layout/domino.py, so that
-no offset of a generated device is repeated in a recipe. The generator's
-outline (column pitch, column inset, Metal1 width, gate length) is kept in
+no offset of a generated device is repeated in a recipe. Each device
+reaches the recipe with its finger width and count from the CDL, so a
+re-size is made in the CDL alone, and the shared stages refuse a device
+with another finger count than they place. The generator's outline (column
+pitch, column inset, Metal1 width, gate length) is kept in
 pindo/layout/devices.py and tested against a generated device.
 
 Every cell is built in its own run folder under build/. GDS, extraction

@@ -113,7 +113,7 @@ def test_place_without_device(tmp_path):
     layout.write(str(path))
     cell = CellBuilder("host", 4.80)
     with pytest.raises(LayoutError, match="one generated device"):
-        cell.place(path, 1.0, 1.0)
+        cell.place(devices.Part(path, 0.50, 1), 1.0, 1.0)
 
 
 def test_wrong_kit(tmp_path):
@@ -233,16 +233,38 @@ def two_fingers(tmp_path_factory):
     paths = devices.generate(subckt, tmp_path_factory.mktemp("devices"))
     layout = db.Layout()
     layout.read(str(paths["MN0"]))
-    return layout, layout.top_cell()
+    return layout, layout.top_cell(), devices.parts(subckt, paths)
 
 
 def merged(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.find_layer(*layer))).merged()
 
 
+def test_parts_carry_the_cdl_sizes(two_fingers):
+    parts = two_fingers[2]
+    assert (parts["MN0"].finger_width, parts["MN0"].fingers) == (0.70, 2)
+    assert (parts["MP1"].finger_width, parts["MP1"].fingers) == (0.30, 1)
+    assert parts["MP2"].path.name == "MP2.gds"
+
+
+@pytest.mark.parametrize("stage, first, second, message", [
+    (domino.precharge_stage, ("MP0", 3), ("MP1", 1), "precharge PMOS must have 2 finger"),
+    (domino.precharge_stage, ("MP0", 2), ("MP1", 2), "keeper must have 1 finger"),
+    (domino.output_stage, ("MP2", 1), ("MN2", 1), "output PMOS must have 2 finger"),
+    (domino.output_stage, ("MP2", 2), ("MN2", 2), "output NMOS must have 1 finger"),
+])
+def test_stage_with_other_finger_counts_fails(two_fingers, stage, first, second, message):
+    parts = two_fingers[2]
+    cell = CellBuilder("stage", 6.72)
+    frame = domino.rings(cell, 0.62)
+    changed = [devices.Part(parts[name].path, 0.30, count) for name, count in (first, second)]
+    with pytest.raises(domino.StageError, match=message):
+        stage(cell, frame, *changed)
+
+
 def test_generator_outline(two_fingers):
     # MN0 is two 0.70 um fingers: three columns, two gates
-    layout, top = two_fingers
+    layout, top, _ = two_fingers
     um = 1 / 1000
     activ = merged(layout, top, tech.ACTIV).bbox()
     metal = sorted(merged(layout, top, tech.METAL1).each(), key=lambda shape: shape.bbox().left)

@@ -11,31 +11,13 @@ from pindo.layout.floorplan import Island
 WIDTH = 8.64
 
 # ---------------------------------------------------------------------------
-# finger widths, um
-# ---------------------------------------------------------------------------
-
-STACK_W      = 0.70
-FOOT_W       = 0.96
-PRECHARGE_W  = 0.38
-KEEPER_W     = 0.30
-INV_N_W      = 0.55
-INV_P_W      = 1.10
-
-# ---------------------------------------------------------------------------
 # floorplan, um
 # ---------------------------------------------------------------------------
 
 # The foot island's Activ starts over half of Act.b from the cell side.
 EDGE_SPACE   = 0.12
 FOOT_ISLAND  = Island(EDGE_SPACE, 5)
-FOOT_Y       = fp.outer_nmos_y(FOOT_W)
 RING_LEFT    = round(FOOT_ISLAND.right + tech.ACT_SPACE, 3)
-NMOS_Y       = fp.nmos_y(STACK_W)
-
-# Two Metal2 rows serve both islands.  n1 runs straight along the low one
-# from the B column into the ring, so it stays one short wire.  The foot
-# strap outside and the dyn via inside take the high one.
-LOW_VIA, HIGH_VIA = fp.via_rows(NMOS_Y)
 
 PIN_TOP      = round(tech.VDD_RAIL[0] - tech.M1_SPACE, 3)
 A_PIN_SPACE  = 0.11
@@ -46,21 +28,28 @@ def build(cell, devices):
     frame = domino.rings(cell, RING_LEFT)
     island = frame.island
     pad_a = frame.input_pad_y
+    stack_w, foot_w = devices["MN0"].finger_width, devices["MN2"].finger_width
+    nmos_y = fp.nmos_y(stack_w)
+    foot_y = fp.outer_nmos_y(foot_w)
+    # Two Metal2 rows serve both islands.  n1 runs straight along the low one
+    # from the B column into the ring, so it stays one short wire.  The foot
+    # strap outside and the dyn via inside take the high one.
+    low_via, high_via = fp.via_rows(nmos_y)
 
     # ------------------------------------------------------ foot and B
     # foot, VSS, foot, n1, foot: the foot device on columns 0-2, B on 2-4
     outside = FOOT_ISLAND
     foot = outside.column(0), outside.column(2), outside.column(4)
     n1_outside = outside.column(3)
-    cell.place(devices["MN2"], outside.device(0, 2), FOOT_Y)
-    cell.place(devices["MN1"], outside.device(2, 2), FOOT_Y)
-    cell.column(outside.column(1), 0.0, FOOT_Y)
-    cell.strap(foot, HIGH_VIA)
+    cell.place(devices["MN2"], outside.device(0, 2), foot_y)
+    cell.place(devices["MN1"], outside.device(2, 2), foot_y)
+    cell.column(outside.column(1), 0.0, foot_y)
+    cell.strap(foot, high_via)
 
     # Each gate pair has its own bar over the island, and the pads on the
     # bars are the bottom ends of the CLK and B pins.  The pins stand over
     # the island rather than beside it, which saves a pin track and a site.
-    bar = fp.bar_above(FOOT_Y, FOOT_W)
+    bar = fp.bar_above(foot_y, foot_w)
     pad_y = round(bar[0] + fp.PAD_HALF, 3)
     clk, b = outside.column(1), outside.column(3)
     for first, x in ((0, clk), (2, b)):
@@ -71,24 +60,24 @@ def build(cell, devices):
     # n1, dyn, n1 on the first three frame columns
     n1 = island.column(0), island.column(2)
     dyn = island.column(1)
-    cell.place(devices["MN0"], island.device(0, 2), NMOS_Y)
-    cell.strap((n1_outside,) + n1, LOW_VIA)
+    cell.place(devices["MN0"], island.device(0, 2), nmos_y)
+    cell.strap((n1_outside,) + n1, low_via)
 
-    a_bar = fp.bar_above(NMOS_Y, STACK_W)
+    a_bar = fp.bar_above(nmos_y, stack_w)
     cell.poly(island.gate(0) - GATE_LENGTH / 2, a_bar[0], frame.pad_right + fp.PAD_HALF, a_bar[1])
     cell.gate_pad(frame.pad_right, pad_a, grow=-fp.PAD_M1_GROW)
 
     # ------------------------------------------------- precharge and keeper
-    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"], PRECHARGE_W, KEEPER_W)
+    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"])
 
     # ------------------------------------------------------ output inverter
-    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN3"], INV_P_W, INV_N_W)
+    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN3"])
 
     # ------------------------------------------------------------ dyn net
-    cell.via1(dyn, HIGH_VIA)
-    cell.m2_path([(dyn, HIGH_VIA), precharge.dyn_via])
+    cell.via1(dyn, high_via)
+    cell.m2_path([(dyn, high_via), precharge.dyn_via])
     cell.m2_path([(dyn, inverter.input_pad[1]), inverter.input_pad])
-    cell.net_label("dyn", dyn, NMOS_Y)
+    cell.net_label("dyn", dyn, nmos_y)
 
     # ------------------------------------------------------------ pins
     clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad

@@ -9,26 +9,10 @@ from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
 WIDTH = 6.72
 
 # ---------------------------------------------------------------------------
-# finger widths, um
-# ---------------------------------------------------------------------------
-
-STACK_W      = 0.70
-PRECHARGE_W  = 0.38
-KEEPER_W     = 0.30
-INV_N_W      = 0.55
-INV_P_W      = 1.10
-
-# ---------------------------------------------------------------------------
 # floorplan, um
 # ---------------------------------------------------------------------------
 
 RING_LEFT    = 0.62
-NMOS_Y       = fp.nmos_y(STACK_W)
-
-# A full-height stack leaves no room for a Metal1 foot strap under the ring's
-# top bar, so foot is strapped on Metal2 below the dyn via.
-FOOT_VIA, DYN_VIA = fp.via_rows(NMOS_Y)
-
 PAD_CLK_N    = 0.56
 CLK_PIN      = (0.14, 0.40)
 A_PIN_SPACE  = 0.11
@@ -39,15 +23,20 @@ def build(cell, devices):
     island = frame.island
     pad_left, pad_right = frame.pad_left, frame.pad_right
     pad_a = frame.input_pad_y
+    stack_w = devices["MN0"].finger_width
+    nmos_y = fp.nmos_y(stack_w)
+    # A full-height stack leaves no room for a Metal1 foot strap under the
+    # ring's top bar, so foot is strapped on Metal2 below the dyn via.
+    foot_via, dyn_via = fp.via_rows(nmos_y)
 
     # ------------------------------------------------------- evaluate stack
     # foot, VSS, foot, dyn, foot: the foot device on columns 0-2, A on 2-4
     foot = island.column(0), island.column(2), island.column(4)
     dyn = island.column(3)
-    cell.place(devices["MN1"], island.device(0, 2), NMOS_Y)
-    cell.place(devices["MN0"], island.device(2, 2), NMOS_Y)
-    cell.column(island.column(1), 0.0, NMOS_Y)
-    cell.strap(foot, FOOT_VIA)
+    cell.place(devices["MN1"], island.device(0, 2), nmos_y)
+    cell.place(devices["MN0"], island.device(2, 2), nmos_y)
+    cell.column(island.column(1), 0.0, nmos_y)
+    cell.strap(foot, foot_via)
 
     # CLK under the stack, A over it
     clock_gate, a_gate = island.gate(1), island.gate(2)
@@ -55,21 +44,21 @@ def build(cell, devices):
     cell.poly(pad_left - fp.PAD_HALF, fp.NBAR_LOW[0], pad_left + fp.PAD_HALF, PAD_CLK_N + fp.PAD_HALF)
     cell.gate_pad(pad_left, PAD_CLK_N, grow=fp.PAD_M1_GROW)
 
-    a_bar = fp.bar_above(NMOS_Y, STACK_W)
+    a_bar = fp.bar_above(nmos_y, stack_w)
     cell.poly(a_gate - GATE_LENGTH / 2, a_bar[0], pad_right + fp.PAD_HALF, a_bar[1])
     cell.gate_pad(pad_right, pad_a, grow=-fp.PAD_M1_GROW)
 
     # ------------------------------------------------- precharge and keeper
-    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"], PRECHARGE_W, KEEPER_W)
+    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"])
 
     # ------------------------------------------------------ output inverter
-    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN2"], INV_P_W, INV_N_W)
+    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN2"])
 
     # ------------------------------------------------------------ dyn net
-    cell.via1(dyn, DYN_VIA)
-    cell.m2_path([(dyn, DYN_VIA), (dyn, domino.DYN_VIA_P), precharge.dyn_via])
+    cell.via1(dyn, dyn_via)
+    cell.m2_path([(dyn, dyn_via), (dyn, domino.DYN_VIA_P), precharge.dyn_via])
     cell.m2_path([(dyn, inverter.input_pad[1]), inverter.input_pad])
-    cell.net_label("dyn", dyn, NMOS_Y)
+    cell.net_label("dyn", dyn, nmos_y)
 
     # ------------------------------------------------------------ pins
     clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad

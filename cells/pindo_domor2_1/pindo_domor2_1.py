@@ -10,17 +10,6 @@ from pindo.layout.devices import COLUMN_M1, COLUMN_M1_END, GATE_LENGTH
 WIDTH = 7.68
 
 # ---------------------------------------------------------------------------
-# finger widths, um
-# ---------------------------------------------------------------------------
-
-STACK_W      = 0.70
-FOOT_W       = 0.96
-PRECHARGE_W  = 0.38
-KEEPER_W     = 0.30
-INV_N_W      = 0.55
-INV_P_W      = 1.10
-
-# ---------------------------------------------------------------------------
 # floorplan, um
 # ---------------------------------------------------------------------------
 
@@ -29,14 +18,9 @@ INV_P_W      = 1.10
 # NWell edge, and its Activ starts level with the CLK pin.
 FOOT_LEFT    = 0.14
 FOOT_ISLAND  = fp.Island(FOOT_LEFT, 3)
-FOOT_Y       = fp.outer_nmos_y(FOOT_W)
-FOOT_M1_TOP  = round(FOOT_Y + FOOT_W / 2 - COLUMN_M1_END, 3)
 
 # pSD.d keeps the ring's pSD from the foot's n+ Activ
 RING_LEFT    = round(FOOT_ISLAND.right + tech.PSD_TO_NACT + tech.PSD_ENC_PWELL, 3)
-NMOS_Y       = fp.nmos_y(STACK_W)
-
-FOOT_VIA, DYN_VIA = fp.via_rows(NMOS_Y)
 
 # CLK and A have no room beside the foot, so both pins stand above it,
 # M1.b clear of the foot's column tops.
@@ -44,9 +28,6 @@ PIN_WIDTH    = 0.24
 PIN_TOP      = 3.38
 PIN_SPACE    = 0.11
 CLK_PIN      = (0.14, 0.40)
-CLK_PAD      = round(fp.bar_above(FOOT_Y, FOOT_W)[0] + fp.PAD_HALF, 3)
-A_PIN_BOTTOM = round(FOOT_M1_TOP + tech.M1_SPACE, 3)
-A_VIA        = round(A_PIN_BOTTOM + fp.VIA_M1_END, 3)
 
 
 def build(cell, devices):
@@ -54,27 +35,34 @@ def build(cell, devices):
     island = frame.island
     pad_left, pad_right = frame.pad_left, frame.pad_right
     pad_y = frame.input_pad_y
+    stack_w, foot_w = devices["MN0"].finger_width, devices["MN2"].finger_width
+    nmos_y = fp.nmos_y(stack_w)
+    foot_via, dyn_via = fp.via_rows(nmos_y)
+    foot_y = fp.outer_nmos_y(foot_w)
+    clock_bar = fp.bar_above(foot_y, foot_w)
+    clock_pad_y = round(clock_bar[0] + fp.PAD_HALF, 3)
+    a_pin_bottom = round(foot_y + foot_w / 2 - COLUMN_M1_END + tech.M1_SPACE, 3)
+    a_via = round(a_pin_bottom + fp.VIA_M1_END, 3)
 
     # ------------------------------------------------------- foot device
     # foot, VSS, foot, with the CLK pad on the pin at the left edge
     clocked = FOOT_ISLAND.column(0), FOOT_ISLAND.column(2)
-    cell.place(devices["MN2"], FOOT_ISLAND.device(0, 2), FOOT_Y)
-    cell.column(FOOT_ISLAND.column(1), 0.0, FOOT_Y)
+    cell.place(devices["MN2"], FOOT_ISLAND.device(0, 2), foot_y)
+    cell.column(FOOT_ISLAND.column(1), 0.0, foot_y)
 
     clk = sum(CLK_PIN) / 2
-    clock_bar = fp.bar_above(FOOT_Y, FOOT_W)
     cell.poly(clk - fp.PAD_HALF, clock_bar[0], FOOT_ISLAND.gate(1) + GATE_LENGTH / 2, clock_bar[1])
-    cell.gate_pad(clk, CLK_PAD, via=False)
+    cell.gate_pad(clk, clock_pad_y, via=False)
 
     # ------------------------------------------------------- evaluate stack
     # foot, dyn, foot, dyn, foot: A on columns 0-2, B on 2-4
     foot = island.column(0), island.column(2), island.column(4)
     dyn = island.column(1), island.column(3)
-    cell.place(devices["MN0"], island.device(0, 2), NMOS_Y)
-    cell.place(devices["MN1"], island.device(2, 2), NMOS_Y)
+    cell.place(devices["MN0"], island.device(0, 2), nmos_y)
+    cell.place(devices["MN1"], island.device(2, 2), nmos_y)
 
     # A's bar runs left to its pad, B's right
-    bar = fp.bar_above(NMOS_Y, STACK_W)
+    bar = fp.bar_above(nmos_y, stack_w)
     cell.poly(pad_left - fp.PAD_HALF, bar[0], island.gate(1) + GATE_LENGTH / 2, bar[1])
     cell.gate_pad(pad_left, pad_y, grow=-fp.PAD_M1_GROW)
     cell.poly(island.gate(2) - GATE_LENGTH / 2, bar[0], pad_right + fp.PAD_HALF, bar[1])
@@ -82,26 +70,26 @@ def build(cell, devices):
 
     # ------------------------------------------------------- foot net
     # one Metal2 strap from the foot device into the ring
-    cell.strap(clocked + foot, FOOT_VIA)
+    cell.strap(clocked + foot, foot_via)
 
     # ------------------------------------------------- precharge and keeper
-    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"], PRECHARGE_W, KEEPER_W)
+    precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"])
 
     # ------------------------------------------------------ output inverter
-    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN3"], INV_P_W, INV_N_W)
+    inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN3"])
 
     # ------------------------------------------------------------ dyn net
-    cell.strap(dyn, DYN_VIA)
-    cell.m2_path([(dyn[1], DYN_VIA), (dyn[1], domino.DYN_VIA_P), precharge.dyn_via])
+    cell.strap(dyn, dyn_via)
+    cell.m2_path([(dyn[1], dyn_via), (dyn[1], domino.DYN_VIA_P), precharge.dyn_via])
     cell.m2_path([(dyn[1], inverter.input_pad[1]), inverter.input_pad])
-    cell.net_label("dyn", dyn[1], NMOS_Y)
+    cell.net_label("dyn", dyn[1], nmos_y)
 
     # ------------------------------------------------------------ pins
     clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
     a_pin = (round(RING_LEFT - PIN_SPACE - PIN_WIDTH, 3), round(RING_LEFT - PIN_SPACE, 3))
     b_pin = (round(frame.ring_right + PIN_SPACE, 3), round(frame.ring_right + PIN_SPACE + PIN_WIDTH, 3))
-    cell.pin("CLK", CLK_PIN[0], CLK_PAD - tech.CNT_SIZE / 2, CLK_PIN[1], PIN_TOP)
-    cell.pin("A", a_pin[0], A_PIN_BOTTOM, a_pin[1], PIN_TOP)
+    cell.pin("CLK", CLK_PIN[0], clock_pad_y - tech.CNT_SIZE / 2, CLK_PIN[1], PIN_TOP)
+    cell.pin("A", a_pin[0], a_pin_bottom, a_pin[1], PIN_TOP)
     # B stops short of the dyn jumper to keep coupling onto dyn low
     cell.pin("B", b_pin[0], 0.40, b_pin[1], 1.45)
     cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
@@ -111,8 +99,8 @@ def build(cell, devices):
     b = sum(b_pin) / 2
     cell.via1(clk, clock_pad[1])
     cell.m2_path([(clk, clock_pad[1]), clock_pad])
-    cell.via1(a, A_VIA)
-    cell.m2_path([(pad_left, pad_y), (a, pad_y), (a, A_VIA)])
+    cell.via1(a, a_via)
+    cell.m2_path([(pad_left, pad_y), (a, pad_y), (a, a_via)])
     cell.via1(b, pad_y)
     cell.m2_path([(pad_right, pad_y), (b, pad_y)])
     cell.via1(inverter.x, keeper_pad[1])

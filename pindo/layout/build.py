@@ -38,7 +38,7 @@ def build_cell(name: str, build_dir: Path, kit: str = tech.KIT, cells_dir: Path 
 
     device_gds = devices.generate(subckt, build_dir / "devices" / name, kit)
     cell = CellBuilder(name, recipe.WIDTH)
-    recipe.build(cell, device_gds)
+    recipe.build(cell, devices.parts(subckt, device_gds))
     cell.finish()
     out = build_dir / "gds" / f"{name}.gds"
     cell.write(out)

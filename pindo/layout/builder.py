@@ -154,13 +154,13 @@ class CellBuilder:
     # devices
     # -----------------------------------------------------------------------
 
-    def place(self, gds_path, x, y, mirror=False):
+    def place(self, part, x, y, mirror=False):
         """Flatten one generated device, centred at (x, y), into the cell."""
         source = db.Layout()
-        source.read(str(gds_path))
+        source.read(str(part.path))
         devices = [cell for cell in source.each_cell() if cell.name.startswith("sg13_")]
         if len(devices) != 1:
-            raise LayoutError(f"{gds_path}: expected one generated device, found {len(devices)}")
+            raise LayoutError(f"{part.path}: expected one generated device, found {len(devices)}")
         device = devices[0]
         transform = db.Trans(db.Vector(nm(x), nm(y))) * db.Trans(db.Trans.M90 if mirror else db.Trans.R0)
         for index in source.layer_indexes():

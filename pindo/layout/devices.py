@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from pindo import tech
@@ -25,6 +26,19 @@ GATE_END      = 0.18    # poly past the Activ at both ends
 
 class DeviceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Part:
+    """A generated device as a recipe places it, with its sizes from the CDL."""
+    path: Path
+    finger_width: float
+    fingers: int
+
+
+def parts(subckt: Subckt, paths: dict) -> dict:
+    return {device.name: Part(paths[device.name], device.finger_width, device.fingers)
+            for device in subckt.devices}
 
 
 def device_parameters(device) -> dict:

@@ -10,6 +10,16 @@ from pindo.layout import floorplan as fp
 from pindo.layout.devices import COLUMN_M1_END, GATE_LENGTH
 from pindo.layout.floorplan import Island
 
+
+class StageError(ValueError):
+    pass
+
+
+def fingers(part, count, role):
+    if part.fingers != count:
+        raise StageError(f"the {role} must have {count} finger(s), not {part.fingers}")
+    return part.finger_width
+
 # ---------------------------------------------------------------------------
 # frame: both rings around five contact columns
 # ---------------------------------------------------------------------------
@@ -86,9 +96,11 @@ class Precharge:
     dyn_via: tuple         # Via1 on the left dyn column, the end of dyn's jumper
 
 
-def precharge_stage(cell, frame, precharge, keeper, precharge_w, keeper_w) -> Precharge:
+def precharge_stage(cell, frame, precharge, keeper) -> Precharge:
     """Two-finger precharge PMOS on columns 0-2 and a one-finger keeper on
     columns 3-4, sources on columns 0, 2 and 4."""
+    precharge_w = fingers(precharge, 2, "precharge PMOS")
+    keeper_w = fingers(keeper, 1, "keeper")
     island = frame.island
     precharge_y = fp.pmos_y(precharge_w)
     keeper_y = fp.pmos_y(keeper_w)
@@ -140,10 +152,12 @@ class Inverter:
     right: float           # right edge of the PMOS's Activ
 
 
-def output_stage(cell, frame, pmos, nmos, pmos_w, nmos_w) -> Inverter:
+def output_stage(cell, frame, pmos, nmos) -> Inverter:
     """Two-finger PMOS with X on its middle column, and a one-finger NMOS
     on the right-hand finger, which leaves room for an input pin below the
     PMOS.  X's Metal1 is the recipe's, as a pin."""
+    pmos_w = fingers(pmos, 2, "output PMOS")
+    nmos_w = fingers(nmos, 1, "output NMOS")
     pmos_bottom = round(fp.PMOS_TOP - pmos_w, 3)
     reach = math.sqrt(NW_ENC_PACT ** 2 - (pmos_bottom - fp.NWELL_RAISED) ** 2)
     left = math.ceil((frame.recess_right + reach) / 0.005 - 1e-6) * 0.005

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# floorplan.py  vertical floorplan of a guard-ring pair
+# floorplan.py  ring, island and pad geometry of a cell
 # ---------------------------------------------------------------------------
 
 import math
@@ -84,6 +84,7 @@ def nmos_y(width: float) -> float:
         raise ValueError(f"NMOS finger {width} um is wider than the ring holds ({NMOS_MAX_W} um)")
     return round(NMOS_BOTTOM + width / 2, 3)
 
+
 # ---------------------------------------------------------------------------
 # islands of abutted fingers
 # ---------------------------------------------------------------------------
@@ -118,11 +119,6 @@ class Island:
         if first < 0 or fingers < 1 or first + fingers > self.columns - 1:
             raise IndexError(f"{fingers} fingers from column {first} leave an island of {self.columns}")
         return round(self.column(first) + fingers * COLUMN_PITCH / 2, 3)
-
-
-def island_after(x: float, columns: int) -> Island:
-    """An island whose Activ starts at x."""
-    return Island(round(x, 3), columns)
 
 
 # ---------------------------------------------------------------------------

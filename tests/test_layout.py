@@ -11,6 +11,7 @@ from pindo import tech
 from pindo.definition import read_definition
 from pindo.layout import build, devices, domino, floorplan
 from pindo.layout.builder import CellBuilder, LayoutError
+from pindo.layout.builder import box as box_um
 from pindo.template_check import compare_template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -260,6 +261,64 @@ def test_stage_with_other_finger_counts_fails(two_fingers, stage, first, second,
     changed = [devices.Part(parts[name].path, 0.30, count) for name, count in (first, second)]
     with pytest.raises(domino.StageError, match=message):
         stage(cell, frame, *changed)
+
+
+def pmos_islands(cell):
+    activ = cell.region(tech.ACTIV).merged()
+    return [shape for shape in activ.each() if shape.bbox().bottom > floorplan.PRING_INNER * 1000]
+
+
+def test_precharge_and_keeper_share_one_island(two_fingers):
+    # 0.38 um precharge fingers from 1.42 um, the 0.30 um keeper on columns
+    # 2 and 3; the Activ steps down 0.07 um short of the keeper's poly at
+    # 2.59 + 0.255 - 0.065 and ends 0.15 um past column 3 (3.10 um)
+    parts = two_fingers[2]
+    cell = CellBuilder("stage", 6.72)
+    frame = domino.rings(cell, 0.62)
+    domino.precharge_stage(cell, frame, parts["MP0"], parts["MP1"])
+    islands = pmos_islands(cell)
+    assert len(islands) == 1
+    points = sorted({(point.x, point.y) for point in islands[0].each_point_hull()})
+    assert points == [(1420, 2920), (1420, 3300), (2710, 2920), (2710, 2960), (2710, 3260),
+                      (2710, 3300), (3250, 2960), (3250, 3260)]
+    keeper_poly = cell.region(tech.GATPOLY) & db.Region(box_um(2.78, 2.96, 2.92, 3.26))
+    assert keeper_poly.bbox().left - 2710 == round(tech.GAT_TO_ACT * 1000)
+
+
+def test_keeper_as_wide_as_precharge_needs_no_step(tmp_path):
+    from pindo.cdl import read_cdl
+    schematic = tmp_path / "wide_keeper.cdl"
+    schematic.write_text(
+        ".SUBCKT wide_keeper dyn CLK X VDD\n"
+        "MP0 dyn CLK VDD VDD sg13_lv_pmos m=1 w=760.00n l=130.00n ng=2\n"
+        "MP1 dyn X VDD VDD sg13_lv_pmos m=1 w=380.00n l=130.00n ng=1\n"
+        ".ENDS\n")
+    subckt = read_cdl(schematic)
+    parts = devices.parts(subckt, devices.generate(subckt, tmp_path / "devices"))
+    cell = CellBuilder("stage", 6.72)
+    frame = domino.rings(cell, 0.62)
+    domino.precharge_stage(cell, frame, parts["MP0"], parts["MP1"])
+    islands = pmos_islands(cell)
+    assert len(islands) == 1
+    assert islands[0].is_box()
+    assert islands[0].bbox() == box_um(1.42, 2.92, 3.25, 3.30)
+
+
+def test_keeper_wider_than_precharge_fails(two_fingers):
+    parts = two_fingers[2]
+    cell = CellBuilder("stage", 6.72)
+    frame = domino.rings(cell, 0.62)
+    keeper = devices.Part(parts["MP1"].path, 0.39, 1)
+    precharge = devices.Part(parts["MP0"].path, 0.38, 2)
+    with pytest.raises(domino.StageError, match="wider than a precharge finger"):
+        domino.precharge_stage(cell, frame, precharge, keeper)
+
+
+def test_cut_removes_a_box():
+    cell = CellBuilder("cut", 4.80)
+    cell.add(tech.METAL2, 1.0, 1.0, 2.0, 2.0)
+    cell.cut(tech.METAL2, 1.5, 0.5, 2.5, 2.5)
+    assert cell.region(tech.METAL2).merged().bbox() == box_um(1.0, 1.0, 1.5, 2.0)
 
 
 def test_generator_outline(two_fingers):

@@ -207,6 +207,11 @@ class CellBuilder:
             self.centred(tech.METAL1, x, y, end_m1, side_m1)
             self.centred(tech.METAL2, x, y, end_m2, side_m2)
 
+    def cut(self, layer, x0, y0, x1, y1):
+        """Remove a box from what is drawn on layer so far."""
+        self.regions[layer] = self.region(layer) - db.Region(box(min(x0, x1), min(y0, y1),
+                                                                 max(x0, x1), max(y0, y1)))
+
     def m1(self, x0, y0, x1, y1):
         self.add(tech.METAL1, x0, y0, x1, y1)
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from pindo import tech
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import COLUMN_M1_END, GATE_LENGTH
+from pindo.layout.devices import COLUMN_INSET, COLUMN_M1_END, GATE_LENGTH
 from pindo.layout.floorplan import Island
 
 
@@ -24,9 +24,8 @@ def fingers(part, count, role):
 # frame: both rings around five contact columns
 # ---------------------------------------------------------------------------
 
-# The p+ ring and the n+ ring share one frame of five columns.  Precharge and
-# keeper are separate islands on columns 0-2 and 3-4, because the keeper's
-# narrow gate beside the wider precharge island would break Gat.d.
+# The p+ ring and the n+ ring share one frame of five columns.  The stack
+# below uses all five, the precharge island above the first four.
 FRAME_COLUMNS = 5
 
 # precharge pads sit M1.b under the VDD rail
@@ -97,38 +96,46 @@ class Precharge:
 
 
 def precharge_stage(cell, frame, precharge, keeper) -> Precharge:
-    """Two-finger precharge PMOS on columns 0-2 and a one-finger keeper on
-    columns 3-4, sources on columns 0, 2 and 4."""
+    """Two-finger precharge PMOS and a one-finger keeper in one island,
+    VDD, CLK, dyn, CLK, VDD, X, dyn on columns 0 to 3, both centred on one
+    line."""
     precharge_w = fingers(precharge, 2, "precharge PMOS")
     keeper_w = fingers(keeper, 1, "keeper")
+    if keeper_w > precharge_w:
+        raise StageError(f"the keeper ({keeper_w} um) is wider than a precharge finger ({precharge_w} um)")
     island = frame.island
-    precharge_y = fp.pmos_y(precharge_w)
-    keeper_y = fp.pmos_y(keeper_w)
+    y = fp.pmos_y(precharge_w)
     clock_gate = island.gate(1)
-    keeper_gate = island.gate(3)
+    keeper_gate = island.gate(2)
 
-    cell.place(precharge, island.device(0, 2), precharge_y)
-    cell.place(keeper, keeper_gate, keeper_y)
+    cell.place(precharge, island.device(0, 2), y)
+
+    # A narrower keeper steps the Activ down on its source column, Gat.d
+    # from its poly.  The keeper's own Activ then closes the island.
+    if keeper_w < precharge_w:
+        step = round(keeper_gate - GATE_LENGTH / 2 - tech.GAT_TO_ACT, 3)
+        cell.cut(tech.ACTIV, step, y - precharge_w / 2, island.column(2) + COLUMN_INSET, y + precharge_w / 2)
+    cell.place(keeper, keeper_gate, y)
 
     # VDD columns
-    for index in (0, 2, 4):
-        cell.column(island.column(index), frame.pring_m1, keeper_y)
+    for index in (0, 2):
+        cell.column(island.column(index), frame.pring_m1, y)
 
-    # CLK over the precharge island, pad on the left
-    bar = fp.bar_above(precharge_y, precharge_w)
+    # CLK over both precharge fingers, pad on the left
+    bar = fp.bar_above(y, precharge_w)
     cell.poly(frame.pad_left - fp.PAD_HALF, bar[0], clock_gate + GATE_LENGTH / 2, bar[1])
     cell.poly(frame.pad_left - fp.PAD_HALF, PAD_P, frame.pad_left + fp.PAD_HALF, bar[1])
     cell.gate_pad(frame.pad_left, PAD_P, grow=-fp.PAD_M1_GROW)
 
-    # keeper gate over its island, pad on the right
-    bar = fp.bar_above(keeper_y, keeper_w)
+    # keeper gate, pad on the right
+    bar = fp.bar_above(y, keeper_w)
     cell.poly(keeper_gate - GATE_LENGTH / 2, bar[0], frame.pad_right + fp.PAD_HALF, bar[1])
     cell.gate_pad(frame.pad_right, PAD_P, grow=-fp.PAD_M1_GROW)
 
-    # dyn columns joined on Metal2 below the islands
+    # dyn columns joined on Metal2 below the island
     dyn = island.column(1), island.column(3)
     for x in dyn:
-        cell.column(x, round(DYN_VIA_P - fp.VIA_M1_END - 0.01, 3), keeper_y)
+        cell.column(x, round(DYN_VIA_P - fp.VIA_M1_END - 0.01, 3), y)
     cell.strap(dyn, DYN_VIA_P)
     return Precharge((frame.pad_left, PAD_P), (frame.pad_right, PAD_P), (dyn[0], DYN_VIA_P))
 

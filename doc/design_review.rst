@@ -9,10 +9,11 @@ pindo specification (its sections are cited by number) and the test or run
 that must confirm it on the real cells. Figures come from schematic ngspice
 probes with devices sized by the plan's rules, unless a row says otherwise.
 N1 to N3 were found while drawing and benching the first cell, N4 to N6
-while adding pindo_domor2_1 and pindo_domand2_1, and C1 to C3
-are the cases of a second review. "The thesis" is *Clock Logic Domino
-Circuits for High-Speed and Energy Efficient Microprocessor Pipelines*. The
-findings are listed in the table below.
+while adding pindo_domor2_1 and pindo_domand2_1, and N7 and N8 in a review
+of those three cells with decks and a place-and-route run outside the
+project. C1 to C3 are the cases of a second review. "The thesis" is *Clock
+Logic Domino Circuits for High-Speed and Energy Efficient Microprocessor
+Pipelines*. The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -216,17 +217,23 @@ findings are listed in the table below.
    * - N4
      - medium
      - Found while drawing pindo_domor2_1 and pindo_domand2_1. The precharge
-       and keeper islands of every cell are 0.21 um apart inside the n+
-       ring, and both hold ``dyn``. HR.S, read as written, asks 0.60 um
-       between an island holding ``dyn`` and any other island, so the rule
-       deck will flag every cell once it exists.
-     - None yet. The two islands are on one net inside one ring, where a
-       strike collects on ``dyn`` either way, so the rule's intent is not
-       clear for this case. Merging them needs the keeper at the precharge
-       finger width (0.38 um against 0.30 um), which trades evaluate speed
-       for critical charge. The rule deck's issue decides between the two.
-     - Rule deck HR.S on every cell, and its test cases
-     - open, with the rule deck's pending row
+       and keeper islands of every cell were 0.21 um apart inside the n+
+       ring, both holding ``dyn``, with the keeper's ``dyn`` drain facing
+       the precharge PMOS's VDD source. HR.S asks 0.60 um between an island
+       holding ``dyn`` and any other island.
+     - HR.S stands (section 3.3). The precharge PMOS and the keeper share
+       one island in every cell (VDD, CLK, dyn, CLK, VDD, X, dyn on four
+       columns), both centred on one line. The keeper keeps 0.30/0.13 um.
+       The Activ steps down from the 0.38 um precharge fingers to the
+       keeper's 0.30 um 0.12 um past the shared VDD column, which is Gat.d
+       (0.07 um) from the keeper's poly. The contact on that column then
+       lies 0.04 um across and 0.07 um below the step's corner, so Cnt.c
+       (0.07 um, Euclidean) holds. Neither the wider keeper nor a separate
+       island 0.60 um away was needed, and no cell grew.
+     - tests/test_islands.py on every built cell (one ``dyn`` island per
+       device type, nothing closer than 0.60 um), until the rule deck
+       checks HR.S. Kit DRC and LVS of every cell.
+     - fixed (run CI-10)
    * - N5
      - low
      - Charge sharing in pindo_domand2_1: A rises while B stays low, with n1
@@ -251,6 +258,37 @@ findings are listed in the table below.
        cross; the fmax evaluate delay of pindo_domor2_1 against the
        kit_or2 deck's slower input, within 1 ps
      - fixed
+   * - N7
+     - medium
+     - The fmax bench drove each high input with the clock's own wave, so
+       it fell as CLK fell and the foot node never loaded the precharge. In
+       the overlapped pipeline of section 6.2 a footed gate's inputs may
+       still be high while it precharges. An independent deck found fmax 6
+       to 15% lower with data held high, though still above the 2.0 GHz
+       row.
+     - Each least true vector runs in two cases, data falling with CLK and
+       data held high through every precharge window, and fmax is the
+       lowest over both (section 5.3).
+     - fmax rows on every footed cell. The held case is compared with a
+       ``.meas`` deck in tests/test_benches_second_method.py.
+     - fixed, figures in *pindo library*, section 6.2 (runs CI-7 and CI-10)
+   * - N8
+     - medium
+     - A place-and-route probe of a 173-instance block of pindo and kit
+       cells routed clean, but 12 of 18 first-pass detailed-route markers
+       sat on Metal2 jumpers written as OBS, where the CLK jumper crossed
+       pin A of pindo_domor2_1 and pin B of pindo_domand2_1. With the
+       pin-net Metal2 in the PORTs the crossings came back as shorts to the
+       pin's net, and the router's Via1 cuts merged with the cells' unlisted
+       ones into V1.a and V1.b errors.
+     - Every Via1 cut and Metal2 shape is written into the LEF, under its
+       pin's PORT where it is on a port's net and under OBS otherwise. No
+       pin's Metal1 runs under a jumper of another net, and the generator
+       refuses a cell where one does (section 3.4).
+     - tests/test_lef.py (every Metal1, Via1 and Metal2 shape once, jumpers
+       in PORT or OBS by net) and tests/test_layout.py (a pin under a
+       foreign jumper is refused). The routed block of use case 4.
+     - fixed (run CI-10). The routed block is not built yet.
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring

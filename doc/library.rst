@@ -170,8 +170,14 @@ the bottom and the well tie strip closes the n+ ring at the top. Ring
 contacts are drawn at 0.48 um pitch on the ring centre line, with a Metal1
 strip over them that joins the rail. Poly never crosses a ring, so gates
 inside a ring are contacted beside their channel, on poly bars above or below
-the island. The source and drain columns share one Activ island per ring, so
-``dyn`` has a single drain column in each ring.
+the island. The devices that drain on ``dyn`` share one Activ island per
+ring, because HR.S keeps every other island 0.60 um from a ``dyn`` island.
+In the n+ ring the two precharge fingers and the keeper form one island of
+four columns (VDD, CLK, dyn, CLK, VDD, X, dyn), centred on one line. The
+keeper is narrower than the precharge fingers (0.30 against 0.38 um), so the
+Activ steps down 0.12 um past the shared VDD column, exactly Gat.d (0.07 um)
+from the keeper's poly. The contact on that column keeps Cnt.c to the step's
+corner (0.08 um, Euclidean).
 
 The kit's implant rules bind hard inside a ring. pSD.j (pSD 0.30 um from an
 NFET gate) and pSD.i (pSD 0.30 um around a PFET gate) apply at the top and
@@ -227,7 +233,8 @@ a test layout just inside and just past its value in tests/cases/.
        excluded (the source across a ``dyn`` device's own gate lies in the
        same island)
      - ≥ 0.60 um
-     - rule deck not built yet
+     - rule deck not built yet; tests/test_islands.py checks it on every
+       built cell until then
    * - HR.N
      - ``dyn`` diffusion to the NWell edge (NMOS) or to the well edge (PMOS)
      - ≥ 0.50 um
@@ -299,8 +306,7 @@ The stack is one Activ island of five columns (foot, VSS, foot, dyn, foot),
 so ``dyn`` has a single drain column between the two A fingers. The three
 foot columns are strapped on Metal2, because the full 0.70 um fingers leave
 no room for a Metal1 strap under the ring's top bar. The precharge PMOS and
-the keeper are separate islands in the n+ ring, because the keeper's narrow
-gate beside the wider precharge island would break Gat.d. The output PMOS
+the keeper share one island in the n+ ring (section 3.2). The output PMOS
 fingers reach below the raised NWell edge, and NW.c (0.31 um from P+ Activ,
 measured across the corner of the recess) sets the cell width. The A pin
 stops at y = 1.45 um, below the ``dyn`` jumper to the inverter, to keep

@@ -227,7 +227,9 @@ a test layout just inside and just past its value in tests/cases/.
        excluded (the source across a ``dyn`` device's own gate lies in the
        same island)
      - ≥ 0.60 um
-     - rule deck not built yet
+     - rule deck not built yet; pindo.layout.islands checks it in the tests,
+       and every cell fails with its precharge and keeper islands 0.21 um
+       apart (design review, N4)
    * - HR.N
      - ``dyn`` diffusion to the NWell edge (NMOS) or to the well edge (PMOS)
      - ≥ 0.50 um

@@ -233,8 +233,8 @@ a test layout just inside and just past its value in tests/cases/.
        excluded (the source across a ``dyn`` device's own gate lies in the
        same island)
      - ≥ 0.60 um
-     - rule deck not built yet; tests/test_islands.py checks it on every
-       built cell until then
+     - rule deck not built yet; until then pindo.layout.islands checks it
+       on every built cell in the tests
    * - HR.N
      - ``dyn`` diffusion to the NWell edge (NMOS) or to the well edge (PMOS)
      - ≥ 0.50 um

@@ -690,19 +690,26 @@ table below.
      - Figures
    * - fmax
      - 50% clock with 40 ps (20 to 80%) edges, starting with a precharge
-       half period. Each data input of one least true vector rises and
-       falls with CLK, like the output of a domino gate of the same phase.
-       10 fF on X. Three evaluate and three precharge windows are judged at
-       each rate, from VDD/2 crossing to VDD/2 crossing of CLK.
+       half period. Each least true vector is searched in two cases. In the
+       falling case its data inputs rise and fall with CLK, like the output
+       of a domino gate of the same phase. In the held case they rise with
+       the first CLK edge and stay high through every following precharge
+       window, as an input from the other phase of an overlapped two-phase
+       pipeline can. The precharge then also charges the foot node through
+       the input device. 10 fF on X. Three evaluate and three precharge
+       windows are judged at each rate, from VDD/2 crossing to VDD/2
+       crossing of CLK.
      - ``ghz``: the highest rate found by one run at 0.1 GHz and 12
-       bisection steps up to 10 GHz (2.4 MHz resolution), the worst of the
-       least true vectors. A window passes when X reaches 90% of VDD
-       (evaluate), or ``dyn`` reaches 90% and X 10% (precharge), inside the
-       window and is still there at its end. The slowest window time at
-       that rate and the window that failed first are printed too, with
-       the 50% delays of evaluate (CLK rising to X rising) and precharge
-       (CLK falling to X falling) at 0.1 GHz, each the longest over every
-       least true vector.
+       bisection steps up to 10 GHz (2.4 MHz resolution), the lowest over
+       every least true vector and both cases. A window passes when X
+       reaches 90% of VDD (evaluate), or ``dyn`` reaches 90% and X 10%
+       (precharge), inside the window and is still there at its end. The
+       slowest window times of the search that sets fmax are printed too,
+       with the 50% delays of evaluate (CLK rising to X rising) and
+       precharge (CLK falling to X falling) at 0.1 GHz, each the longest
+       over every least true vector and both cases. Comment lines give the
+       rate and the first failing window of each search, and name the case
+       and vector that set fmax.
    * - hold
      - Part low: every data input at 0.30 V, CLK rises after a 1 ns
        precharge and stays high for 1 us. Part high: each least true vector

@@ -473,8 +473,8 @@ def setting_in(tmp_path):
 
 def test_fmax_deck(tmp_path):
     definition = read_definition(write_definition(tmp_path, FOOTED))
-    lines = fmax.fmax_deck(definition, setting_in(tmp_path), 2.0, {"A": 1}).splitlines()
-    assert lines[0] == "* pindo_dombuf_1 fmax at tt, 2 GHz, high A"
+    lines = fmax.fmax_deck(definition, setting_in(tmp_path), 2.0, {"A": 1}, "falling").splitlines()
+    assert lines[0] == "* pindo_dombuf_1 fmax at tt, 2 GHz, falling case, high A"
     assert lines[1:5] == list(setting_in(tmp_path).header)
     assert lines[5] == f".include {tmp_path / 'pindo_dombuf_1.spice'}"
     assert "VCLK CLK 0 PULSE(0 {vdd} 2.5e-10 6.66667e-11 6.66667e-11 1.83333e-10 5e-10)" in lines
@@ -485,10 +485,53 @@ def test_fmax_deck(tmp_path):
     assert "wrdata waves.txt v(CLK) v(X) v(xdut.dyn)" in lines
 
 
-def test_rate_past_the_clock_edge_fails_without_a_run(tmp_path):
+def test_held_deck_rises_with_the_first_clock_edge_and_stays_high(tmp_path):
+    # CLK's first edge runs from 2.5e-10 to 2.5e-10 + 6.66667e-11 s
+    definition = read_definition(write_definition(tmp_path, FOOTED))
+    lines = fmax.fmax_deck(definition, setting_in(tmp_path), 2.0, {"A": 1}, "held").splitlines()
+    assert lines[0] == "* pindo_dombuf_1 fmax at tt, 2 GHz, held case, high A"
+    assert "VCLK CLK 0 PULSE(0 {vdd} 2.5e-10 6.66667e-11 6.66667e-11 1.83333e-10 5e-10)" in lines
+    assert "VA A 0 PWL(0 0 2.5e-10 0 3.16667e-10 {vdd})" in lines
+    assert "tran 1e-12 1.81667e-09 0 1e-12" in lines
+
+
+@pytest.mark.parametrize("case, wave", [
+    ("falling", "PULSE(0 {vdd} 5e-10 6.66667e-11 6.66667e-11 4.33333e-10 1e-09)"),
+    ("held",    "PWL(0 0 5e-10 0 5.66667e-10 {vdd})"),
+])
+def test_only_the_vectors_high_inputs_move(tmp_path, case, wave):
+    definition = two_input(tmp_path, "pindo_domor2_1", "A | B", ["A", "B"])
+    lines = fmax.fmax_deck(definition, setting_in(tmp_path), 1.0, {"A": 0, "B": 1}, case).splitlines()
+    assert lines[0] == f"* pindo_domor2_1 fmax at tt, 1 GHz, {case} case, high B"
+    assert "VA A 0 0" in lines
+    assert f"VB B 0 {wave}" in lines
+
+
+@pytest.mark.parametrize("case", ["rising", "Held", "", None])
+def test_unknown_case_fails(tmp_path, case):
     definition = read_definition(write_definition(tmp_path, FOOTED))
     setting = setting_in(tmp_path)
-    trial = fmax.run_trial(definition, setting, 8.0, {"A": 1}, "A")
+    with pytest.raises(BenchError, match="unknown fmax case .*, expected falling or held"):
+        fmax.fmax_deck(definition, setting, 2.0, {"A": 1}, case)
+    with pytest.raises(BenchError, match="unknown fmax case"):
+        fmax.run_trial(definition, setting, 2.0, {"A": 1}, case)
+    assert not setting.folder.exists()
+
+
+def test_each_case_runs_in_its_own_folder(tmp_path):
+    definition = two_input(tmp_path, "pindo_domor2_1", "A | B", ["A", "B"])
+    setting = setting_in(tmp_path)
+    names = {fmax.run_folder(setting, definition, vector, case, 2.5).name
+             for vector in ({"A": 1, "B": 0}, {"A": 0, "B": 1}) for case in fmax.CASES}
+    assert names == {"falling_A_2.500000GHz", "held_A_2.500000GHz",
+                     "falling_B_2.500000GHz", "held_B_2.500000GHz"}
+
+
+@pytest.mark.parametrize("case", ["falling", "held"])
+def test_rate_past_the_clock_edge_fails_without_a_run(tmp_path, case):
+    definition = read_definition(write_definition(tmp_path, FOOTED))
+    setting = setting_in(tmp_path)
+    trial = fmax.run_trial(definition, setting, 8.0, {"A": 1}, case)
     assert not trial.passed
     assert "a half period is shorter than the clock's edge" in trial.note
     assert not setting.folder.exists()
@@ -500,21 +543,63 @@ def test_unfooted_cell_has_no_fmax_bench(tmp_path):
         fmax.run(definition, setting_in(tmp_path))
 
 
-def result(vector, ghz, evaluate_s):
-    passing = Trial(ghz, [window("evaluate", 0, X=evaluate_s),
-                          window("precharge", 0, dyn=90e-12, X=140e-12)])
-    failing = Trial(ghz + STEP_GHZ, [window("evaluate", 0, X=None)])
-    return {"vector": vector, "first": Trial(0.1), "passing": passing, "failing": failing,
-            "delays": {"evaluate": 113.2e-12 if ghz < 2 else 80e-12, "precharge": 184.1e-12}}
+def test_run_searches_every_vector_in_both_cases(tmp_path, monkeypatch):
+    searched = []
 
+    def search(definition, setting, vector, case):
+        searched.append((fmax.high_pins(definition, vector), case))
+        return Trial(0.1), Trial(2.0), None
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_report_prints_the_lowest_vector(tmp_path, order):
+    monkeypatch.setattr(fmax, "search", search)
+    monkeypatch.setattr(fmax, "delays", lambda *_: {"evaluate": 80e-12, "precharge": 120e-12})
     definition = two_input(tmp_path, "pindo_domor2_1", "A | B", ["A", "B"])
-    pair = [result({"A": 1, "B": 0}, 2.4, 150e-12), result({"A": 0, "B": 1}, 1.85, 210e-12)]
-    lines = fmax.report(definition, [pair[order[0]], pair[order[1]]])
-    figures = printed_figures("\n".join(lines), "fmax_domor2")
-    assert figures == {
+    results = fmax.run(definition, setting_in(tmp_path))
+    expected = [("B", "falling"), ("B", "held"), ("A", "falling"), ("A", "held")]
+    assert searched == expected
+    assert [(fmax.high_pins(definition, result["vector"]), result["case"]) for result in results] == expected
+
+
+# ---------------------------------------------------------------------------
+# figures over vectors and cases
+# ---------------------------------------------------------------------------
+
+A_HIGH = {"A": 1, "B": 0}
+B_HIGH = {"A": 0, "B": 1}
+
+
+def result(vector, ghz, evaluate_s=150e-12, case="falling", dyn_s=90e-12, x_s=140e-12,
+           evaluate_delay_s=80e-12, precharge_delay_s=184.1e-12):
+    passing = Trial(ghz, [window("evaluate", 0, X=evaluate_s),
+                          window("precharge", 0, dyn=dyn_s, X=x_s)])
+    failing = Trial(ghz + STEP_GHZ, [window("evaluate", 0, X=None)])
+    return {"case": case, "vector": vector, "first": Trial(0.1), "passing": passing, "failing": failing,
+            "delays": {"evaluate": evaluate_delay_s, "precharge": precharge_delay_s}}
+
+
+def domor2(tmp_path):
+    return two_input(tmp_path, "pindo_domor2_1", "A | B", ["A", "B"])
+
+
+def dombuf(tmp_path):
+    return read_definition(write_definition(tmp_path, FOOTED))
+
+
+def ordered(items, order):
+    return [items[index] for index in order]
+
+
+def figures_of(lines):
+    return printed_figures("\n".join(lines), "fmax")
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_report_prints_the_lowest_vector(tmp_path, order):
+    searches = [result(A_HIGH, 2.4, 150e-12, "falling"),
+                result(A_HIGH, 2.45, 150e-12, "held"),
+                result(B_HIGH, 1.85, 210e-12, "falling", evaluate_delay_s=113.2e-12),
+                result(B_HIGH, 2.1, 150e-12, "held")]
+    lines = fmax.report(domor2(tmp_path), ordered(searches, order))
+    assert printed_figures("\n".join(lines), "fmax_domor2") == {
         "ghz":                1.85,
         "evaluate_ps":        210.0,
         "precharge_dyn_ps":   90.0,
@@ -524,19 +609,125 @@ def test_report_prints_the_lowest_vector(tmp_path, order):
         "step_ghz":           0.0024,
     }
     text = [line for line in lines if line.startswith("#")]
-    assert len(text) == 2
-    assert any(line.startswith("# high B: fmax 1.8500 GHz; the evaluate (X) window fails") for line in text)
+    assert len(text) == 5
+    assert sum(line.startswith("# falling case, high B: fmax 1.8500 GHz; the evaluate (X) window fails")
+               for line in text) == 1
+    assert sum(line.startswith("# held case, high A: fmax 2.4500 GHz") for line in text) == 1
+    assert text[-1] == "# fmax set by the falling case, high B"
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
 def test_report_takes_each_delay_from_the_slower_vector(tmp_path, order):
     # A sets neither fmax nor the precharge delay, but has the longer evaluate delay
-    definition = two_input(tmp_path, "pindo_domor2_1", "A | B", ["A", "B"])
-    pair = [result({"A": 1, "B": 0}, 2.4, 150e-12), result({"A": 0, "B": 1}, 1.85, 210e-12)]
-    pair[0]["delays"] = {"evaluate": 120e-12, "precharge": 150e-12}
-    pair[1]["delays"] = {"evaluate": 100e-12, "precharge": 190e-12}
-    lines = fmax.report(definition, [pair[order[0]], pair[order[1]]])
-    figures = printed_figures("\n".join(lines), "fmax_domor2")
+    searches = [result(A_HIGH, 2.4, case="falling", evaluate_delay_s=120e-12, precharge_delay_s=150e-12),
+                result(A_HIGH, 2.4, case="held", evaluate_delay_s=119e-12, precharge_delay_s=151e-12),
+                result(B_HIGH, 1.85, case="falling", evaluate_delay_s=100e-12, precharge_delay_s=190e-12),
+                result(B_HIGH, 1.9, case="held", evaluate_delay_s=101e-12, precharge_delay_s=189e-12)]
+    figures = figures_of(fmax.report(domor2(tmp_path), ordered(searches, order)))
     assert figures["ghz"] == 1.85
     assert figures["evaluate_delay_ps"] == 120.0
     assert figures["precharge_delay_ps"] == 190.0
+
+
+# The two cases cross: the one that sets fmax has the shorter delays and its
+# own window times, which the other case must not leak into the figures.
+@pytest.mark.parametrize("slow", ["falling", "held"])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_crossing_cases_give_the_lower_rate_and_the_longer_delays(tmp_path, slow, order):
+    fast = "held" if slow == "falling" else "falling"
+    pair = [result({"A": 1}, 1.9, 230e-12, slow, dyn_s=95e-12, x_s=262e-12,
+                   evaluate_delay_s=78.7e-12, precharge_delay_s=123.2e-12),
+            result({"A": 1}, 2.9, 160e-12, fast, dyn_s=70e-12, x_s=170e-12,
+                   evaluate_delay_s=79.4e-12, precharge_delay_s=134.7e-12)]
+    lines = fmax.report(dombuf(tmp_path), ordered(pair, order))
+    assert figures_of(lines) == {
+        "ghz":                1.9,
+        "evaluate_ps":        230.0,
+        "precharge_dyn_ps":   95.0,
+        "precharge_x_ps":     262.0,
+        "evaluate_delay_ps":  79.4,
+        "precharge_delay_ps": 134.7,
+        "step_ghz":           0.0024,
+    }
+    assert lines[-1] == f"# fmax set by the {slow} case, high A"
+    assert sum(line.startswith(f"# {fast} case, high A: fmax 2.9000 GHz") for line in lines) == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cases_split_the_two_delays(tmp_path, order):
+    # held has the longer precharge delay, falling the longer evaluate delay
+    pair = [result({"A": 1}, 2.9, case="falling", evaluate_delay_s=81e-12, precharge_delay_s=120e-12),
+            result({"A": 1}, 2.8, case="held", evaluate_delay_s=78e-12, precharge_delay_s=135e-12)]
+    figures = figures_of(fmax.report(dombuf(tmp_path), ordered(pair, order)))
+    assert (figures["ghz"], figures["evaluate_delay_ps"], figures["precharge_delay_ps"]) == (2.8, 81.0, 135.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("slow", ["falling", "held"])
+def test_one_step_lower_sets_fmax(tmp_path, slow, order):
+    fast = "held" if slow == "falling" else "falling"
+    pair = [result({"A": 1}, 2.4 - STEP_GHZ, 210e-12, slow), result({"A": 1}, 2.4, 150e-12, fast)]
+    lines = fmax.report(dombuf(tmp_path), ordered(pair, order))
+    assert figures_of(lines)["ghz"] == round(2.4 - STEP_GHZ, 4)
+    assert figures_of(lines)["evaluate_ps"] == 210.0
+    assert lines[-1] == f"# fmax set by the {slow} case, high A"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_delay_a_tenth_of_a_picosecond_longer_is_taken(tmp_path, order):
+    pair = [result({"A": 1}, 2.4, case="falling", evaluate_delay_s=80.0e-12, precharge_delay_s=134.6e-12),
+            result({"A": 1}, 2.5, case="held", evaluate_delay_s=80.1e-12, precharge_delay_s=134.7e-12)]
+    figures = figures_of(fmax.report(dombuf(tmp_path), ordered(pair, order)))
+    assert (figures["evaluate_delay_ps"], figures["precharge_delay_ps"]) == (80.1, 134.7)
+
+
+@pytest.mark.parametrize("order, case, evaluate_ps", [((0, 1), "falling", 150.0), ((1, 0), "held", 210.0)])
+def test_equal_rates_keep_the_first_search(tmp_path, order, case, evaluate_ps):
+    pair = [result({"A": 1}, 2.4, 150e-12, "falling"), result({"A": 1}, 2.4, 210e-12, "held")]
+    lines = fmax.report(dombuf(tmp_path), ordered(pair, order))
+    assert figures_of(lines)["evaluate_ps"] == evaluate_ps
+    assert lines[-1] == f"# fmax set by the {case} case, high A"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lowest_takes_the_slower_case(order):
+    pair = [{"case": "falling", "passing": Trial(2.93)}, {"case": "held", "passing": Trial(2.71)}]
+    assert lowest(ordered(pair, order))["case"] == "held"
+
+
+@pytest.mark.parametrize("searches, message", [
+    ([], "the falling case of high A is not searched"),
+    ([result({"A": 1}, 2.4, case="falling")], "the held case of high A is not searched"),
+    ([result({"A": 1}, 2.4, case="held")], "the falling case of high A is not searched"),
+    ([result({"A": 1}, 2.4, case="falling"), result({"A": 1}, 2.4, case="held"),
+      result({"A": 1}, 2.5, case="held")], "the held case of high A is searched twice"),
+    ([result({"A": 1}, 2.4, case="falling"), result({"A": 1}, 2.4, case="rising")],
+     "unknown fmax case 'rising'"),
+    ([result({"A": 1}, 2.4, case="falling"), result({"A": 1}, 2.4, case=None)], "unknown fmax case None"),
+    ([result({"A": 1}, 2.4, case="falling"), result({"A": 0}, 2.4, case="held")],
+     "high none is not a least true vector"),
+])
+def test_missing_or_garbled_searches_fail(tmp_path, searches, message):
+    with pytest.raises(BenchError, match=f"^pindo_dombuf_1: {message}"):
+        fmax.report(dombuf(tmp_path), searches)
+
+
+def test_other_vector_fails_the_report(tmp_path):
+    searches = [result(A_HIGH, 2.4, case=case) for case in fmax.CASES]
+    searches += [result(B_HIGH, 2.4, case=case) for case in fmax.CASES]
+    searches.append(result({"A": 1, "B": 1}, 2.4, case="held"))
+    with pytest.raises(BenchError, match="^pindo_domor2_1: high A, B is not a least true vector"):
+        fmax.report(domor2(tmp_path), searches)
+
+
+def test_search_missing_from_its_key_fails(tmp_path):
+    searches = [result({"A": 1}, 2.4, case=case) for case in fmax.CASES]
+    del searches[1]["case"]
+    with pytest.raises(BenchError, match="unknown fmax case None"):
+        fmax.report(dombuf(tmp_path), searches)
+
+
+@pytest.mark.parametrize("choose", [lowest, fmax.slowest_delays])
+def test_nothing_to_choose_from_fails(choose):
+    with pytest.raises(BenchError, match="no fmax search"):
+        choose([])

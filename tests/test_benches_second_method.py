@@ -27,6 +27,7 @@ OR2_SPICE   = BUILD / "extracted" / f"{OR2}.spice"
 KIT_OR2     = REPOSITORY / "benches" / "kit_or2.sp"
 KIT_OR2_NET = BUILD / "extracted" / "sg13g2_or2_1.spice"
 WINDOW_DECK = CASES / "fmax_window_1ghz.sp"
+HELD_DECK   = CASES / "fmax_held_1ghz.sp"
 HIGH_DECK   = CASES / "hold_high.sp"
 LOW_DECK    = CASES / "hold_low.sp"
 
@@ -144,9 +145,9 @@ def test_precharge_window_matches_meas(ngspice, tmp_path):
     extracted(EXTRACTED)
     definition = read_definition(DEFINITION)
     typical = own_setting("tt", CELL, "fmax", tmp_path / "bench")
-    assert_same_stimulus(WINDOW_DECK, fmax.fmax_deck(definition, typical, WINDOW_GHZ, {"A": 1}))
+    assert_same_stimulus(WINDOW_DECK, fmax.fmax_deck(definition, typical, WINDOW_GHZ, {"A": 1}, "falling"))
 
-    trial = fmax.run_trial(definition, typical, WINDOW_GHZ, {"A": 1}, "A")
+    trial = fmax.run_trial(definition, typical, WINDOW_GHZ, {"A": 1}, "falling")
     second = [window for window in trial.windows if window.kind == "precharge" and window.index == 1]
     assert len(second) == 1, f"no single second precharge window in {trial.windows}"
     bench = {what: used * 1e12 for what, used in second[0].used.items() if used is not None}
@@ -158,6 +159,31 @@ def test_precharge_window_matches_meas(ngspice, tmp_path):
                f"{deck['precharge_x_ps']:.2f} ps and dyn {deck['precharge_dyn_ps']:.2f} ps")
     assert abs(bench["X"] - deck["precharge_x_ps"]) <= WINDOW_PS, numbers
     assert abs(bench["dyn"] - deck["precharge_dyn_ps"]) <= WINDOW_PS, numbers
+
+
+# ---------------------------------------------------------------------------
+# held case at 1.0 GHz against .meas
+# ---------------------------------------------------------------------------
+
+def test_held_windows_match_meas(ngspice, tmp_path):
+    extracted(EXTRACTED)
+    definition = read_definition(DEFINITION)
+    typical = own_setting("tt", CELL, "fmax", tmp_path / "bench")
+    assert_same_stimulus(HELD_DECK, fmax.fmax_deck(definition, typical, WINDOW_GHZ, {"A": 1}, "held"))
+
+    trial = fmax.run_trial(definition, typical, WINDOW_GHZ, {"A": 1}, "held")
+    second = {window.kind: window for window in trial.windows if window.index == 1}
+    assert set(second) == {"evaluate", "precharge"}, f"no second windows in {trial.windows}"
+    assert second["evaluate"].passed and second["precharge"].passed, \
+        f"the second windows were not completed: {second['evaluate'].used} {second['precharge'].used}"
+    bench = {"evaluate_x_ps":    second["evaluate"].used["X"] * 1e12,
+             "precharge_x_ps":   second["precharge"].used["X"] * 1e12,
+             "precharge_dyn_ps": second["precharge"].used["dyn"] * 1e12}
+
+    deck = plain.run_plain(HELD_DECK, replace(typical, folder=tmp_path / "plain"), [EXTRACTED], list(bench))
+    numbers = ", ".join(f"{name} bench {bench[name]:.2f} and .meas {deck[name]:.2f}" for name in bench)
+    for name in bench:
+        assert abs(bench[name] - deck[name]) <= WINDOW_PS, f"{name} off by more than {WINDOW_PS} ps: {numbers}"
 
 
 # ---------------------------------------------------------------------------

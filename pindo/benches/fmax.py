@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pindo.benches.setting import BenchError
 from pindo.benches.waves import WRDATA_SETUP, Waves, crossings, read_waves, value_at, wrdata_command
 from pindo.characterise.arcs import evaluate, input_vectors
-from pindo.characterise.deck import Point, number
+from pindo.characterise.deck import Point, number, pwl
 from pindo.characterise.ngspice import run_deck
 
 # the pindo specification, section 5.3
@@ -24,6 +24,9 @@ TIME_STEP     = 1e-12
 MAX_STEP      = 1e-12       # as the characteriser's arc decks
 
 WAVE_FILE = "waves.txt"
+
+# how each high data input is driven
+CASES = ("falling", "held")
 
 
 def ramp_s():
@@ -47,6 +50,14 @@ def least_true_vectors(definition):
     return least
 
 
+def vector_label(definition, vector):
+    return "_".join(pin for pin in definition.inputs if vector[pin])
+
+
+def high_pins(definition, vector):
+    return ", ".join(pin for pin in definition.inputs if vector[pin]) or "none"
+
+
 # ---------------------------------------------------------------------------
 # deck at one rate
 # ---------------------------------------------------------------------------
@@ -66,20 +77,38 @@ def stop_time(period):
     return period / 2 + CYCLES * period + ramp_s()
 
 
-def fmax_deck(definition, setting, ghz, vector):
+def known_case(case):
+    if case not in CASES:
+        raise BenchError(f"unknown fmax case {case!r}, expected {' or '.join(CASES)}")
+
+
+def data_wave(case, period):
+    """A high data input. Falling: it rises and falls with CLK, as the output
+    of a domino gate of the same phase. Held: it rises with the first CLK
+    edge and stays high to the end of the run, as an input from the other
+    phase of an overlapped pipeline may do. The precharge then also charges
+    the foot node through the input device."""
+    known_case(case)
+    if case == "falling":
+        return clock_wave(period)
+    rise = period / 2
+    return pwl([(0, "0"), (rise, "0"), (rise + ramp_s(), "{vdd}")])
+
+
+def fmax_deck(definition, setting, ghz, vector, case):
     period = 1e-9 / ghz
     wave = clock_wave(period)
     if wave is None:
         raise BenchError(f"{ghz:.4g} GHz: a half period is shorter than the clock's edge")
+    data = data_wave(case, period)
     clock = definition.clocks[0]
-    high = ", ".join(pin for pin in definition.inputs if vector[pin]) or "none"
-    lines = setting.deck_head(f"{definition.name} fmax at {setting.corner}, {ghz:.6g} GHz, high {high}")
+    lines = setting.deck_head(f"{definition.name} fmax at {setting.corner}, {ghz:.6g} GHz, "
+                              f"{case} case, high {high_pins(definition, vector)}")
     lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     for pin in definition.clocks:
         lines.append(f"V{pin} {pin} 0 {wave}")
     for pin in definition.inputs:
-        # a high input is a domino input: it rises with CLK and falls in precharge
-        lines.append(f"V{pin} {pin} 0 {wave if vector[pin] else '0'}")
+        lines.append(f"V{pin} {pin} 0 {data if vector[pin] else '0'}")
     lines += [f"CLOAD {definition.output} 0 {number(LOAD_F)}"]
     lines += [f"XDUT {' '.join(definition.ports)} {definition.name}"]
     lines += [".control", "set num_threads=1", *WRDATA_SETUP,
@@ -237,12 +266,17 @@ def bisect(judge, low=LOW_GHZ, high=HIGH_GHZ, steps=STEPS):
     return first, passing, failing
 
 
-def run_trial(definition, setting, ghz, vector, label):
-    folder = setting.folder / f"{label}_{ghz:.6f}GHz"
+def run_folder(setting, definition, vector, case, ghz):
+    return setting.folder / f"{case}_{vector_label(definition, vector)}_{ghz:.6f}GHz"
+
+
+def run_trial(definition, setting, ghz, vector, case):
+    known_case(case)
     try:
-        text = fmax_deck(definition, setting, ghz, vector)
+        text = fmax_deck(definition, setting, ghz, vector, case)
     except BenchError as error:
         return Trial(ghz, note=str(error))
+    folder = run_folder(setting, definition, vector, case, ghz)
     run_deck(text, folder)
     path = folder / WAVE_FILE
     if not path.is_file():
@@ -251,31 +285,54 @@ def run_trial(definition, setting, ghz, vector, label):
     return Trial(ghz, judge_windows(waves, definition.clocks[0], definition.output, setting.vdd), waves=waves)
 
 
-def vector_label(definition, vector):
-    return "_".join(pin for pin in definition.inputs if vector[pin])
-
-
-def search(definition, setting, vector):
-    label = vector_label(definition, vector)
-    return bisect(lambda ghz: run_trial(definition, setting, ghz, vector, label))
+def search(definition, setting, vector, case):
+    return bisect(lambda ghz: run_trial(definition, setting, ghz, vector, case))
 
 
 def run(definition, setting):
-    """The search for every least true vector; the vector with the lowest
-    rate sets the cell's fmax."""
+    """The search for every least true vector in both cases."""
     if not definition.footed or len(definition.clocks) != 1:
         raise BenchError(f"{definition.name}: the fmax bench is defined for footed cells with one clock")
     results = []
     for vector in least_true_vectors(definition):
-        first, passing, failing = search(definition, setting, vector)
-        settled = delays(first.waves, definition.clocks[0], definition.output, setting.vdd)
-        results.append({"vector": vector, "first": first, "passing": passing,
-                        "failing": failing, "delays": settled})
+        for case in CASES:
+            first, passing, failing = search(definition, setting, vector, case)
+            settled = delays(first.waves, definition.clocks[0], definition.output, setting.vdd)
+            results.append({"case": case, "vector": vector, "first": first, "passing": passing,
+                            "failing": failing, "delays": settled})
     return results
 
 
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+def covered(definition, results):
+    """Every least true vector must be searched once in each case. A search
+    missing, repeated or of another vector fails, so that the printed
+    figures stand for exactly the searches the bench runs."""
+    expected = [(case, high_pins(definition, vector))
+                for vector in least_true_vectors(definition) for case in CASES]
+    found = []
+    for result in results:
+        if result.get("case") not in CASES:
+            raise BenchError(f"{definition.name}: unknown fmax case {result.get('case')!r}")
+        key = (result["case"], high_pins(definition, result["vector"]))
+        if key not in expected:
+            raise BenchError(f"{definition.name}: high {key[1]} is not a least true vector")
+        if key in found:
+            raise BenchError(f"{definition.name}: the {key[0]} case of high {key[1]} is searched twice")
+        found.append(key)
+    for case, high in expected:
+        if (case, high) not in found:
+            raise BenchError(f"{definition.name}: the {case} case of high {high} is not searched")
+
+
 def lowest(results):
-    """The result with the lowest rate; the first of equal ones."""
+    """The search with the lowest rate over every vector and case; the first
+    of equal ones."""
+    if not results:
+        raise BenchError("no fmax search to choose from")
     chosen = results[0]
     for result in results[1:]:
         if result["passing"].ghz < chosen["passing"].ghz:
@@ -284,13 +341,21 @@ def lowest(results):
 
 
 def slowest_delays(results):
-    """The longest evaluate and precharge delays over every vector, which
-    need not be those of the vector that sets fmax."""
+    """The longest evaluate and precharge delays over every vector and case,
+    which need not come from the search that sets fmax."""
+    if not results:
+        raise BenchError("no fmax search to take delays from")
     return {kind: max(result["delays"][kind] for result in results) for kind in ("evaluate", "precharge")}
 
 
+def search_name(definition, result):
+    return f"{result['case']} case, high {high_pins(definition, result['vector'])}"
+
+
 def report(definition, results):
-    """Figures as 'name = value' for signoff, and text lines without '='."""
+    """Figures as 'name = value' for signoff, and text lines starting with
+    '#': one for each search and one naming the search that sets fmax."""
+    covered(definition, results)
     worst = lowest(results)
     passing = worst["passing"]
     settled = slowest_delays(results)
@@ -305,7 +370,6 @@ def report(definition, results):
              f"precharge_delay_ps = {settled['precharge'] * 1e12:.1f}",
              f"step_ghz = {(HIGH_GHZ - LOW_GHZ) / 2 ** STEPS:.4f}"]
     for result in results:
-        high = ", ".join(pin for pin in definition.inputs if result["vector"][pin])
         fail = result["failing"]
         if fail is None:
             limit = f"no window failed up to {HIGH_GHZ} GHz"
@@ -313,5 +377,6 @@ def report(definition, results):
             limit = fail.note
         else:
             limit = f"the {' and '.join(fail.failed_kinds())} window fails at {fail.ghz:.4f} GHz"
-        lines.append(f"# high {high}: fmax {result['passing'].ghz:.4f} GHz; {limit}")
+        lines.append(f"# {search_name(definition, result)}: fmax {result['passing'].ghz:.4f} GHz; {limit}")
+    lines.append(f"# fmax set by the {search_name(definition, worst)}")
     return lines

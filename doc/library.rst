@@ -185,10 +185,41 @@ pSD.b gap (design review, N1).
 
 The ring contacts leave no room for a Metal1 wire between them, so signals
 cross a ring on short Metal2 jumpers with Via1 at both ends (design review,
-C1). The LEF (CLASS CORE, SITE CoreSite, SYMMETRY X Y) gives the pins on
-Metal1 as drawn, the rails as ``SHAPE ABUTMENT``, and every other Metal1 shape
-and every jumper as obstructions, so a router does not use Metal2 over a ring
-crossing.
+C1).
+
+The LEF (CLASS CORE, SITE CoreSite, SYMMETRY X Y, rails as ``SHAPE
+ABUTMENT``) is written from the final layout. It holds every Metal1, Via1 and
+Metal2 shape of the cell once, under a pin or under OBS as listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Under the pin's PORT
+     - Under OBS
+   * - Metal1
+     - the pin shapes (8/2) as drawn
+     - every other Metal1 shape
+   * - Via1
+     - every cut on the pin's net
+     - every cut on an inner net (``dyn``, ``foot``, ``n1``)
+   * - Metal2
+     - every shape on the pin's net, jumpers included
+     - every shape on an inner net
+
+A router can then keep V1.b from the cell's own cuts and reach a pin over
+that pin's own jumper, and it never routes another net over a ring crossing. The
+net of each Via1 and Metal2 shape is found by connectivity from the labels,
+so every inner net that carries Via1 or Metal2 has a plain text label (8/25),
+and the LEF writer refuses a shape on an unlabelled net.
+
+No pin's Metal1 lies under Metal2 of another net, because a router that
+reaches the pin from Metal2 would meet the jumper there. The generator
+refuses a cell that breaks this rule. Where another net's jumper passes
+beyond the end of a pin, the pin stops 0.355 um (half a via's Metal2 and
+M2.b) below the jumper's centre line, which leaves room for a router's Via1
+at that end.
 
 3.3 Hardening rules
 ~~~~~~~~~~~~~~~~~~~

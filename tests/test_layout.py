@@ -8,8 +8,9 @@ import klayout.db as db
 import pytest
 
 from pindo import tech
+from pindo.cdl import read_cdl
 from pindo.definition import read_definition
-from pindo.layout import build, devices, domino, floorplan
+from pindo.layout import build, devices, domino, floorplan, nets
 from pindo.layout.builder import CellBuilder, LayoutError
 from pindo.template_check import compare_template
 
@@ -53,12 +54,14 @@ def test_one_flat_top_cell(drawn):
     assert layout.cells() == 1
 
 
-def test_ports_and_dyn_label(drawn):
+def test_ports_and_inner_labels(drawn):
     name, (layout, top) = drawn
     definition = read_definition(ROOT / "cells" / name / "definition.toml")
     assert texts(layout, top, tech.METAL1_PIN) == sorted(definition.ports)
-    # the generator's own D and S labels must not reach the cell
-    assert texts(layout, top, tech.METAL1_TEXT) == ["dyn"]
+    # every inner net of the schematic is labelled, and the generator's own
+    # D and S labels must not reach the cell
+    subckt = read_cdl(ROOT / "cells" / name / f"{name}.cdl")
+    assert texts(layout, top, tech.METAL1_TEXT) == sorted(subckt.nets() - set(subckt.ports))
 
 
 def test_follows_row_template(drawn):
@@ -159,6 +162,134 @@ def test_recess_raises_nwell(dombuf):
     # template edge at the cell sides, raised edge over the rings
     assert nwell.interacting(db.Region(db.Box(100, 1800, 110, 1810))).count() == 1
     assert (nwell & db.Region(db.Box(1000, 1800, 3000, 2000))).is_empty()
+
+
+# ---------------------------------------------------------------------------
+# pins under jumpers of other nets
+# ---------------------------------------------------------------------------
+
+def crossing(overlap, first="A", second="C"):
+    """Pins A and C, 2.40 um high plus overlap, under B's jumper at 2.40 to
+    2.60 um; first is drawn first."""
+    cell = CellBuilder("crossing", 4.80)
+    columns = {"A": 1.00, "C": 2.00}
+    for name in (first, second):
+        x = columns[name]
+        cell.pin(name, x, 0.60, x + 0.26, 2.40 + overlap)
+    cell.pin("B", 3.60, 0.60, 3.86, 3.00)
+    cell.via1(3.73, 2.50)
+    cell.m2_path([(3.73, 2.50), (0.80, 2.50)])
+    cell.finish()
+    return cell
+
+
+def test_pin_just_under_jumper_refused():
+    cell = crossing(0.005)
+    message = (r"pin A lies under Metal2 of net B at x 1 to 1.26, y 2.4 to 2.405 um; "
+               r"pin C lies under Metal2 of net B at x 2 to 2.26, y 2.4 to 2.405 um")
+    with pytest.raises(LayoutError, match=message):
+        build.refuse_pins_under_jumpers(cell.layout, cell.top)
+
+
+def test_crossings_listed_by_pin_in_both_orders():
+    for first, second in (("A", "C"), ("C", "A")):
+        cell = crossing(0.005, first, second)
+        with pytest.raises(LayoutError) as error:
+            build.refuse_pins_under_jumpers(cell.layout, cell.top)
+        assert str(error.value).index("pin A") < str(error.value).index("pin C")
+
+
+def test_pin_just_clear_of_jumper_passes():
+    cell = crossing(0.0)
+    build.refuse_pins_under_jumpers(cell.layout, cell.top)
+
+
+def test_own_jumper_over_pin_passes():
+    cell = CellBuilder("own", 4.80)
+    cell.pin("A", 1.00, 0.60, 1.26, 3.00)
+    cell.via1(1.13, 2.50)
+    cell.m2_path([(1.13, 2.50), (3.00, 2.50)])
+    cell.finish()
+    build.refuse_pins_under_jumpers(cell.layout, cell.top)
+
+
+def test_cell_without_pins_fails():
+    layout = db.Layout()
+    top = layout.create_cell("bare")
+    top.shapes(layout.layer(*tech.METAL1)).insert(db.Box(0, 0, 500, 500))
+    with pytest.raises(LayoutError, match="no pin shapes"):
+        build.refuse_pins_under_jumpers(layout, top)
+
+
+def test_shorted_pins_fail():
+    cell = CellBuilder("short", 4.80)
+    cell.pin("A", 1.00, 0.60, 1.26, 3.00)
+    cell.pin("B", 1.26, 0.60, 1.52, 3.00)
+    cell.finish()
+    with pytest.raises(LayoutError, match="shorted"):
+        build.refuse_pins_under_jumpers(cell.layout, cell.top)
+
+
+CROSSING_CDL = """\
+* one device, for a recipe that draws a pin under another net's jumper
+.SUBCKT pindo_crossing_1 A B VDD VSS
+MN0 A B VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+.ENDS
+"""
+
+CROSSING_RECIPE = """\
+WIDTH = 4.80
+
+
+def build(cell, devices):
+    cell.pin("A", 1.00, 0.60, 1.26, {top})
+    cell.pin("B", 3.60, 0.60, 3.86, 3.00)
+    cell.via1(3.73, 2.50)
+    cell.m2_path([(3.73, 2.50), (0.80, 2.50)])
+"""
+
+
+def test_signal_pins_keep_a_via_landing(drawn):
+    # Centres where a router's Via1 (Metal1 ends V1.c1 past the cut, Metal2
+    # ends Mn.c1 past it) fits on the pin and keeps M2.b from other nets'
+    # Metal2 and V1.b from every cut of the cell.
+    name, (layout, top) = drawn
+    found = nets.extract(layout, top)
+    pins = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.METAL1_PIN)))
+    cut = round(tech.VIA1_SIZE / 2 * 1000)
+    cuts = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.VIA1)))
+    for pin in ("A", "B", "CLK", "X"):
+        if pin not in found.shapes:
+            continue
+        others = db.Region()
+        for net, layers in found.shapes.items():
+            if net != pin:
+                others += layers["metal2"]
+        landing = (pins & found.net(pin)["metal1"]).sized(
+            -cut - round(tech.VIA1_IN_M1 * 1000), -cut - round(tech.VIA1_END_M1 * 1000), 2)
+        landing -= others.sized(round((tech.M2_WIDTH / 2 + tech.M2_SPACE) * 1000),
+                                cut + round((tech.VIA1_END_M2 + tech.M2_SPACE) * 1000), 2)
+        landing -= cuts.sized(cut + 220)
+        assert not landing.is_empty(), f"{name}: pin {pin} has no room for a Via1"
+
+
+@pytest.mark.parametrize("top, refused", [(2.405, True), (2.40, False)])
+def test_build_refuses_pin_under_jumper(tmp_path, top, refused):
+    folder = tmp_path / "cells" / "pindo_crossing_1"
+    folder.mkdir(parents=True)
+    (folder / "pindo_crossing_1.cdl").write_text(CROSSING_CDL)
+    (folder / "pindo_crossing_1.py").write_text(CROSSING_RECIPE.format(top=top))
+    out = tmp_path / "build" / "gds" / "pindo_crossing_1.gds"
+    out.parent.mkdir(parents=True)
+    out.write_bytes(b"stale")
+    if refused:
+        with pytest.raises(LayoutError, match="pin A lies under Metal2 of net B"):
+            build.build_cell("pindo_crossing_1", tmp_path / "build", cells_dir=tmp_path / "cells")
+        assert not out.exists()
+    else:
+        assert build.build_cell("pindo_crossing_1", tmp_path / "build",
+                                cells_dir=tmp_path / "cells") == out
+        assert out.stat().st_size > len(b"stale")
 
 
 # ---------------------------------------------------------------------------

@@ -11,7 +11,8 @@ import klayout.db as db
 import pytest
 
 from pindo import tech
-from pindo.views.lef import LefError, lef_text, parse_ports, write_lef
+from pindo.layout import build, nets
+from pindo.views.lef import LefError, definition_ports, lef_text, parse_ports, write_lef
 
 CELL  = "pindo_test_1"
 PORTS = "X:output A:input VDD:power VSS:ground"
@@ -106,11 +107,18 @@ def lef_regions(path):
             for index in layout.layer_indexes()}
 
 
-def gds_region(path, layer):
+def gds_region(path, layer, name=CELL):
     layout = db.Layout()
     layout.read(str(path))
     index = layout.find_layer(*layer)
-    return db.Region(layout.cell(CELL).begin_shapes_rec(index)).merged()
+    return db.Region(layout.cell(name).begin_shapes_rec(index)).merged()
+
+
+def rect_region(found):
+    region = db.Region()
+    for rect in found:
+        region.insert(db.Box(*(round(value * 1000) for value in rect)))
+    return region
 
 
 # ---------------------------------------------------------------------------
@@ -187,6 +195,8 @@ def test_ring_with_hole(tmp_path):
     ring = db.DPolygon(db.DBox(0.80, 0.40, 1.60, 1.20))
     ring.insert_hole(db.DBox(1.00, 0.60, 1.40, 1.00))
     parts["dyn"] = [(tech.METAL1, ring)]
+    # the jumper landed on the wire that the ring replaces
+    del parts["jumper"]
     path = write_cell(tmp_path / "cell.gds", parts)
     obs = rects(block(lef_text(path, CELL, PORTS), "  OBS", "  END"), "Metal1")
     pieces = db.Region()
@@ -207,6 +217,7 @@ def test_round_trip_through_klayout(gds, tmp_path):
     assert (regions["Metal1.PIN"] ^ pins).is_empty()
     assert (regions["Metal1.OBS"] ^ (metal1 - pins)).is_empty()
     assert (regions["Metal2.OBS"] ^ gds_region(gds, tech.METAL2)).is_empty()
+    assert (regions["Via1.OBS"] ^ gds_region(gds, tech.VIA1)).is_empty()
 
 
 def test_deterministic(tmp_path):
@@ -228,6 +239,62 @@ def test_ports_as_pairs(gds):
 def test_width_on_grid(tmp_path):
     path = write_cell(tmp_path / "cell.gds", cell_parts(width=2.88))
     assert "  SIZE 2.88 BY 3.78 ;" in lef_text(path, CELL, PORTS).splitlines()
+
+
+# ---------------------------------------------------------------------------
+# Via1 and Metal2 by net
+# ---------------------------------------------------------------------------
+
+# Via1 on pin A, a Metal2 jumper and Via1 down to a Metal1 pad of A
+A_JUMPER = [(tech.VIA1,   db.DBox(0.365, 1.58, 0.555, 1.77)),
+            (tech.METAL2, db.DBox(0.36, 1.55, 1.50, 1.80)),
+            (tech.VIA1,   db.DBox(1.28, 1.58, 1.47, 1.77)),
+            (tech.METAL1, db.DBox(1.25, 1.55, 1.50, 1.80))]
+
+
+def layers_of(lines):
+    return [line.split()[1] for line in lines if line.split()[:1] == ["LAYER"]]
+
+
+def test_port_jumper_under_its_pin(tmp_path):
+    parts = cell_parts()
+    parts["a_jumper"] = A_JUMPER
+    text = lef_text(write_cell(tmp_path / "cell.gds", parts), CELL, PORTS)
+    pin = block(text, "  PIN A", "  END A")
+    assert layers_of(pin) == ["Metal1", "Via1", "Metal2"]
+    assert rects(pin, "Via1") == [(0.365, 1.58, 0.555, 1.77), (1.28, 1.58, 1.47, 1.77)]
+    assert rects(pin, "Metal2") == [(0.36, 1.55, 1.5, 1.8)]
+    for name in ("X", "VDD", "VSS"):
+        assert layers_of(block(text, f"  PIN {name}", f"  END {name}")) == ["Metal1"]
+
+    # the pad stays an obstruction on Metal1, dyn's jumper on every layer
+    obs = block(text, "  OBS", "  END")
+    assert layers_of(obs) == ["Metal1", "Via1", "Metal2"]
+    assert (1.25, 1.55, 1.5, 1.8) in rects(obs, "Metal1")
+    assert rects(obs, "Via1") == [(0.85, 2.005, 1.04, 2.195)]
+    assert rects(obs, "Metal2") == [(0.8, 2.0, 1.4, 2.2)]
+
+
+def test_rail_strap_under_its_pin(tmp_path):
+    parts = cell_parts()
+    parts["strap"] = [(tech.VIA1,   db.DBox(0.405, 3.27, 0.595, 3.46)),
+                      (tech.METAL2, db.DBox(0.40, 3.22, 1.60, 3.51))]
+    text = lef_text(write_cell(tmp_path / "cell.gds", parts), CELL, PORTS)
+    pin = block(text, "  PIN VDD", "  END VDD")
+    assert rects(pin, "Via1") == [(0.405, 3.27, 0.595, 3.46)]
+    assert rects(pin, "Metal2") == [(0.4, 3.22, 1.6, 3.51)]
+    assert rects(block(text, "  OBS", "  END"), "Via1") == [(0.85, 2.005, 1.04, 2.195)]
+
+
+def test_split_pin_takes_both_jumpers(tmp_path):
+    parts = cell_parts()
+    parts["a_jumper"] = A_JUMPER
+    parts["a2"] = metal1_pin(0.30, 0.60, 0.62, 1.00) + label(tech.METAL1_PIN, "A", 0.46, 0.80) \
+        + [(tech.VIA1, db.DBox(0.365, 0.705, 0.555, 0.895)),
+           (tech.METAL2, db.DBox(0.36, 0.655, 0.56, 0.945))]
+    pin = block(lef_text(write_cell(tmp_path / "cell.gds", parts), CELL, PORTS), "  PIN A", "  END A")
+    assert len(rects(pin, "Via1")) == 3
+    assert (0.36, 0.655, 0.56, 0.945) in rects(pin, "Metal2")
 
 
 # ---------------------------------------------------------------------------
@@ -342,6 +409,31 @@ def test_rail_not_covered(tmp_path):
     fails(tmp_path, parts, "power port VDD does not cover the rail")
 
 
+@pytest.mark.parametrize("shapes, match", [
+    ([(tech.METAL2, db.DBox(0.30, 2.60, 0.80, 2.80))],
+     r"Metal2 shape at \(0.3, 2.6\) is on no labelled net"),
+    ([(tech.VIA1, db.DBox(1.25, 2.50, 1.44, 2.69))],
+     r"Via1 shape at \(1.25, 2.5\) is on no labelled net"),
+    # a jumper from an unlabelled Metal1 island
+    ([(tech.METAL1, db.DBox(1.25, 2.40, 1.55, 2.80)),
+      (tech.VIA1, db.DBox(1.305, 2.505, 1.495, 2.695)),
+      (tech.METAL2, db.DBox(1.30, 2.455, 1.50, 2.745))],
+     r"Via1 shape at \(1.305, 2.505\) is on no labelled net"),
+])
+def test_routed_shape_without_labelled_net(tmp_path, shapes, match):
+    parts = cell_parts()
+    parts["stray"] = shapes
+    fails(tmp_path, parts, match)
+
+
+def test_jumper_shorting_two_pins(tmp_path):
+    parts = cell_parts()
+    parts["short"] = [(tech.VIA1,   db.DBox(0.365, 1.58, 0.555, 1.77)),
+                      (tech.METAL2, db.DBox(0.36, 1.40, 1.85, 1.80)),
+                      (tech.VIA1,   db.DBox(1.655, 1.405, 1.845, 1.595))]
+    fails(tmp_path, parts, "labels A,X are shorted")
+
+
 @pytest.mark.parametrize("ports, match", [
     ("X:output A:input VDD:power", "'VSS' .* is not a listed port"),
     ("X:output A:input VDD:power VSS:ground Y:output", "port Y has no label"),
@@ -357,6 +449,56 @@ def test_bad_port_list(gds, tmp_path, ports, match):
 
 def test_parse_ports():
     assert parse_ports("X:output A:Input") == [("X", "output"), ("A", "input")]
+
+
+# ---------------------------------------------------------------------------
+# built cells
+# ---------------------------------------------------------------------------
+
+BUILT = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1")
+DRAWN = {"Metal1": tech.METAL1, "Via1": tech.VIA1, "Metal2": tech.METAL2}
+
+
+@pytest.fixture(scope="module", params=BUILT)
+def built(request, tmp_path_factory):
+    name = request.param
+    folder = tmp_path_factory.mktemp("build")
+    gds = build.build_cell(name, folder)
+    ports = definition_ports(REPO / "cells" / name / "definition.toml")
+    return name, gds, ports, write_lef(gds, name, ports, folder / f"{name}.lef")
+
+
+def test_built_lef_holds_every_shape_once(built):
+    name, gds, _, text = built
+    macro = block(text, f"MACRO {name}", f"END {name}")
+    assert not [line for line in macro if line.split()[:1] == ["POLYGON"]]
+    for layer, key in DRAWN.items():
+        found = rects(macro, layer)
+        region = rect_region(found)
+        assert found, f"{name} has no {layer} in its LEF"
+        assert (region.merged() ^ gds_region(gds, key, name)).is_empty(), layer
+        assert sum(piece.area() for piece in region.each()) == region.merged().area(), layer
+
+
+def test_built_routed_shapes_by_net(built):
+    name, gds, ports, text = built
+    found = nets.read(gds, name)
+    names = [port for port, _ in ports]
+    for layer, key in (("Via1", "via1"), ("Metal2", "metal2")):
+        for port in names:
+            pin = rect_region(rects(block(text, f"  PIN {port}", f"  END {port}"), layer))
+            assert (pin.merged() ^ found.net(port)[key].merged()).is_empty(), (port, layer)
+        inner = db.Region()
+        for net in found.names():
+            if net not in names:
+                inner += found.net(net)[key]
+        obs = rect_region(rects(block(text, "  OBS", "  END"), layer))
+        assert (obs.merged() ^ inner.merged()).is_empty(), layer
+    # CLK's jumper is a port shape and dyn's an obstruction in every cell
+    assert rects(block(text, "  PIN CLK", "  END CLK"), "Metal2")
+    obs = rect_region(rects(block(text, "  OBS", "  END"), "Metal2"))
+    assert (found.net("dyn")["metal2"].merged() - obs).is_empty()
+    assert not found.net("dyn")["metal2"].is_empty()
 
 
 # ---------------------------------------------------------------------------

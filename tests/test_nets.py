@@ -80,6 +80,54 @@ def test_unknown_net_fails():
         found.net("dyn")
 
 
+def test_join_makes_one_net_of_a_label():
+    shapes = [(tech.METAL1, (0.0, 0.0, 0.3, 0.3)), (tech.METAL1, (1.0, 0.0, 1.3, 0.3))]
+    texts = [(tech.METAL1_PIN, "A", 0.15, 0.15), (tech.METAL1_PIN, "A", 1.15, 0.15)]
+    found = nets.extract(*layout_with(shapes, texts), join=True)
+    assert found.labelled() == ["A"]
+    assert found.net("A")["metal1"].count() == 2
+
+
+# pin B between A's pads, reaching up to the jumper's lower edge plus rise
+def crossed(rise):
+    shapes = JUMPER + [(tech.METAL1,     (0.8, -1.0, 1.1, rise)),
+                       (tech.METAL1_PIN, (0.8, -1.0, 1.1, rise))]
+    texts = [(tech.METAL1_PIN, "A", 0.15, 0.15), (tech.METAL1_PIN, "B", 0.95, -0.5)]
+    layout, cell = layout_with(shapes, texts)
+    pins = db.Region()
+    pins.insert(cell.begin_shapes_rec(layout.find_layer(*tech.METAL1_PIN)))
+    return nets.extract(layout, cell), pins
+
+
+def test_pin_under_foreign_jumper():
+    found, pins = crossed(0.005)
+    assert nets.crossings(found, pins) == [("B", "A", box(0.8, 0.0, 1.1, 0.005))]
+
+
+def test_pin_touching_foreign_jumper_is_clear():
+    found, pins = crossed(0.0)
+    assert nets.crossings(found, pins) == []
+
+
+def test_own_jumper_is_no_crossing():
+    layout, cell = layout_with(JUMPER + [(tech.METAL1_PIN, (0.0, 0.0, 0.3, 0.3))],
+                               [(tech.METAL1_PIN, "A", 0.15, 0.15)])
+    pins = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.METAL1_PIN)))
+    assert nets.crossings(nets.extract(layout, cell), pins) == []
+
+
+def test_pin_off_metal1_fails():
+    found = nets.extract(*layout_with(JUMPER, [(tech.METAL1_PIN, "A", 0.15, 0.15)]))
+    with pytest.raises(nets.NetError, match="pin shape at x 0.8 to 1.1, y 0 to 0.2 um lies on no Metal1"):
+        nets.crossings(found, db.Region(box(0.8, 0.0, 1.1, 0.2)))
+
+
+def test_pin_over_two_nets_fails():
+    found, _ = crossed(0.0)
+    with pytest.raises(nets.NetError, match="lies on the Metal1 of nets A and B"):
+        nets.crossings(found, db.Region(box(0.2, -0.1, 0.9, 0.1)))
+
+
 def test_missing_and_garbled_gds(tmp_path):
     with pytest.raises(nets.NetError, match="cannot read"):
         nets.read(tmp_path / "none.gds")

@@ -45,6 +45,8 @@ def build(cell, devices):
     cell.place(devices["MN1"], outside.device(2, 2), foot_y)
     cell.column(outside.column(1), 0.0, foot_y)
     cell.strap(foot, high_via)
+    cell.net_label("foot", foot[0], foot_y)
+    cell.net_label("n1", n1_outside, foot_y)
 
     # Each gate pair has its own bar over the island, and the pads on the
     # bars are the bottom ends of the CLK and B pins.  The pins stand over
@@ -85,7 +87,8 @@ def build(cell, devices):
     pin_half = round(tech.CNT_SIZE / 2 + tech.M1_ENDCAP, 3)
     a_pin = (round(frame.ring_right + A_PIN_SPACE, 3), round(frame.ring_right + A_PIN_SPACE + A_PIN_WIDTH, 3))
     cell.pin("CLK", clk - pin_half, pin_bottom, clk + pin_half, PIN_TOP)
-    cell.pin("B", b - pin_half, pin_bottom, b + pin_half, PIN_TOP)
+    # B ends below the CLK jumper that crosses it to the precharge pad
+    cell.pin("B", b - pin_half, pin_bottom, b + pin_half, fp.pin_top_below(clock_pad[1]))
     # A stops short of the dyn jumper to keep coupling onto dyn low
     cell.pin("A", a_pin[0], 0.40, a_pin[1], 1.45)
     cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,

@@ -37,6 +37,7 @@ def build(cell, devices):
     cell.place(devices["MN0"], island.device(2, 2), nmos_y)
     cell.column(island.column(1), 0.0, nmos_y)
     cell.strap(foot, foot_via)
+    cell.net_label("foot", foot[0], nmos_y)
 
     # CLK under the stack, A over it
     clock_gate, a_gate = island.gate(1), island.gate(2)

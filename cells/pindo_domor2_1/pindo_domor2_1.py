@@ -71,6 +71,7 @@ def build(cell, devices):
     # ------------------------------------------------------- foot net
     # one Metal2 strap from the foot device into the ring
     cell.strap(clocked + foot, foot_via)
+    cell.net_label("foot", foot[0], nmos_y)
 
     # ------------------------------------------------- precharge and keeper
     precharge = domino.precharge_stage(cell, frame, devices["MP0"], devices["MP1"])
@@ -89,7 +90,8 @@ def build(cell, devices):
     a_pin = (round(RING_LEFT - PIN_SPACE - PIN_WIDTH, 3), round(RING_LEFT - PIN_SPACE, 3))
     b_pin = (round(frame.ring_right + PIN_SPACE, 3), round(frame.ring_right + PIN_SPACE + PIN_WIDTH, 3))
     cell.pin("CLK", CLK_PIN[0], clock_pad_y - tech.CNT_SIZE / 2, CLK_PIN[1], PIN_TOP)
-    cell.pin("A", a_pin[0], a_pin_bottom, a_pin[1], PIN_TOP)
+    # A ends below the CLK jumper that crosses it to the precharge pad
+    cell.pin("A", a_pin[0], a_pin_bottom, a_pin[1], fp.pin_top_below(clock_pad[1]))
     # B stops short of the dyn jumper to keep coupling onto dyn low
     cell.pin("B", b_pin[0], 0.40, b_pin[1], 1.45)
     cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,

@@ -128,6 +128,7 @@ class Island:
 BAR_HEIGHT = 0.19
 PAD_HALF   = round(tech.CNT_SIZE / 2 + tech.CNT_IN_GAT, 3)      # poly of a gate pad
 VIA_M1_END = round(tech.VIA1_SIZE / 2 + tech.VIA1_END_M1, 3)    # Via1's Metal1 past its centre
+VIA_M2_END = round(tech.VIA1_SIZE / 2 + tech.VIA1_END_M2, 3)    # Via1's Metal2 past its centre
 
 
 def bar_above(y: float, width: float) -> tuple:
@@ -140,3 +141,10 @@ def bar_above(y: float, width: float) -> tuple:
 # along the column from the via's Metal1.
 PAD_M1_WIDTH = round(tech.VIA1_SIZE + 2 * tech.VIA1_IN_M1, 3)
 PAD_M1_GROW  = math.ceil((tech.M1_AREA / PAD_M1_WIDTH - tech.VIA1_SIZE - 2 * tech.VIA1_END_M1) * 100 - 1e-6) / 100
+
+
+def pin_top_below(jumper_y: float) -> float:
+    """Top of a pin that ends below a Metal2 jumper of another net at
+    jumper_y. A router's Via1 at the pin's top end then keeps M2.b from the
+    jumper's via Metal2."""
+    return round(jumper_y - VIA_M2_END - tech.M2_SPACE, 3)

@@ -48,9 +48,11 @@ def _input(layout, l2n, layer, name):
     return l2n.make_polygon_layer(index, name)
 
 
-def extract(layout: db.Layout, cell: db.Cell) -> Nets:
+def extract(layout: db.Layout, cell: db.Cell, join: bool = False) -> Nets:
     """Connect Activ outside GatPoly, GatPoly, Metal1 and Metal2 through Cont
-    and Via1, and name each net after the labels on Metal1 (pin and text)."""
+    and Via1, and name each net after the labels on Metal1 (pin and text).
+    With join, unconnected pieces that carry the same label are one net, as
+    a router joins the shapes of one pin."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     activ = _input(layout, l2n, tech.ACTIV, "activ")
     poly = _input(layout, l2n, tech.GATPOLY, "poly")
@@ -89,10 +91,43 @@ def extract(layout: db.Layout, cell: db.Cell) -> Nets:
         found = {key: l2n.shapes_of_net(net, region, True) for key, region in layers.items()}
         if all(region.is_empty() for region in found.values()):
             continue
-        if name in shapes:
+        if name in shapes and not join:
             raise NetError(f"{cell.name}: label {name} is on two unconnected nets")
-        shapes[name] = found
+        if name in shapes:
+            for key, region in found.items():
+                shapes[name][key] += region
+        else:
+            shapes[name] = found
     return Nets(cell.name, shapes)
+
+
+def _um(value) -> str:
+    return f"{value * tech.DBU:.3f}".rstrip("0").rstrip(".")
+
+
+def place(box: db.Box) -> str:
+    """A box in um, as x and y ranges."""
+    return f"x {_um(box.left)} to {_um(box.right)}, y {_um(box.bottom)} to {_um(box.top)} um"
+
+
+def crossings(found: Nets, pins: db.Region) -> list:
+    """(pin, net, box) for every pin shape that lies under Metal2 of another
+    net, sorted by pin, net and place."""
+    crossed = []
+    for polygon in pins.merged().each():
+        owners = found.owner("metal1", polygon)
+        if len(owners) != 1:
+            held = f"the Metal1 of nets {' and '.join(owners)}" if owners else "no Metal1"
+            raise NetError(f"{found.cell}: pin shape at {place(polygon.bbox())} lies on {held}")
+        pin = owners[0]
+        probe = db.Region(polygon)
+        for name, layers in found.shapes.items():
+            if name == pin:
+                continue
+            overlap = probe & layers["metal2"]
+            if not overlap.is_empty():
+                crossed.append((pin, name, overlap.bbox()))
+    return sorted(crossed, key=lambda item: (item[0], item[1], item[2].left, item[2].bottom))
 
 
 def read(gds_path, cell_name=None) -> Nets:

@@ -156,6 +156,7 @@ lower left corner of the prBoundary.
    * - Pins
      - Metal1 pin (8/2) shape and label
      - every port, in the top cell, and a plain text label (8/25) on ``dyn``
+       and on every other inner net (``foot``, ``n1``)
 
 Every cell carries its own well and substrate ties in the two strips, because
 the kit has no tap cell.
@@ -222,10 +223,11 @@ and the LEF writer refuses a shape on an unlabelled net.
 
 No pin's Metal1 lies under Metal2 of another net, because a router that
 reaches the pin from Metal2 would meet the jumper there. The generator
-refuses a cell that breaks this rule. Where another net's jumper passes
-beyond the end of a pin, the pin stops 0.355 um (half a via's Metal2 and
-M2.b) below the jumper's centre line, which leaves room for a router's Via1
-at that end.
+refuses a cell that breaks this rule. Where a jumper of another net crosses
+the line of a pin, the pin stops 0.355 um below the jumper's centre line
+(half a via's Metal2 and M2.b), which leaves room for a router's Via1 at the
+pin's end. This shortens A of pindo_domor2_1 and B of pindo_domand2_1 to
+y = 2.88 um, below the CLK jumper (design review, N8).
 
 3.3 Hardening rules
 ~~~~~~~~~~~~~~~~~~~

@@ -151,20 +151,10 @@ def measure(layout: db.Layout, cell: db.Cell) -> Figures:
 
 
 def read(gds_path, cell_name=None) -> Figures:
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise IslandError(f"cannot read {gds_path}: {error}") from error
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise IslandError(f"{gds_path} has no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise IslandError(f"{gds_path} has {len(tops)} top cells; name the one to measure")
-        cell = tops[0]
+        layout, cell = nets.open_cell(gds_path, cell_name)
+    except nets.NetError as error:
+        raise IslandError(str(error)) from error
     return measure(layout, cell)
 
 

@@ -130,13 +130,23 @@ def crossings(found: Nets, pins: db.Region) -> list:
     return sorted(crossed, key=lambda item: (item[0], item[1], item[2].left, item[2].bottom))
 
 
-def read(gds_path, cell_name=None) -> Nets:
+def open_cell(gds_path, cell_name=None):
+    """The layout of a GDS file and its named cell, or its only top cell."""
     layout = db.Layout()
     try:
         layout.read(str(gds_path))
     except RuntimeError as error:
         raise NetError(f"cannot read {gds_path}: {error}") from error
-    cell = layout.cell(cell_name) if cell_name else layout.top_cell()
-    if cell is None:
-        raise NetError(f"{gds_path} has no cell {cell_name}")
-    return extract(layout, cell)
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise NetError(f"{gds_path} has no cell {cell_name}")
+        return layout, cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise NetError(f"{gds_path} has {len(tops)} top cells; name the one to read")
+    return layout, tops[0]
+
+
+def read(gds_path, cell_name=None) -> Nets:
+    return extract(*open_cell(gds_path, cell_name))

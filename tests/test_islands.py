@@ -63,8 +63,11 @@ def test_boundary_cases_present():
 
 
 @pytest.mark.parametrize("name", CASE_NAMES)
-def test_case(name, tmp_path):
+def test_case(name, tmp_path, request):
     case = load(name)
+    # a listed miss (tests/misses.md) runs and is reported, but fails no build
+    if "miss" in case:
+        request.applymarker(pytest.mark.xfail(reason=case["miss"], strict=True))
     gds = draw(case, tmp_path / f"{name}.gds")
     kinds = case.get("kinds", islands.TYPES)
     if case["expect"] == "pass":

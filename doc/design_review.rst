@@ -71,7 +71,7 @@ Pipelines*. The findings are listed in the table below.
      - [[fault]] keeper_gate_cut must fail the hold row at ss on the
        extracted cell
      - caught: hold_low_dombuf at 100% of VDD at tt and ss with the fault,
-       0.09% (tt) and 0.19% (ss) without it (run CI-7 in *pindo library*,
+       0.10% (tt) and 0.21% (ss) without it (run CI-10 in *pindo library*,
        section 6.2)
    * - R5
      - high
@@ -111,9 +111,10 @@ Pipelines*. The findings are listed in the table below.
      - Sign-off corners are tt and ss. ff and fh are run by the project's own
        benches in ``make check``, with their own tests (section 5.1).
      - Own hold bench at fh, with a test just past its limit
-     - the three built cells pass at fh, hold low at 0.07% of VDD or less
-       and hold high at 99.69% or more (run CI-7). Tests just past both limits in tests/test_benches_hold.py and
-       tests/test_benches_judge.py pass
+     - the three built cells pass at fh, hold low at 0.09% of VDD or less
+       and hold high at 99.68% or more (run CI-10). Tests just past both
+       limits in tests/test_benches_hold.py and tests/test_benches_judge.py
+       pass
    * - R9
      - medium
      - Guard rings in the 3.78 um row cap one finger at about 0.64 um (NMOS)
@@ -131,10 +132,11 @@ Pipelines*. The findings are listed in the table below.
        0.68 um (PMOS). N2 shows that 0.40 um is too weak, and the raised
        NWell edge of N2 gives 0.70 um (NMOS) and 0.38 um (PMOS).
      - fmax spec rows on the extracted cells, and the kit DRC of each cell
-     - pass with two-finger devices and kit DRC on the three built cells:
-       pindo_dombuf_1 2.933 and 1.855 GHz, pindo_domor2_1 2.776 and
-       1.753 GHz, pindo_domand2_1 2.889 and 1.828 GHz at tt and ss (run
-       CI-7 in *pindo library*, section 6.2). Other cells not built yet
+     - pass with two-finger devices and kit DRC on the three built cells,
+       with data held high into precharge (N7): pindo_dombuf_1 2.725 and
+       1.734 GHz, pindo_domor2_1 2.486 and 1.574 GHz, pindo_domand2_1 2.469
+       and 1.572 GHz at tt and ss (run CI-10 in *pindo library*, section
+       6.2). Other cells not built yet
    * - R10
      - medium
      - The CI budget counted each bench once, but signoff re-runs every bench
@@ -147,7 +149,7 @@ Pipelines*. The findings are listed in the table below.
        7 s for drc and 8 s for abutment (34 junctions in one array), so
        abutment is not a cost risk (section 9).
      - CI time split recorded in *pindo library*, section 7, with its run
-     - recorded for three cells with their benches and fault (run CI-7,
+     - recorded for three cells with their benches and fault (run CI-10,
        *pindo library*, section 7)
    * - R11
      - high
@@ -180,8 +182,8 @@ Pipelines*. The findings are listed in the table below.
      - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
        PMOS band.
      - Kit DRC of every cell (signoff drc)
-     - the three built cells pass (run CI-7 in *pindo library*, section 8).
-       Other cells not built yet.
+     - the three built cells pass (run CI-10 in *pindo library*, section
+       8). Other cells not built yet.
    * - N2
      - high
      - Found with a probe deck (not part of CI) on the extracted
@@ -197,7 +199,7 @@ Pipelines*. The findings are listed in the table below.
        the critical charge.
      - fmax rows at tt and ss on the extracted cell, and the cell-side
        template test in tests/test_layout.py
-     - fmax rows pass (run CI-7); template test passes on the three built
+     - fmax rows pass (run CI-10); template test passes on the three built
        cells
    * - N3
      - high
@@ -212,8 +214,9 @@ Pipelines*. The findings are listed in the table below.
        output inverter to 2.20/0.55 um (still 4:1). The cell grew from 5.28
        to 6.72 um (*pindo library*, section 3.4).
      - fmax rows at tt and ss, and the stretch row evaluate_lead_dombuf
-     - pass: 2.933 and 1.855 GHz, evaluate 3.3 ps (tt) and 5.9 ps (ss)
-       ahead of sg13g2_buf_1 (run CI-7)
+     - pass: 2.933 and 1.855 GHz in run CI-7, and 2.725 and 1.734 GHz with
+       data held high into precharge (N7) in run CI-10. Evaluate 3.3 ps (tt)
+       and 5.9 ps (ss) ahead of sg13g2_buf_1 (run CI-10)
    * - N4
      - medium
      - Found while drawing pindo_domor2_1 and pindo_domand2_1. The precharge
@@ -299,7 +302,7 @@ Pipelines*. The findings are listed in the table below.
        The ring rules are unchanged. This is an architecture change to
        section 3.4, which kept cells below Metal2.
      - signoff drc, lvs, lef and abutment on every built cell
-     - fixed, all four pass on the three built cells (run CI-7 in *pindo
+     - fixed, all four pass on the three built cells (run CI-10 in *pindo
        library*, section 8)
    * - C2
      - high

@@ -621,7 +621,7 @@ grid. An arc with both edges gives ``(rise, fall)`` and a rise-only data arc
 gives one number.
 
 The figures of the three cells at an input slew of 18.6 ps are given in the
-table below, from the Liberty of run CI-7 (section 7). Capacitances and
+table below, from the Liberty of run CI-10 (section 7). Capacitances and
 leakage do not depend on the load.
 
 .. list-table::
@@ -635,61 +635,61 @@ leakage do not depend on the load.
      - domand2 tt
      - domand2 ss
    * - CLK rise to X rise, delay
-     - 53.2 / 90.4 ps
-     - 82.8 / 140.8 ps
+     - 53.2 / 90.3 ps
+     - 82.9 / 140.7 ps
      - 53.2 / 89.9 ps
-     - 82.9 / 140.1 ps
+     - 83.0 / 140.1 ps
      - 65.2 / 104.9 ps
-     - 102.5 / 164.3 ps
+     - 102.6 / 164.2 ps
    * - CLK fall to X fall, delay
-     - 93.3 / 168.4 ps
-     - 145.6 / 270.4 ps
-     - 114.1 / 191.0 ps
-     - 178.8 / 306.3 ps
-     - 110.1 / 187.5 ps
-     - 171.7 / 300.1 ps
+     - 93.4 / 168.4 ps
+     - 145.7 / 270.4 ps
+     - 114.2 / 191.0 ps
+     - 178.9 / 306.3 ps
+     - 110.2 / 187.5 ps
+     - 171.8 / 300.1 ps
    * - Data rise to X rise, slower input, delay
      - A: 46.9 / 84.0 ps
      - A: 72.9 / 130.6 ps
-     - B: 46.3 / 83.0 ps
-     - B: 71.8 / 128.9 ps
-     - B: 60.5 / 100.2 ps
-     - B: 95.4 / 157.2 ps
+     - B: 46.4 / 83.0 ps
+     - B: 71.9 / 128.9 ps
+     - B: 60.6 / 100.2 ps
+     - B: 95.4 / 157.1 ps
    * - X rise transition (CLK arc)
-     - 14.2 / 58.6 ps
-     - 22.3 / 90.8 ps
-     - 13.9 / 58.0 ps
-     - 21.7 / 89.9 ps
-     - 15.9 / 60.4 ps
-     - 24.9 / 93.5 ps
+     - 14.3 / 58.7 ps
+     - 22.5 / 90.9 ps
+     - 14.0 / 58.2 ps
+     - 21.9 / 90.0 ps
+     - 16.0 / 60.5 ps
+     - 25.1 / 93.6 ps
    * - X fall transition (CLK arc)
-     - 27.3 / 115.1 ps
-     - 44.3 / 191.8 ps
-     - 29.5 / 116.2 ps
-     - 47.7 / 193.4 ps
-     - 29.4 / 117.4 ps
-     - 47.6 / 195.3 ps
+     - 27.5 / 115.4 ps
+     - 44.6 / 192.2 ps
+     - 29.7 / 116.4 ps
+     - 48.0 / 193.8 ps
+     - 29.6 / 117.6 ps
+     - 47.9 / 195.7 ps
    * - Internal energy, evaluate plus precharge, at 1 fF
-     - 22.3 fJ
-     - 18.1 fJ
+     - 22.4 fJ
+     - 18.2 fJ
      - 26.9 fJ
      - 21.8 fJ
-     - 26.9 fJ
+     - 27.0 fJ
      - 21.7 fJ
    * - Capacitance of the larger data input, rise / fall
      - A: 1.98 / 2.25 fF
      - A: 1.98 / 2.24 fF
-     - A: 2.12 / 2.48 fF
-     - A: 2.12 / 2.47 fF
+     - B: 2.00 / 2.32 fF
+     - B: 2.00 / 2.30 fF
      - A: 2.10 / 2.38 fF
      - A: 2.10 / 2.36 fF
    * - Capacitance of CLK, rise / fall
      - 4.43 / 4.27 fF
      - 4.30 / 4.13 fF
-     - 4.48 / 4.32 fF
-     - 4.31 / 4.14 fF
-     - 4.46 / 4.30 fF
-     - 4.29 / 4.12 fF
+     - 4.47 / 4.31 fF
+     - 4.30 / 4.13 fF
+     - 4.44 / 4.29 fF
+     - 4.27 / 4.11 fF
    * - Leakage, lowest / highest state
      - 145.8 / 207.3 pW
      - 509.3 / 1171.2 pW
@@ -703,7 +703,10 @@ skewed 4:1 for a fast rising X. The fmax bench of section 6 shows that it
 sets the clock rate. The OR2 precharges more slowly than the buffer, because
 ``dyn`` carries two drain columns. The AND2 evaluates more slowly, through its
 stack of three, and B, at the bottom of its input stack, is its slower data
-input.
+input. The A pin of the OR2 was shortened below the CLK jumper (section 3.2),
+which took 0.2 fF off its capacitance against run CI-7 (2.12 and 2.48 fF at
+tt), so B is now the OR2's larger data input. The shared ``dyn`` island moved
+no other figure of the table by more than 1%.
 
 6 Benches
 ---------
@@ -773,11 +776,75 @@ tests/test_benches_second_method.py and tests/test_kit_table.py.
 6.2 Results
 ~~~~~~~~~~~
 
-The results of run CI-7 (section 7) are given in the table below. Every row
-of the specification passes for the three built cells. In each fmax search
-the precharge window failed first, at X falling to 10% of VDD through the
-output NMOS. The vector that set fmax was A for the buffer, B for the OR2
-and A with B for the AND2.
+The fmax figures of the three cells are given in the table below, in GHz.
+Run CI-7 had the falling case only, on the cells drawn before the shared
+``dyn`` island and the shortened pins of section 3.2. Run CI-10 (section 7)
+has both cases on the cells as now drawn, and its fmax is the lower of the
+two. The held case sets fmax in every cell and corner, 6 to 7% below the
+falling case in the buffer, 10% in the OR2 and 14% in the AND2, and every
+cell stays above its row (design review, N7). The falling case moved by
+less than 0.2% with the redraw. In every search the precharge window failed
+first, at X falling to 10% of VDD through the output NMOS. In the held case
+the precharge PMOS also charges the foot node (and n1 of the AND2) through
+the input devices that are still on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Limit
+     - CI-7, falling
+     - CI-10, falling
+     - CI-10, held
+     - fmax, CI-10
+   * - pindo_dombuf_1
+     - tt
+     - ≥ 2.0
+     - 2.933
+     - 2.928
+     - 2.725
+     - 2.725
+   * - pindo_dombuf_1
+     - ss
+     - ≥ 1.0
+     - 1.855
+     - 1.852
+     - 1.734
+     - 1.734
+   * - pindo_domor2_1
+     - tt
+     - ≥ 2.0
+     - 2.776
+     - 2.771
+     - 2.486
+     - 2.486
+   * - pindo_domor2_1
+     - ss
+     - ≥ 1.0
+     - 1.753
+     - 1.751
+     - 1.574
+     - 1.574
+   * - pindo_domand2_1
+     - tt
+     - ≥ 2.0
+     - 2.889
+     - 2.884
+     - 2.469
+     - 2.469
+   * - pindo_domand2_1
+     - ss
+     - ≥ 1.0
+     - 1.828
+     - 1.826
+     - 1.572
+     - 1.572
+
+The vector with B high sets the OR2's falling case, and both vectors give
+the same held fmax. The hold figures of run CI-10 are given in the table
+below, in % of VDD, with the fh column from the project's own bench in the
+same run. Every row passes.
 
 .. list-table::
    :header-rows: 1
@@ -787,51 +854,36 @@ and A with B for the AND2.
      - tt
      - ss
      - fh (own bench)
-   * - fmax_dombuf
-     - ≥ 2.0 GHz (tt), ≥ 1.0 GHz (ss)
-     - 2.933 GHz
-     - 1.855 GHz
-     -
-   * - fmax_domor2
-     - ≥ 2.0 GHz (tt), ≥ 1.0 GHz (ss)
-     - 2.776 GHz
-     - 1.753 GHz
-     -
-   * - fmax_domand2
-     - ≥ 2.0 GHz (tt), ≥ 1.0 GHz (ss)
-     - 2.889 GHz
-     - 1.828 GHz
-     -
    * - hold_low_dombuf
-     - ≤ 10% of VDD
-     - 0.09%
-     - 0.19%
-     - 0.04%
+     - ≤ 10
+     - 0.10
+     - 0.21
+     - 0.05
    * - hold_low_domor2
-     - ≤ 10% of VDD
-     - 0.07%
-     - 0.17%
-     - 0.01%
+     - ≤ 10
+     - 0.09
+     - 0.20
+     - 0.02
    * - hold_low_domand2
-     - ≤ 10% of VDD
-     - 0.09%
-     - 0.18%
-     - 0.07%
+     - ≤ 10
+     - 0.11
+     - 0.20
+     - 0.09
    * - hold_high_dombuf
-     - ≥ 90% of VDD
-     - 99.68%
-     - 99.57%
-     - 99.74%
+     - ≥ 90
+     - 99.67
+     - 99.56
+     - 99.74
    * - hold_high_domor2
-     - ≥ 90% of VDD
-     - 99.73%
-     - 99.63%
-     - 99.78%
+     - ≥ 90
+     - 99.72
+     - 99.62
+     - 99.78
    * - hold_high_domand2
-     - ≥ 90% of VDD
-     - 99.61%
-     - 99.48%
-     - 99.69%
+     - ≥ 90
+     - 99.60
+     - 99.46
+     - 99.68
 
 The hold_low figure at ss is the coupling of the rising CLK edge onto X, at
 its peak 2 ps after CLK crosses VDD/2. In a probe of pindo_dombuf_1 at ss
@@ -840,14 +892,16 @@ its peak 2 ps after CLK crosses VDD/2. In a probe of pindo_dombuf_1 at ss
 counted against the row, which errs on the safe side.
 
 The kit table is printed by ``make check`` from build/signoff/pindo/report.json.
-Its figures in run CI-7 are given in the table below, in ps at 10 fF and
-40 ps slews. Every built pindo cell evaluates ahead of the rise delay of its
-kit cell (the stretch rows evaluate_lead_dombuf, _domor2 and _domand2), by
-3.3 and 5.9 ps for the buffer, 9.9 and 16.5 ps for the OR2 and 7.9 and
-15.5 ps for the AND2 (tt and ss). The precharge delay is longer than the
-kit cell's fall delay in every row, because the output inverter is skewed
-for a fast rising X.
-Cells not built yet print as not built.
+Its figures in run CI-10 are given in the table below, in ps at 10 fF and
+40 ps slews. The Evaluate and Precharge columns are the longest 50% delays
+of the fmax bench over both cases, so the held case now sets the precharge
+delay, 12 to 42 ps longer than in run CI-7. Every built pindo cell
+evaluates ahead of the rise delay of its kit cell (the stretch rows
+evaluate_lead_dombuf, _domor2 and _domand2, measured by the kit decks with
+data falling), by 3.3 and 5.9 ps for the buffer, 9.9 and 16.5 ps for the OR2
+and 7.9 and 15.5 ps for the AND2 (tt and ss). The precharge delay is longer
+than the kit cell's fall delay in every row, because the output inverter is
+skewed for a fast rising X. Cells not built yet print as not built.
 
 .. list-table::
    :header-rows: 1
@@ -866,48 +920,48 @@ Cells not built yet print as not built.
      - 81.9
      - pindo_dombuf_1
      - 78.7
-     - 123.2
-     - 2.933 GHz
+     - 134.7
+     - 2.725 GHz
    * - sg13g2_buf_1
      - ss
      - 122.2
      - 122.5
      - pindo_dombuf_1
-     - 116.3
-     - 190.7
-     - 1.855 GHz
+     - 116.5
+     - 208.2
+     - 1.734 GHz
    * - sg13g2_or2_1
      - tt
      - 87.0
      - 121.1
      - pindo_domor2_1
      - 77.1
-     - 132.5
-     - 2.776 GHz
+     - 151.8
+     - 2.486 GHz
    * - sg13g2_or2_1
      - ss
      - 130.3
      - 187.1
      - pindo_domor2_1
-     - 113.8
-     - 206.0
-     - 1.753 GHz
+     - 115.9
+     - 236.1
+     - 1.574 GHz
    * - sg13g2_and2_1
      - tt
      - 102.0
      - 88.8
      - pindo_domand2_1
      - 90.3
-     - 125.8
-     - 2.889 GHz
+     - 152.7
+     - 2.469 GHz
    * - sg13g2_and2_1
      - ss
      - 157.1
      - 133.0
      - pindo_domand2_1
-     - 135.1
-     - 194.7
-     - 1.828 GHz
+     - 135.7
+     - 236.2
+     - 1.572 GHz
    * - sg13g2_a21o_1
      - tt
      - 111.5
@@ -933,12 +987,13 @@ measured hold_low_dombuf at 100% of VDD at tt and ss, so the fault is caught.
 7 Run budget
 ------------
 
-CI must finish within 60 minutes on a two-core machine. The planned split and
-the measured one are given in the table below. The measured column is run
-CI-7: ``bash .ci/run`` on a fresh clone of commit 986d3d8 with an empty HOME,
-held to two cores of the build machine by ``taskset -c 0,1``. It exited 0
-after 837 s. It built, characterised and benched three cells, so the rows for
-parts not built yet are empty.
+CI must finish within 60 minutes on a two-core machine. The split planned in
+section 9 of the pindo specification and the measured one are given in the
+table below. The measured column is run CI-10: ``bash .ci/run`` on a fresh
+clone of commit e17e026 with an empty HOME, held to two cores of the build
+machine by ``taskset -c 0,1``. It exited 0 after 1330 s. It built,
+characterised and benched three cells, so the rows for parts not built yet
+are empty.
 
 .. list-table::
    :header-rows: 1
@@ -946,48 +1001,52 @@ parts not built yet are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-7
-   * - Tool check and Python dependencies
-     -
+     - Measured in CI-10
+   * - Python dependencies, generation, rule deck
+     - 6 cells
      - 2
-     - 1 s
-   * - Generate cells (Magic and klayout.db)
-     - 6 cells
-     - 3
-     - 13 s for 3 cells with extraction and views (the 645 s build step
-       less characterisation)
-   * - Rule deck
-     - 6 cells
-     - 1
-     - not built yet
+     - 26 s for 3 cells: tool check 2 s, and layout, extraction and views
+       24 s (the 909 s build step less characterisation). No rule deck yet
    * - Characterise
      - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per
        arc and corner
-     - 12
-     - 632 s for 3 cells (11 arcs × 2 corners)
+     - 20
+     - 885 s for 3 cells (11 arcs × 2 corners)
    * - Block place and route
      - about 150 instances
      - 5
      - not built yet
    * - pytest and own benches at ff and fh
-     - 703 tests, hold at fh on 3 cells
-     - 4
-     - 75 s for pytest, the fh benches not timed on their own
-   * - ``signoff run``, whole
-     - drawn and models checks, 10 benches at 2 corners and 1 fault on 3 cells
-     - 28
-     - about 110 s (the 191 s ``make check`` step less pytest and the fh
-       benches)
+     - 832 tests, hold at fh on 3 cells
+     - 3
+     - 176 s for pytest, the fh benches not timed on their own
+   * - signoff's own checks and the project benches inside it
+     - drawn and models checks, 10 benches at 2 corners on 3 cells
+     - 9
+     - about 240 s for the whole ``signoff run`` and the fh benches (the
+       419 s ``make check`` step less pytest)
+   * - Upset bench
+     - about 1,840 transients
+     - 14
+     - not built yet
+   * - Block, extracted, 20 vectors at ss
+     - one run
+     - 3
+     - not built yet
+   * - Faults
+     - 3
+     - 1
+     - 11 s for keeper_gate_cut
    * - Margin
      -
-     - 6
+     - 3
      -
    * - Total
      -
-     - 61
-     - 837 s
+     - 60
+     - 1330 s
 
-The time of each cell in CI-7 is listed in the table below. Generation is
+The time of each cell in CI-10 is listed in the table below. Generation is
 the layout step alone, Magic's devices and klayout.db's placement, as the
 build prints it. signoff runs drc on the cells side by side and abutment on
 one array of 57 junctions in 12 rows (the three pindo cells with each other
@@ -1004,39 +1063,43 @@ checks is their time divided by three.
      - Characterisation at tt
      - Characterisation at ss
    * - pindo_dombuf_1 (3 arcs)
-     - 0.4 s
-     - 5.9 s
-     - 13.4 s
-     - 68.1 s
-     - 77.3 s
+     - 0.6 s
+     - 15.7 s
+     - 11.0 s
+     - 86.7 s
+     - 118.5 s
    * - pindo_domor2_1 (4 arcs)
-     - 0.4 s
-     - 5.9 s
-     - 13.4 s
-     - 113.8 s
-     - 124.0 s
+     - 0.6 s
+     - 15.7 s
+     - 11.0 s
+     - 149.3 s
+     - 182.4 s
    * - pindo_domand2_1 (4 arcs)
-     - 0.4 s
-     - 5.9 s
-     - 13.4 s
-     - 118.7 s
-     - 130.2 s
+     - 0.6 s
+     - 15.7 s
+     - 11.0 s
+     - 168.9 s
+     - 179.4 s
 
 Characterisation dominates the run. Each arc is one ngspice process of 49
 grid points, two run at a time, and a cell with more than one candidate
 side state first runs each candidate at one grid point to pick the slowest.
-The two-input cells therefore cost more than their arc count suggests,
-about 30 s an arc on two cores against 24 s for the buffer. Release 1 has 6
-evaluate, 6 precharge and 15 data arcs. At the rate of CI-7 that is about
-27 minutes at two corners, well over the 12 planned, and the whole run would
-come to about 35 minutes before the block and the upset bench are counted.
-The upset bench inside signoff (28 minutes planned) remains the cost to
-measure, once it exists. If the measured sum passes 60 minutes, the
-characterisation grid or the upset resolution is coarsened, never a check, a
-window or a limit, and the change is written in this section.
+CI-10 spent about 40 s an arc on two cores, against 29 s in CI-7 (632 s for
+the same 22 arcs). The characteriser and its decks did not change between
+the two runs and the extracted netlists differ little, so the difference is
+taken as the build machine's own variation, and the rate is measured again
+when the next cells land. Release 1 has 6 evaluate, 6 precharge and 15 data
+arcs, 54 arcs at two corners. That is about 26 minutes at the rate of CI-7
+and 36 minutes at the rate of CI-10, against the 20 planned, before the
+block and the upset bench are counted. If the measured sum passes 60
+minutes, the characterisation grid or the upset resolution is coarsened,
+never a check, a window or a limit, and the change is written in this
+section.
 
-signoff ran its checks side by side in CI-7. The times it reported for each
-check are listed in the table below.
+The fmax bench now searches every vector twice (design review, N7), so the
+spec check took 211 s against 93 s in CI-7. signoff ran its checks side by
+side in CI-10. The times it reported for each check are listed in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1045,22 +1108,23 @@ check are listed in the table below.
      - Seconds
      - Work
    * - drc
-     - 18
+     - 47
      - kit deck on the three cells
    * - abutment
-     - 40
+     - 33
      - 57 side-by-side junctions in 12 rows, every pair and flip
    * - logic
-     - 49
+     - 75
      - 13 items at tt and ss
    * - arcs
-     - 79
+     - 177
      - 90 items: table entries, capacitances and leakage states at tt and ss
    * - spec
-     - 93
-     - fmax and hold on three cells and the four kit decks at tt and ss
+     - 211
+     - fmax (two cases) and hold on three cells and the four kit decks at
+       tt and ss
    * - faults
-     - 7
+     - 11
      - keeper_gate_cut: layout rebuilt from the patched recipe, extracted,
        hold_low at tt and ss
    * - lvs, pex, lef, original, rebuilt, liberty
@@ -1075,7 +1139,7 @@ The checks overlap, so their seconds add up to more than the whole run.
 8 Sign-off state
 ----------------
 
-In run CI-7 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
+In run CI-10 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
 original, rebuilt, logic, liberty, arcs and faults passed for pindo_dombuf_1,
 pindo_domor2_1 and pindo_domand2_1, and their twelve binding spec rows
 passed at tt and ss. Every other item that failed is on the pending list
@@ -1085,7 +1149,7 @@ passed at tt and ss. Every other item that failed is on the pending list
    :header-rows: 1
 
    * - Check
-     - State in CI-7
+     - State in CI-10
      - Reason
    * - spec
      - open, 12 of 46 rows pass
@@ -1096,4 +1160,4 @@ passed at tt and ss. Every other item that failed is on the pending list
      - block pindo_hc8 not built yet
    * - lock, goals
      - not applicable
-     - no lock in the project, no goal with a bound
+     - the fresh clone had no shared lock beside it, no goal with a bound

@@ -141,13 +141,18 @@ def test_fmax_worst_input_matches_the_kit_or2_deck(ngspice, tmp_path):
 # precharge window at 1.0 GHz against .meas
 # ---------------------------------------------------------------------------
 
-def test_precharge_window_matches_meas(ngspice, tmp_path):
+def window_trial(tmp_path, deck, case):
+    """The fmax bench's own run at 1.0 GHz with A high, after its deck is
+    checked to hold every element of the plain deck."""
     extracted(EXTRACTED)
     definition = read_definition(DEFINITION)
     typical = own_setting("tt", CELL, "fmax", tmp_path / "bench")
-    assert_same_stimulus(WINDOW_DECK, fmax.fmax_deck(definition, typical, WINDOW_GHZ, {"A": 1}, "falling"))
+    assert_same_stimulus(deck, fmax.fmax_deck(definition, typical, WINDOW_GHZ, {"A": 1}, case))
+    return typical, fmax.run_trial(definition, typical, WINDOW_GHZ, {"A": 1}, case)
 
-    trial = fmax.run_trial(definition, typical, WINDOW_GHZ, {"A": 1}, "falling")
+
+def test_precharge_window_matches_meas(ngspice, tmp_path):
+    typical, trial = window_trial(tmp_path, WINDOW_DECK, "falling")
     second = [window for window in trial.windows if window.kind == "precharge" and window.index == 1]
     assert len(second) == 1, f"no single second precharge window in {trial.windows}"
     bench = {what: used * 1e12 for what, used in second[0].used.items() if used is not None}
@@ -166,12 +171,7 @@ def test_precharge_window_matches_meas(ngspice, tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_held_windows_match_meas(ngspice, tmp_path):
-    extracted(EXTRACTED)
-    definition = read_definition(DEFINITION)
-    typical = own_setting("tt", CELL, "fmax", tmp_path / "bench")
-    assert_same_stimulus(HELD_DECK, fmax.fmax_deck(definition, typical, WINDOW_GHZ, {"A": 1}, "held"))
-
-    trial = fmax.run_trial(definition, typical, WINDOW_GHZ, {"A": 1}, "held")
+    typical, trial = window_trial(tmp_path, HELD_DECK, "held")
     second = {window.kind: window for window in trial.windows if window.index == 1}
     assert set(second) == {"evaluate", "precharge"}, f"no second windows in {trial.windows}"
     assert second["evaluate"].passed and second["precharge"].passed, \

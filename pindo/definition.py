@@ -2,6 +2,7 @@
 # definition.py  cell definition reader
 # ---------------------------------------------------------------------------
 
+import itertools
 import re
 import tomllib
 from dataclasses import dataclass
@@ -9,11 +10,12 @@ from pathlib import Path
 
 SUPPLIES = ("VDD", "VSS")
 
-STRING_KEYS  = ("name", "description", "function", "output", "precharge", "nearest_kit")
-LIST_KEYS    = ("inputs", "clocks", "ports")
-BOOLEAN_KEYS = ("footed",)
-KEYS         = ("name", "description", "function", "output", "inputs", "clocks",
-                "precharge", "footed", "nearest_kit", "ports")
+STRING_KEYS   = ("name", "description", "function", "output", "precharge", "nearest_kit")
+LIST_KEYS     = ("inputs", "clocks", "ports")
+BOOLEAN_KEYS  = ("footed",)
+KEYS          = ("name", "description", "function", "output", "inputs", "clocks",
+                 "precharge", "footed", "nearest_kit", "ports")
+OPTIONAL_KEYS = ("legal",)
 
 # Pins are upper case like the kit's, so they never collide with Verilog
 # keywords or with the lower-case names used inside the generated models.
@@ -99,6 +101,20 @@ def expression_pins(tree):
     return set().union(*(expression_pins(node) for node in operand))
 
 
+def truth(tree, levels):
+    """Value of an expression tree for levels, a dict of pin to 0 or 1."""
+    kind, operand = tree
+    if kind == "pin":
+        if operand not in levels:
+            raise ValueError(f"no level for pin {operand}")
+        return bool(levels[operand])
+    if kind == "not":
+        return not truth(operand, levels)
+    if kind == "and":
+        return all(truth(node, levels) for node in operand)
+    return any(truth(node, levels) for node in operand)
+
+
 # ---------------------------------------------------------------------------
 # definition
 # ---------------------------------------------------------------------------
@@ -116,6 +132,7 @@ class Definition:
     nearest_kit: str
     ports: tuple
     path: Path
+    legal: str = ""      # allowed input and clock levels; empty allows every state
 
     @property
     def signal_ports(self):
@@ -128,6 +145,25 @@ class Definition:
     @property
     def precharge_tree(self):
         return parse_expression(self.precharge)
+
+    @property
+    def legal_tree(self):
+        return parse_expression(self.legal) if self.legal else None
+
+    def precharging(self, levels):
+        return truth(self.precharge_tree, levels)
+
+    def is_legal(self, levels):
+        return not self.legal or truth(self.legal_tree, levels)
+
+    def clock_states(self, precharging):
+        """Every level of the clocks, as dicts, that precharges or not."""
+        states = []
+        for bits in itertools.product((0, 1), repeat=len(self.clocks)):
+            levels = dict(zip(self.clocks, bits))
+            if self.precharging(levels) == precharging:
+                states.append(levels)
+        return states
 
 
 def read_definition(path):
@@ -144,7 +180,7 @@ def read_definition(path):
         raise DefinitionError(f"{path}: {message}")
 
     # keys and types
-    unknown = sorted(set(table) - set(KEYS))
+    unknown = sorted(set(table) - set(KEYS) - set(OPTIONAL_KEYS))
     if unknown:
         fail(f"unknown key {', '.join(unknown)}")
     missing = [key for key in KEYS if key not in table]
@@ -190,7 +226,10 @@ def read_definition(path):
     if ports[0] != output or tuple(ports[-2:]) != SUPPLIES:
         fail(f"ports must start with the output {output} and end with {' '.join(SUPPLIES)}")
 
-    # function and precharge
+    if "legal" in table and (not isinstance(table["legal"], str) or not table["legal"].strip()):
+        fail("legal must be a non-empty string")
+
+    # function, precharge and legal states
     for key, allowed, kind in (("function", inputs, "an input"), ("precharge", clocks, "a clock")):
         try:
             named = expression_pins(parse_expression(table[key]))
@@ -201,6 +240,13 @@ def read_definition(path):
         for pin in allowed:
             if pin not in named:
                 fail(f"{pin} does not appear in {key}")
+    if "legal" in table:
+        try:
+            named = expression_pins(parse_expression(table["legal"]))
+        except ValueError as error:
+            fail(f"legal: {error}")
+        for pin in sorted(named - set(inputs) - set(clocks)):
+            fail(f"legal names {pin}, which is not an input or a clock")
 
     return Definition(
         name=table["name"],
@@ -214,4 +260,5 @@ def read_definition(path):
         nearest_kit=table["nearest_kit"],
         ports=tuple(ports),
         path=path,
+        legal=table.get("legal", ""),
     )

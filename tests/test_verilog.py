@@ -413,6 +413,24 @@ def test_reads_the_two_clock_cell(tmp_path):
     assert definition.footed is False
 
 
+def test_legal_states_of_the_two_clock_cell(tmp_path):
+    definition = read_definition(write_definition(tmp_path, UNFOOTED, legal="CLK | CLK2 | !(B1 | A1 & A2)"))
+    assert definition.clock_states(True) == [{"CLK": 0, "CLK2": 0}]
+    assert definition.clock_states(False) == [{"CLK": 0, "CLK2": 1}, {"CLK": 1, "CLK2": 0}, {"CLK": 1, "CLK2": 1}]
+    precharging = {"CLK": 0, "CLK2": 0}
+    assert definition.is_legal({**precharging, "A1": 1, "A2": 0, "B1": 0})
+    assert not definition.is_legal({**precharging, "A1": 1, "A2": 1, "B1": 0})
+    assert not definition.is_legal({**precharging, "A1": 0, "A2": 0, "B1": 1})
+    assert definition.is_legal({"CLK": 0, "CLK2": 1, "A1": 0, "A2": 0, "B1": 1})
+
+
+def test_a_cell_without_legal_allows_every_state():
+    definition = read_definition(DOMBUF)
+    assert definition.legal == "" and definition.legal_tree is None
+    assert definition.is_legal({"CLK": 0, "A": 1})
+    assert definition.clock_states(False) == [{"CLK": 1}]
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(DefinitionError, match="definition file not found"):
         read_definition(tmp_path / "definition.toml")
@@ -432,7 +450,11 @@ def test_garbled_toml(tmp_path):
 @pytest.mark.parametrize("drop, changes, message", [
     (("precharge",), {},                                     "missing key precharge"),
     (("footed", "ports"), {},                                "missing key footed, ports"),
-    ((), {"legal": "CLK"},                                   "unknown key legal"),
+    ((), {"legal": "CLK | D"},                               "legal names D, which is not"),
+    ((), {"legal": "CLK |"},                                 "legal: "),
+    ((), {"legal": " "},                                     "legal must be a non-empty string"),
+    ((), {"legal": 1},                                       "legal must be a non-empty string"),
+    ((), {"legality": "CLK"},                                "unknown key legality"),
     ((), {"function": "A & B"},                              "function names B, which is not an input"),
     ((), {"function": "A & CLK"},                            "function names CLK, which is not an input"),
     ((), {"function": "A &"},                                "function: .*ends early"),

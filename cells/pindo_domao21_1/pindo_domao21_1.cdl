@@ -1,0 +1,18 @@
+************************************************************************
+* pindo_domao21_1.cdl  footed domino carry merge, tapered stack
+************************************************************************
+.SUBCKT pindo_domao21_1 X A1 A2 B1 CLK VDD VSS
+*.PININFO A1:I A2:I B1:I CLK:I X:O VDD:B VSS:B
+* precharge and keeper, drains on dyn inside the n+ ring
+MP0 dyn CLK VDD VDD sg13_lv_pmos m=1 w=760.00n l=130.00n ng=2
+MP1 dyn X VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+* B1 and A1 drain on dyn inside the p+ ring
+MN0 dyn B1 foot VSS sg13_lv_nmos m=1 w=1.40u l=130.00n ng=2
+MN1 dyn A1 n1 VSS sg13_lv_nmos m=1 w=1.40u l=130.00n ng=2
+* A2 and foot outside the rings, wider one level down
+MN2 n1 A2 foot VSS sg13_lv_nmos m=1 w=1.92u l=130.00n ng=2
+MN3 foot CLK VSS VSS sg13_lv_nmos m=1 w=1.92u l=130.00n ng=2
+* high-skewed output inverter, P:N = 4:1
+MP2 X dyn VDD VDD sg13_lv_pmos m=1 w=2.20u l=130.00n ng=2
+MN4 X dyn VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
+.ENDS

@@ -322,6 +322,14 @@ def test_finger_just_past_ring(place, limit):
 # islands and the generator's outline
 # ---------------------------------------------------------------------------
 
+def test_metal2_tracks_by_hand():
+    # VSS rail top 0.22, M1.b 0.18 and half of a crosswise via's 0.21 um Metal1
+    assert floorplan.LOW_VIA == pytest.approx(0.505)
+    # a via at 1.255 reaches 0.145 down on Metal2, then M2.b 0.21 and half a wire
+    assert floorplan.track_below(1.255) == pytest.approx(0.80)
+    assert floorplan.track_below(0.80, floorplan.VIA_SIDE_M2) == pytest.approx(0.39)
+
+
 def test_outer_nmos_and_via_rows_by_hand():
     # template NWell 1.75 less NW.d 0.31 is the top outside the rings
     assert floorplan.OUTER_NMOS_TOP == pytest.approx(1.44)

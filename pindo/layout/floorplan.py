@@ -148,3 +148,21 @@ def pin_top_below(jumper_y: float) -> float:
     jumper_y. A router's Via1 at the pin's top end then keeps M2.b from the
     jumper's via Metal2."""
     return round(jumper_y - VIA_M2_END - tech.M2_SPACE, 3)
+
+
+# ---------------------------------------------------------------------------
+# Metal2 tracks stacked over an island
+# ---------------------------------------------------------------------------
+
+# half height of a Via1 laid across a column, Metal1 and Metal2
+VIA_SIDE_M1 = round(tech.VIA1_SIZE / 2 + tech.VIA1_IN_M1, 3)
+VIA_SIDE_M2 = round(tech.M2_WIDTH / 2, 3)
+
+# lowest such via, its Metal1 M1.b above the VSS rail
+LOW_VIA = round(tech.VSS_RAIL[1] + tech.M1_SPACE + VIA_SIDE_M1, 3)
+
+
+def track_below(y: float, half: float = VIA_M2_END) -> float:
+    """Centre of a Metal2 wire that passes M2.b below a Metal2 shape centred
+    at y and reaching half above and below it."""
+    return round(y - half - tech.M2_SPACE - tech.M2_WIDTH / 2, 3)

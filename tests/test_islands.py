@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "islands"
 CASE_NAMES = sorted(path.stem for path in CASES.glob("*.toml"))
 
-CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1")
+CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1")
 
 LAYERS = {
     "activ":       tech.ACTIV,
@@ -216,3 +216,17 @@ def test_and2_nmos_gap_from_recipe(built):
     assert stack.nearest == pytest.approx(expected, abs=1e-6)
     assert stack.other[0] == pytest.approx(foot.left)
     assert stack.box[1] == stack.other[1] == pytest.approx(fp.NMOS_BOTTOM)
+
+
+def test_ao21_stack_fills_the_frame(built):
+    # B1 and A1 share one island on all five frame columns (dyn, foot, dyn,
+    # n1, dyn), which faces the A2 and foot island outside the ring across
+    # Act.b, the ring and its side zone, as in the AND2.
+    recipe = build.load_recipe(ROOT / "cells" / "pindo_domao21_1" / "pindo_domao21_1.py")
+    frame = domino.Frame(recipe.RING_LEFT).island
+    figures = islands.read(built["pindo_domao21_1"])
+    (stack,) = [island for island in figures.islands if island.kind == "NMOS"]
+    assert (stack.box[0], stack.box[2]) == pytest.approx((frame.left, frame.right))
+    assert stack.nearest == pytest.approx(frame.left - recipe.FOOT_ISLAND.right, abs=1e-6)
+    assert stack.nearest == pytest.approx(1.01)
+    assert stack.other[0] == pytest.approx(recipe.FOOT_ISLAND.left)

@@ -18,7 +18,7 @@ from pindo.template_check import compare_template
 ROOT = Path(__file__).resolve().parents[1]
 
 
-CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1")
+CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1")
 
 
 def built(tmp_path_factory, name):
@@ -259,9 +259,7 @@ def test_signal_pins_keep_a_via_landing(drawn):
     pins = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.METAL1_PIN)))
     cut = round(tech.VIA1_SIZE / 2 * 1000)
     cuts = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.VIA1)))
-    for pin in ("A", "B", "CLK", "X"):
-        if pin not in found.shapes:
-            continue
+    for pin in read_definition(ROOT / "cells" / name / "definition.toml").signal_ports:
         others = db.Region()
         for net, layers in found.shapes.items():
             if net != pin:

@@ -101,6 +101,33 @@ def expression_pins(tree):
     return set().union(*(expression_pins(node) for node in operand))
 
 
+PRECEDENCE = {"or": 1, "and": 2, "not": 3, "pin": 4}
+
+
+def expression_text(tree, compact=False, context=0):
+    """Liberty text of a tree; compact drops the spaces, as in a when."""
+    kind, operand = tree
+    if kind == "pin":
+        return operand
+    if kind == "not":
+        return "!" + expression_text(operand, compact, PRECEDENCE["not"])
+    symbol = "|" if kind == "or" else "&"
+    joiner = symbol if compact else f" {symbol} "
+    text = joiner.join(expression_text(node, compact, PRECEDENCE[kind]) for node in operand)
+    return f"({text})" if context > PRECEDENCE[kind] else text
+
+
+def negation(tree):
+    """The complement of a tree, with the not pushed down to the pins."""
+    kind, operand = tree
+    if kind == "pin":
+        return ("not", tree)
+    if kind == "not":
+        return operand
+    flipped = "and" if kind == "or" else "or"
+    return (flipped, tuple(negation(node) for node in operand))
+
+
 def truth(tree, levels):
     """Value of an expression tree for levels, a dict of pin to 0 or 1."""
     kind, operand = tree

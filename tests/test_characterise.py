@@ -7,22 +7,27 @@ from pathlib import Path
 
 import pytest
 
-from definitions import FOOTED, write_definition
+from definitions import FOOTED, UNFOOTED, write_definition
 from fakes import fake_tool
 from pindo import tech
 from pindo.definition import read_definition
 from pindo.characterise import deck, sweep
 from pindo.characterise.__main__ import main
-from pindo.characterise.arcs import Arc, ArcError, arc_states, footed_arcs, slowest
+from pindo.characterise.arcs import Arc, ArcError, arc_states, cell_arcs, footed_arcs, slowest, unfooted_arcs
 from pindo.characterise.corners import CORNERS, LIBERTY_CORNERS, CornerError, corner
 from pindo.characterise.ngspice import SimulationError, printed_rows, run_deck
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELLS      = REPOSITORY / "cells"
 DOMBUF     = CELLS / "pindo_dombuf_1" / "definition.toml"
+DOMAO21U   = CELLS / "pindo_domao21u_1" / "definition.toml"
 CASES      = REPOSITORY / "tests" / "cases" / "characterise"
 SCHEMATIC  = CASES / "dombuf_schematic.spice"
 STUCK      = CASES / "dombuf_stuck.spice"
+UNFOOTED_SCHEMATIC = CASES / "domao21u_schematic.spice"
+UNFOOTED_STUCK     = CASES / "domao21u_stuck.spice"
+
+LEGAL      = "CLK | CLK2 | !(B1 | A1 & A2)"
 
 MEASURES   = ("tin", "tout", "tfirst", "tsecond", "charge", "vend")
 
@@ -245,6 +250,238 @@ def test_arc_states_of_each_kind(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# unfooted cell: arcs, side states and legal states
+# ---------------------------------------------------------------------------
+
+EVALUATING = (dict(CLK=0, CLK2=1), dict(CLK=1, CLK2=0), dict(CLK=1, CLK2=1))
+DATA_LOW   = (dict(A1=0, A2=0, B1=0), dict(A1=0, A2=1, B1=0), dict(A1=1, A2=0, B1=0))
+
+
+def unfooted(folder=None, **changes):
+    if folder is None:
+        return read_definition(DOMAO21U)
+    return read_definition(write_definition(folder, UNFOOTED, **{"legal": LEGAL, **changes}))
+
+
+def unfooted_arc(name):
+    return by_name(unfooted_arcs(unfooted()))[name]
+
+
+def every_deck_side(definition):
+    for arc in cell_arcs(definition):
+        for candidate in arc.candidates:
+            yield arc, candidate
+
+
+def test_unfooted_arcs():
+    arcs = cell_arcs(unfooted())
+    assert [arc.name for arc in arcs] == ["CLK_fall_X_fall", "CLK2_fall_X_fall", "A1_rise_X_rise",
+                                          "A2_rise_X_rise", "B1_rise_X_rise"]
+    assert [arc.kind for arc in arcs] == ["precharge", "precharge", "data", "data", "data"]
+    assert not any(arc.footed for arc in arcs)
+    assert not any(arc.pin in ("CLK", "CLK2") and arc.pin_edge == "rise" for arc in arcs)
+
+
+def test_unfooted_precharge_side_states():
+    named = by_name(unfooted_arcs(unfooted()))
+    assert named["CLK2_fall_X_fall"].candidates == tuple(side(**levels, CLK=0) for levels in DATA_LOW)
+    assert named["CLK_fall_X_fall"].candidates == tuple(side(**levels, CLK2=0) for levels in DATA_LOW)
+
+
+def test_unfooted_when_texts():
+    named = by_name(unfooted_arcs(unfooted()))
+    assert named["CLK2_fall_X_fall"].when == "!CLK&!(B1|A1&A2)"
+    assert named["CLK_fall_X_fall"].when == "!CLK2&!(B1|A1&A2)"
+    assert [named[name].when for name in ("A1_rise_X_rise", "A2_rise_X_rise", "B1_rise_X_rise")] == ["", "", ""]
+
+
+def test_unfooted_data_side_states_cover_every_evaluating_clock_state():
+    named = by_name(unfooted_arcs(unfooted()))
+    assert named["A1_rise_X_rise"].candidates == tuple(side(A2=1, B1=0, **clocks) for clocks in EVALUATING)
+    assert named["A2_rise_X_rise"].candidates == tuple(side(A1=1, B1=0, **clocks) for clocks in EVALUATING)
+    deciding = (dict(A1=0, A2=0), dict(A1=0, A2=1), dict(A1=1, A2=0))
+    assert named["B1_rise_X_rise"].candidates == tuple(side(**levels, **clocks)
+                                                       for levels in deciding for clocks in EVALUATING)
+
+
+def test_unfooted_single_pin_when(tmp_path):
+    definition = unfooted(tmp_path, function="A1 & A2 & B1", legal="CLK | CLK2 | !(A1 & A2 & B1)")
+    assert by_name(unfooted_arcs(definition))["CLK2_fall_X_fall"].when == "!CLK&!(A1&A2&B1)"
+    buffer = unfooted(tmp_path, name="pindo_dombufu_1", function="A", inputs=["A"],
+                      ports=["X", "A", "CLK", "CLK2", "VDD", "VSS"], legal="CLK | CLK2 | !A")
+    assert by_name(unfooted_arcs(buffer))["CLK2_fall_X_fall"].when == "!CLK&!A"
+
+
+def test_unfooted_arcs_without_legal_keep_data_low_precharge(tmp_path):
+    named = by_name(unfooted_arcs(read_definition(write_definition(tmp_path, UNFOOTED))))
+    assert named["CLK2_fall_X_fall"].candidates == tuple(side(**levels, CLK=0) for levels in DATA_LOW)
+
+
+def test_cell_arcs_of_a_footed_cell_are_unchanged(tmp_path):
+    definition = definition_of(tmp_path)
+    assert cell_arcs(definition) == footed_arcs(definition)
+    assert all(arc.footed and arc.when == "" for arc in cell_arcs(definition))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"footed": True},                                            "need an unfooted cell"),
+    ({"clocks": ["CLK"], "precharge": "!CLK", "legal": "CLK | !(B1 | A1 & A2)",
+      "ports": ["X", "A1", "A2", "B1", "CLK", "VDD", "VSS"]},    "two or more clocks"),
+    ({"legal": "CLK | CLK2"},                                     "no legal side state for CLK falling"),
+    ({"precharge": "!CLK & CLK2 | !CLK & !CLK2"},                 "CLK2 falling with the other clocks low"),
+    ({"function": "B1 | A1 & A2 | !B1"},                          "the function is never false"),
+    ({"legal": "!B1"},                                            "input B1 never decides the output"),
+])
+def test_unfooted_arcs_refusals(tmp_path, changes, message):
+    with pytest.raises(ArcError, match=message):
+        unfooted_arcs(unfooted(tmp_path, **changes))
+
+
+def test_unfooted_arc_states():
+    before, after = arc_states(unfooted_arc("CLK2_fall_X_fall"), side(A1=1, A2=0, B1=0, CLK=0), "CLK")
+    assert before == {"A1": 1, "A2": 0, "B1": 0, "CLK": 0, "CLK2": 1}
+    assert after == {"A1": 1, "A2": 0, "B1": 0, "CLK": 0, "CLK2": 0}
+
+    before, after = arc_states(unfooted_arc("B1_rise_X_rise"), side(A1=0, A2=1, CLK=0, CLK2=1), "CLK")
+    assert before == {"A1": 0, "A2": 1, "B1": 0, "CLK": 0, "CLK2": 1}
+    assert after == {"A1": 0, "A2": 1, "B1": 1, "CLK": 0, "CLK2": 1}
+
+
+def test_every_unfooted_deck_state_is_legal():
+    definition = unfooted()
+    count = 0
+    for arc, candidate in every_deck_side(definition):
+        for levels in [*deck.stages(definition, arc, candidate), *arc_states(arc, candidate, "CLK")]:
+            assert definition.is_legal(levels), (arc.name, levels)
+            count += 1
+    assert count == 6 * 7 + 15 * 5
+
+
+def test_unfooted_precharge_stages():
+    arc = unfooted_arc("CLK2_fall_X_fall")
+    data = dict(A1=1, A2=0, B1=0)
+    assert deck.stages(unfooted(), arc, side(**data, CLK=0)) == [
+        {**data, "CLK": 0, "CLK2": 0},
+        {**data, "CLK": 0, "CLK2": 1},
+        {**data, "A2": 1, "CLK": 0, "CLK2": 1},
+        {**data, "CLK": 0, "CLK2": 1},
+        {**data, "CLK": 0, "CLK2": 0},
+    ]
+
+
+@pytest.mark.parametrize("name, levels", [
+    ("CLK2_fall_X_fall", dict(A1=0, A2=0, B1=1, CLK=0)),
+    ("CLK_fall_X_fall",  dict(A1=1, A2=1, B1=0, CLK2=0)),
+    ("B1_rise_X_rise",   dict(A1=0, A2=0, CLK=0, CLK2=0)),
+])
+def test_illegal_side_state_never_reaches_a_deck(name, levels):
+    with pytest.raises(ArcError, match="illegal state"):
+        deck.arc_deck(unfooted(), unfooted_arc(name), levels, corner("tt"), UNFOOTED_SCHEMATIC,
+                      [deck.Point(0.0186, 0.001)])
+
+
+@pytest.mark.parametrize("levels, pin", [
+    (dict(A1=0, A2=0, B1=0, CLK=0), "B1"),
+    (dict(A1=1, A2=0, B1=0, CLK=0), "A2"),
+    (dict(A1=0, A2=1, B1=0, CLK=0), "A1"),
+])
+def test_pulse_pin(levels, pin):
+    assert deck.pulse_pin(unfooted(), levels) == pin
+
+
+def test_pulse_pin_that_cannot_set_x_fails(tmp_path):
+    definition = unfooted(tmp_path, function="A1 & A2 & B1", legal="CLK | CLK2 | !(A1 & A2 & B1)")
+    with pytest.raises(ArcError, match="no input makes the function true"):
+        deck.pulse_pin(definition, dict(A1=0, A2=0, B1=0, CLK=0))
+
+
+def test_unfooted_precharge_deck():
+    arc = unfooted_arc("CLK2_fall_X_fall")
+    point = deck.Point(0.06, 0.05)
+    levels = dict(A1=1, A2=0, B1=0, CLK=0)
+    text = deck.arc_deck(unfooted(), arc, levels, corner("tt"), UNFOOTED_SCHEMATIC, [point])
+    lines = text.splitlines()
+
+    # pulse 0.14 to 3.14 ns, X held 0.1 ns, CLK2 falls at 3.26 ns
+    assert deck.arc_start(arc, point) == pytest.approx(3.26e-9)
+    assert ".param start=3.26e-09 ramp=1e-10 cload=5e-14" in lines
+    assert "VA1 A1 0 {vdd}" in lines
+    assert "VA2 A2 0 PWL(0 0 1.2e-10 0 1.4e-10 {vdd} {start-1.2e-10} {vdd} {start-1e-10} 0)" in lines
+    assert "VB1 B1 0 0" in lines
+    assert "VCLK CLK 0 0" in lines
+    assert "VCLK2 CLK2 0 PWL(0 0 1e-10 0 1.2e-10 {vdd} {start} {vdd} {start+ramp} 0)" in lines
+    assert "    meas tran tin when v(CLK2)=0.6 fall=1 td=$&tstart" in lines
+
+
+def test_unfooted_data_deck():
+    arc = unfooted_arc("B1_rise_X_rise")
+    text = deck.arc_deck(unfooted(), arc, dict(A1=0, A2=1, CLK=1, CLK2=0), corner("tt"), UNFOOTED_SCHEMATIC,
+                         [deck.Point(0.06, 0.05)])
+    lines = text.splitlines()
+    assert deck.arc_start(arc, deck.Point(0.06, 0.05)) == deck.ARC_START
+    assert "VA1 A1 0 0" in lines
+    assert "VA2 A2 0 {vdd}" in lines
+    assert "VB1 B1 0 PWL(0 0 {start} 0 {start+ramp} {vdd})" in lines
+    assert "VCLK CLK 0 PWL(0 0 1e-10 0 1.2e-10 {vdd})" in lines
+    assert "VCLK2 CLK2 0 0" in lines
+
+
+def test_unfooted_leakage_states():
+    definition = unfooted()
+    states = deck.leakage_states(definition)
+    assert len(states) == 32 - 5
+    assert all(definition.is_legal(levels) for levels, _ in states)
+    assert ({"A1": 0, "A2": 0, "B1": 1, "CLK": 0, "CLK2": 0}, 0) not in states
+    assert ({"A1": 1, "A2": 0, "B1": 0, "CLK": 0, "CLK2": 0}, 0) in states
+    for levels, output in states:
+        precharging = not levels["CLK"] and not levels["CLK2"]
+        assert output == int(not precharging and bool(levels["B1"] or levels["A1"] and levels["A2"]))
+
+
+def test_unfooted_leakage_deck_holds_only_legal_states():
+    text, states = deck.leakage_deck(unfooted(), corner("tt"), UNFOOTED_SCHEMATIC)
+    assert "compose xsets values " + " ".join("1.2" if output else "0" for _, output in states) in text
+    assert f"while k < {len(states)}" in text
+
+
+def test_footed_leakage_states_are_unchanged():
+    assert deck.leakage_states(read_definition(DOMBUF)) == [
+        ({"A": 0, "CLK": 0}, 0), ({"A": 0, "CLK": 1}, 0), ({"A": 1, "CLK": 0}, 0), ({"A": 1, "CLK": 1}, 1),
+    ]
+
+
+@pytest.mark.parametrize("pin, levels, output", [
+    ("A1",   dict(A2=0, B1=0, CLK=0, CLK2=0), 0),
+    ("A2",   dict(A1=0, B1=0, CLK=0, CLK2=0), 0),
+    ("B1",   dict(A1=0, A2=0, CLK=0, CLK2=1), 1),
+    ("CLK",  dict(A1=0, A2=0, B1=0, CLK2=0), 0),
+    ("CLK2", dict(A1=0, A2=0, B1=0, CLK=0), 0),
+])
+def test_unfooted_capacitance_states(pin, levels, output):
+    definition = unfooted()
+    assert deck.capacitance_state(definition, pin) == (levels, output)
+    for level in (0, 1):
+        assert definition.is_legal({**levels, pin: level})
+
+
+def test_footed_capacitance_state_holds_every_other_pin_low():
+    assert deck.capacitance_state(read_definition(DOMBUF), "A") == ({"CLK": 0}, 0)
+    assert deck.capacitance_state(read_definition(DOMBUF), "CLK") == ({"A": 0}, 0)
+
+
+def test_pin_without_a_legal_swing_fails(tmp_path):
+    with pytest.raises(ArcError, match="B1 has no legal state to swing in"):
+        deck.capacitance_state(unfooted(tmp_path, legal="!B1"), "B1")
+
+
+def test_unfooted_capacitance_deck_raises_clk2_after_a_precharge():
+    lines = deck.capacitance_deck(unfooted(), "B1", corner("tt"), UNFOOTED_SCHEMATIC).splitlines()
+    assert "VCLK2 CLK2 0 PWL(0 0 1e-10 0 1.2e-10 {vdd})" in lines
+    assert "VCLK CLK 0 0" in lines
+    assert "VA1 A1 0 0" in lines and "VA2 A2 0 0" in lines
+
+
+# ---------------------------------------------------------------------------
 # printed rows
 # ---------------------------------------------------------------------------
 
@@ -430,6 +667,100 @@ def test_bad_capacitance_fails(monkeypatch, tmp_path, line, message):
         sweep.run_capacitance(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC, tmp_path)
 
 
+def test_unfooted_capacitance_by_hand(monkeypatch, tmp_path):
+    # B1 swings with CLK2 high, so X must have evaluated
+    monkeypatch.setattr(sweep, "run_deck", lambda text, folder: "capacitance 0 -1.8e-15 1.2e-15 1.19\n")
+    capacitance = sweep.run_capacitance(unfooted(), "B1", corner("tt"), UNFOOTED_SCHEMATIC, tmp_path)
+    assert capacitance == {"rise": pytest.approx(0.0015), "fall": pytest.approx(0.001)}
+
+
+@pytest.mark.parametrize("pin, line, message", [
+    ("B1", "capacitance 0 -1.8e-15 1.2e-15 1.07", "X rose only to 1.070 V"),
+    ("B1", "capacitance 0 -1.8e-15 1.2e-15 0.01", "X rose only to 0.010 V"),
+    ("A1", "capacitance 0 -1.8e-15 1.2e-15 0.13", "X rose to 0.130 V"),
+    ("B1", "capacitance 0 -1.8e-15 1.2e-15", "garbled line"),
+])
+def test_bad_unfooted_capacitance_fails(monkeypatch, tmp_path, pin, line, message):
+    monkeypatch.setattr(sweep, "run_deck", lambda text, folder: line + "\n")
+    with pytest.raises(SimulationError, match=message):
+        sweep.run_capacitance(unfooted(), pin, corner("tt"), UNFOOTED_SCHEMATIC, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# unfooted cell through the whole sweep, with stand-in runs
+# ---------------------------------------------------------------------------
+
+def stand_in_sweep(monkeypatch, delay_of):
+    """Runs every arc with delays from delay_of(arc, side) and records the
+    side states that reach a deck."""
+    simulated = []
+
+    def run_arc(definition, arc, side, chosen, netlist, points, folder):
+        side = dict(side)
+        simulated.append((arc, side))
+        delay = delay_of(arc, side)
+        end = 1.2 if arc.output_edge == "rise" else 0.0
+        return [{"tin": 1e-9, "tout": 1e-9 + delay, "tfirst": 1e-9 + 0.5 * delay,
+                 "tsecond": 1e-9 + 1.5 * delay, "charge": -1e-13, "vend": end} for _ in points]
+
+    def run_leakage(definition, chosen, netlist, folder):
+        return [{"levels": levels, "output": output, "power": 100.0}
+                for levels, output in deck.leakage_states(definition)]
+
+    monkeypatch.setattr(sweep, "run_arc", run_arc)
+    monkeypatch.setattr(sweep, "run_leakage", run_leakage)
+    monkeypatch.setattr(sweep, "run_capacitance", lambda *arguments: {"rise": 0.0015, "fall": 0.0012})
+    return simulated
+
+
+def chosen_sides(result):
+    return {arc["pin"]: arc["side"] for arc in result["arcs"]}
+
+
+SLOW_HOLD = {"A1": 1, "A2": 0, "CLK": 0, "CLK2": 1}
+SLOW_BOTH = {"A1": 0, "A2": 0, "CLK": 1, "CLK2": 1}
+SLOW_N1   = {"A1": 1, "A2": 0, "B1": 0, "CLK": 0}
+SLOW_LOW  = {"A1": 0, "A2": 0, "B1": 0, "CLK": 0}
+
+
+@pytest.mark.parametrize("slow_data, slow_precharge", [(SLOW_HOLD, SLOW_N1), (SLOW_BOTH, SLOW_LOW)])
+def test_unfooted_sweep_picks_the_slowest_side(monkeypatch, tmp_path, slow_data, slow_precharge):
+    def delay_of(arc, side):
+        return 3e-10 if side in (slow_data, slow_precharge) else 1e-10 + 1e-12 * len(str(side))
+
+    stand_in_sweep(monkeypatch, delay_of)
+    result = sweep.characterise(unfooted(), corner("tt"), UNFOOTED_SCHEMATIC, tmp_path / "run", workers=2)
+    sides = chosen_sides(result)
+    assert sides["B1"] == slow_data
+    assert sides["CLK2"] == slow_precharge
+
+
+def test_unfooted_result_carries_the_when(monkeypatch, tmp_path):
+    stand_in_sweep(monkeypatch, lambda arc, side: 1e-10)
+    result = sweep.characterise(unfooted(), corner("tt"), UNFOOTED_SCHEMATIC, tmp_path / "run", workers=1)
+    whens = {arc["pin"]: arc.get("when") for arc in result["arcs"]}
+    assert whens == {"CLK": "!CLK2&!(B1|A1&A2)", "CLK2": "!CLK&!(B1|A1&A2)", "A1": None, "A2": None, "B1": None}
+    assert len(result["leakage"]) == 27
+
+
+def test_unfooted_sweep_simulates_only_legal_states(monkeypatch, tmp_path):
+    simulated = stand_in_sweep(monkeypatch, lambda arc, side: 1e-10)
+    definition = unfooted()
+    sweep.characterise(definition, corner("tt"), UNFOOTED_SCHEMATIC, tmp_path / "run", workers=1)
+
+    # 21 screens and 5 full grids
+    assert len(simulated) == 26
+    for arc, side in simulated:
+        for levels in deck.stages(definition, arc, side):
+            assert definition.is_legal(levels), (arc.name, levels)
+
+
+def test_footed_result_has_no_when(monkeypatch, tmp_path):
+    stand_in_sweep(monkeypatch, lambda arc, side: 1e-10)
+    result = sweep.characterise(read_definition(DOMBUF), corner("tt"), SCHEMATIC, tmp_path / "run", workers=1)
+    assert all("when" not in arc for arc in result["arcs"])
+
+
 # ---------------------------------------------------------------------------
 # ngspice runs, with a stand-in ngspice
 # ---------------------------------------------------------------------------
@@ -533,6 +864,48 @@ def test_run_arc_on_missing_netlist_fails(ngspice, tmp_path):
     with pytest.raises(SimulationError, match="Could not find include file"):
         sweep.run_arc(definition, arc, arc.candidates[0], corner("tt"), tmp_path / "nothing.spice",
                      points, tmp_path / "run")
+
+
+@pytest.mark.parametrize("name, levels", [
+    ("CLK2_fall_X_fall", dict(A1=1, A2=0, B1=0, CLK=0)),
+    ("CLK_fall_X_fall",  dict(A1=0, A2=0, B1=0, CLK2=0)),
+])
+def test_unfooted_precharge_point_runs(ngspice, tmp_path, name, levels):
+    # X is set by the input pulse, so a falling X proves the set-up worked
+    rows = sweep.run_arc(unfooted(), unfooted_arc(name), side(**levels), corner("tt"), UNFOOTED_SCHEMATIC,
+                         [deck.Point(0.0186, 0.0234)], tmp_path / "run")
+    assert 0 < rows[0]["tout"] - rows[0]["tin"] < 1e-9
+    assert rows[0]["vend"] == pytest.approx(0.0, abs=0.06)
+
+
+def test_unfooted_data_point_runs_in_the_hold_state(ngspice, tmp_path):
+    arc = unfooted_arc("B1_rise_X_rise")
+    rows = sweep.run_arc(unfooted(), arc, side(A1=0, A2=0, CLK=0, CLK2=1), corner("tt"), UNFOOTED_SCHEMATIC,
+                         [deck.Point(0.0186, 0.0234)], tmp_path / "run")
+    assert 0 < rows[0]["tout"] - rows[0]["tin"] < 1e-9
+    assert rows[0]["vend"] == pytest.approx(1.2, abs=0.06)
+
+
+@pytest.mark.parametrize("name", ["CLK2_fall_X_fall", "B1_rise_X_rise"])
+def test_unfooted_stuck_output_fails_its_measure(ngspice, tmp_path, name):
+    arc = unfooted_arc(name)
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234)]
+    with pytest.raises(SimulationError, match=r"measure\s+tout"):
+        sweep.run_arc(unfooted(), arc, arc.candidates[0], corner("tt"), UNFOOTED_STUCK, points,
+                      tmp_path / "run")
+
+
+def test_unfooted_capacitance_of_b1_runs(ngspice, tmp_path):
+    capacitance = sweep.run_capacitance(unfooted(), "B1", corner("tt"), UNFOOTED_SCHEMATIC, tmp_path)
+
+    # dyn falls on the rise only, so the rise carries its Miller charge
+    assert 0 < capacitance["fall"] < capacitance["rise"] < 0.01
+
+
+def test_unfooted_leakage_runs(ngspice, tmp_path):
+    states = sweep.run_leakage(unfooted(), corner("tt"), UNFOOTED_SCHEMATIC, tmp_path)
+    assert len(states) == 27
+    assert all(state["power"] > 0 for state in states)
 
 
 def test_characterise_missing_netlist_fails(tmp_path):

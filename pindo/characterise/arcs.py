@@ -5,6 +5,8 @@
 import itertools
 from dataclasses import dataclass
 
+from pindo.definition import expression_text
+
 
 class ArcError(ValueError):
     pass
@@ -18,6 +20,8 @@ class Arc:
     output: str
     output_edge: str
     candidates: tuple    # side states, each a tuple of (pin, level) pairs
+    when: str = ""       # Liberty condition of the arc, empty for none
+    footed: bool = True  # an unfooted arc's side states carry the clock levels
 
     @property
     def name(self):
@@ -83,6 +87,56 @@ def footed_arcs(definition):
     return arcs
 
 
+# ---------------------------------------------------------------------------
+# unfooted cells
+# ---------------------------------------------------------------------------
+
+def unfooted_arcs(definition):
+    if definition.footed or len(definition.clocks) < 2:
+        raise ArcError(f"{definition.name}: unfooted arcs need an unfooted cell with two or more clocks")
+    function = definition.function_tree
+    inputs = definition.inputs
+    clocks = definition.clocks
+    output = definition.output
+    evaluating = definition.clock_states(False)
+
+    # precharge: each clock falls with the other clocks low and the data low
+    arcs = []
+    data_low = [levels for levels in input_vectors(inputs) if not evaluate(function, levels)]
+    if not data_low:
+        raise ArcError(f"{definition.name}: the function is never false")
+    for clock in clocks:
+        low_clocks = {other: 0 for other in clocks if other != clock}
+        before, after = {**low_clocks, clock: 1}, {**low_clocks, clock: 0}
+        if definition.precharging(before) or not definition.precharging(after):
+            raise ArcError(f"{definition.name}: {clock} falling with the other clocks low does not precharge")
+        candidates = tuple(frozen({**levels, **low_clocks}) for levels in data_low
+                           if definition.is_legal({**levels, **before}) and definition.is_legal({**levels, **after}))
+        if not candidates:
+            raise ArcError(f"{definition.name}: no legal side state for {clock} falling")
+        data_false = expression_text(("not", function), compact=True)
+        when = "&".join([*(f"!{other}" for other in low_clocks), data_false])
+        arcs.append(Arc("precharge", clock, "fall", output, "fall", candidates, when, footed=False))
+
+    # data rise: inputs that let the pin decide X, in every clock state that evaluates
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        candidates = []
+        for levels in input_vectors(others):
+            if evaluate(function, {**levels, pin: 1}) and not evaluate(function, {**levels, pin: 0}):
+                candidates += [frozen({**levels, **state}) for state in evaluating
+                               if definition.is_legal({**levels, **state, pin: 0})
+                               and definition.is_legal({**levels, **state, pin: 1})]
+        if not candidates:
+            raise ArcError(f"{definition.name}: input {pin} never decides the output")
+        arcs.append(Arc("data", pin, "rise", output, "rise", tuple(candidates), footed=False))
+    return arcs
+
+
+def cell_arcs(definition):
+    return footed_arcs(definition) if definition.footed else unfooted_arcs(definition)
+
+
 def slowest(delays):
     """Index of the largest delay; delays are floats in candidate order."""
     if not delays:
@@ -97,6 +151,9 @@ def slowest(delays):
 def arc_states(arc, side, clock):
     """Input and clock levels before and after the arc's edge."""
     side = dict(side)
+    if not arc.footed:
+        rising = int(arc.pin_edge == "rise")
+        return {**side, arc.pin: 1 - rising}, {**side, arc.pin: rising}
     if arc.kind == "evaluate":
         return {**side, clock: 0}, {**side, clock: 1}
     if arc.kind == "precharge":

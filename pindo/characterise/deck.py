@@ -2,10 +2,11 @@
 # deck.py  ngspice decks for arcs, capacitance and leakage
 # ---------------------------------------------------------------------------
 
+import itertools
 from dataclasses import dataclass
 
 from pindo import tech
-from pindo.characterise.arcs import evaluate, input_vectors
+from pindo.characterise.arcs import ArcError, evaluate, input_vectors
 from pindo.characterise.corners import MODEL_LIBRARY
 
 # ---------------------------------------------------------------------------
@@ -17,6 +18,8 @@ SETUP_AT        = 0.1e-9
 ARC_START       = 1.0e-9    # measured edge of evaluate and data arcs
 SETTLE_BASE     = 2.0e-9
 SETTLE_PER_PF   = 20e-9
+PULSE_AT        = SETUP_AT + SETUP_EDGE    # input pulse that evaluates an unfooted cell
+HOLD_GAP        = 0.1e-9    # X held high after the pulse, before the measured edge
 QUIET_WINDOW    = 0.2e-9    # settled output checked this long before the stop
 TIME_STEP       = 2e-12
 MAX_STEP        = 1e-12     # converged delays; also keeps ngspice off a breakpoint it cannot reach
@@ -51,6 +54,8 @@ def settle_time(load_pf):
 
 def arc_start(arc, point):
     # a precharge arc first lets X settle high after the set-up edge
+    if arc.kind == "precharge" and not arc.footed:
+        return PULSE_AT + SETUP_EDGE + settle_time(point.load_pf) + SETUP_EDGE + HOLD_GAP
     if arc.kind == "precharge":
         return SETUP_AT + SETUP_EDGE + settle_time(point.load_pf)
     return ARC_START
@@ -103,6 +108,8 @@ def level(bit):
 # ---------------------------------------------------------------------------
 
 def source_lines(definition, arc, side):
+    if not arc.footed:
+        return unfooted_source_lines(definition, arc, side)
     clock = definition.clocks[0]
     start = "{start}"
     setup_clock = [(0, "0"), (SETUP_AT, "0"), (SETUP_AT + SETUP_EDGE, "{vdd}")]
@@ -118,6 +125,66 @@ def source_lines(definition, arc, side):
             wave = level(side[pin])
         lines.append(f"V{pin} {pin} 0 {wave}")
     return lines
+
+
+def unfooted_source_lines(definition, arc, side):
+    """Every run starts precharged with all clocks low and raises the clocks
+    of its side state at the set-up edge. A precharge arc raises its own
+    clock there and pulses one input to evaluate, because with no foot the
+    clocks alone never bring X high."""
+    start = "{start}"
+    setup_clock = [(0, "0"), (SETUP_AT, "0"), (SETUP_AT + SETUP_EDGE, "{vdd}")]
+    rising = [(0, "0"), (start, "0"), ("{start+ramp}", "{vdd}")]
+    falling = setup_clock + [(start, "{vdd}"), ("{start+ramp}", "0")]
+    pulse = pulse_pin(definition, side) if arc.kind == "precharge" else None
+    lines = []
+    for pin in definition.inputs + definition.clocks:
+        if pin == arc.pin:
+            wave = pwl(falling if arc.pin_edge == "fall" else rising)
+        elif pin == pulse:
+            # held until X has settled, since the keeper restores dyn while X is low
+            wave = pwl([(0, "0"), (PULSE_AT, "0"), (PULSE_AT + SETUP_EDGE, "{vdd}"),
+                        (f"{{start-{number(HOLD_GAP + SETUP_EDGE)}}}", "{vdd}"),
+                        (f"{{start-{number(HOLD_GAP)}}}", "0")])
+        elif pin in definition.clocks and side[pin]:
+            wave = pwl(setup_clock)
+        else:
+            wave = level(side[pin])
+        lines.append(f"V{pin} {pin} 0 {wave}")
+    return lines
+
+
+def pulse_pin(definition, side):
+    """First input that makes the function true from a data-low side state."""
+    data = {pin: side[pin] for pin in definition.inputs}
+    for pin in definition.inputs:
+        if not data[pin] and evaluate(definition.function_tree, {**data, pin: 1}):
+            return pin
+    raise ArcError(f"{definition.name}: no input makes the function true from {data}")
+
+
+def stages(definition, arc, side):
+    """The settled input and clock levels that an arc deck passes through."""
+    side = dict(side)
+    if arc.footed:
+        clock = definition.clocks[0]
+        if arc.kind == "evaluate":
+            return [{**side, clock: 0}, {**side, clock: 1}]
+        if arc.kind == "precharge":
+            return [{**side, clock: 0}, {**side, clock: 1}, {**side, clock: 0}]
+        return [{**side, arc.pin: 0, clock: 0}, {**side, arc.pin: 0, clock: 1}, {**side, arc.pin: 1, clock: 1}]
+    clocks_low = {clock: 0 for clock in definition.clocks}
+    if arc.kind == "precharge":
+        evaluating = {**side, arc.pin: 1}
+        return [{**side, **clocks_low}, evaluating, {**evaluating, pulse_pin(definition, side): 1},
+                evaluating, {**side, arc.pin: 0}]
+    return [{**side, arc.pin: 0, **clocks_low}, {**side, arc.pin: 0}, {**side, arc.pin: 1}]
+
+
+def check_stages(definition, arc, side):
+    for levels in stages(definition, arc, side):
+        if not definition.is_legal(levels):
+            raise ArcError(f"{definition.name} {arc.name}: illegal state {levels} in the deck")
 
 
 def measure_lines(arc, vdd):
@@ -153,6 +220,7 @@ def arc_deck(definition, arc, side, corner, netlist, points):
     ramps = sweep_values(point.ramp for point in points)
     loads = sweep_values(point.load for point in points)
     stops = sweep_values(arc_stop(arc, point) for point in points)
+    check_stages(definition, arc, side)
     side_text = " ".join(f"{pin}={bit}" for pin, bit in sorted(side.items())) or "none"
     title = f"{definition.name} {arc.name} at {corner.name}, side {side_text}"
     lines = header(title, corner, netlist)
@@ -188,12 +256,35 @@ def arc_deck(definition, arc, side, corner, netlist, points):
 
 
 # ---------------------------------------------------------------------------
-# capacitance deck: every input rises and falls, output held
+# capacitance deck: every input rises and falls
 # ---------------------------------------------------------------------------
 
+def capacitance_state(definition, pin):
+    """Levels of the other pins while the pin swings, and the level of X
+    after the rise. Every other pin is low where that is legal, so that X
+    stays low. A pin that decides X alone (B1 of pindo_domao21u_1) cannot
+    rise with all clocks low without fighting the precharge PMOS. It swings
+    with the clocks of the first state that evaluates (CLK low, CLK2 high)
+    and the other inputs still low, so X evaluates on the rise and the rise
+    carries the Miller charge of dyn, as any legal swing of that pin with
+    the other inputs low does."""
+    pins = definition.inputs + definition.clocks
+    low = {other: 0 for other in pins if other != pin}
+    choices = [low] + [{**low, **{clock: bit for clock, bit in state.items() if clock != pin}}
+                       for state in definition.clock_states(False)]
+    for levels in choices:
+        swing = [{**low, pin: 0}, {**levels, pin: 0}, {**levels, pin: 1}]
+        if all(definition.is_legal(state) for state in swing):
+            high = {**levels, pin: 1}
+            output = int(not definition.precharging(high) and evaluate(definition.function_tree, high))
+            return levels, output
+    raise ArcError(f"{definition.name}: {pin} has no legal state to swing in")
+
+
 def capacitance_deck(definition, pin, corner, netlist):
-    """The pin rises then falls with every other input and clock low, so
-    that X does not switch (precharged, or evaluating a false function)."""
+    """The pin rises then falls in the state that capacitance_state picks.
+    Raised clocks rise at the set-up edge, after a precharge."""
+    levels, _ = capacitance_state(definition, pin)
     ramp = Point(tech.GRID_SLEWS_NS[0], 0.0).ramp
     rise_at = ARC_START
     fall_at = rise_at + CAP_WINDOW + ramp
@@ -202,6 +293,8 @@ def capacitance_deck(definition, pin, corner, netlist):
         if other == pin:
             wave = pwl([(0, "0"), (rise_at, "0"), (rise_at + ramp, "{vdd}"),
                         (fall_at, "{vdd}"), (fall_at + ramp, "0")])
+        elif levels[other]:
+            wave = pwl([(0, "0"), (SETUP_AT, "0"), (SETUP_AT + SETUP_EDGE, "{vdd}")])
         else:
             wave = "0"
         lines.append(f"V{other} {other} 0 {wave}")
@@ -223,16 +316,20 @@ def capacitance_deck(definition, pin, corner, netlist):
 
 
 # ---------------------------------------------------------------------------
-# leakage deck: operating point of every input vector, clock low and high
+# leakage deck: operating point of every legal state
 # ---------------------------------------------------------------------------
 
 def leakage_states(definition):
-    clock = definition.clocks[0]
+    """Every legal state of inputs and clocks, with the level of X."""
+    clocks = definition.clocks
     states = []
     for levels in input_vectors(definition.inputs):
-        for clock_level in (0, 1):
-            state = {**levels, clock: clock_level}
-            output = int(bool(clock_level) and evaluate(definition.function_tree, state))
+        for bits in itertools.product((0, 1), repeat=len(clocks)):
+            state = {**levels, **dict(zip(clocks, bits))}
+            if not definition.is_legal(state):
+                continue
+            evaluating = not definition.precharging(state)
+            output = int(evaluating and evaluate(definition.function_tree, state))
             states.append((state, output))
     return states
 
@@ -240,7 +337,7 @@ def leakage_states(definition):
 def leakage_deck(definition, corner, netlist):
     """Power is drawn from every source, inputs included. A nodeset on X
     picks the held state where the half keeper leaves two operating points
-    (clock high, function false)."""
+    (evaluating a false function)."""
     states = leakage_states(definition)
     pins = definition.inputs + definition.clocks
     lines = header(f"{definition.name} leakage at {corner.name}", corner, netlist)

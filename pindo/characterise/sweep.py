@@ -10,7 +10,7 @@ from pathlib import Path
 
 from pindo import tech
 from pindo.characterise import deck
-from pindo.characterise.arcs import arc_states, footed_arcs, slowest
+from pindo.characterise.arcs import arc_states, cell_arcs, slowest
 from pindo.characterise.ngspice import SimulationError, printed_rows, run_deck
 
 SCREEN_POINT  = (3, 3)    # grid indices of the point that picks the slowest side state
@@ -69,11 +69,14 @@ def leakage_of(leakage, levels):
 
 def run_capacitance(definition, pin, corner, netlist, folder):
     text = deck.capacitance_deck(definition, pin, corner, netlist)
+    _, evaluates = deck.capacitance_state(definition, pin)
     output = run_deck(text, folder)
     where = f"{definition.name} capacitance of {pin}"
     row = printed_rows(output, "capacitance", ("qrise", "qfall", "xhigh"), 1, where)[0]
-    if row["xhigh"] > HELD_SHARE * corner.vdd:
+    if not evaluates and row["xhigh"] > HELD_SHARE * corner.vdd:
         raise SimulationError(f"{where}: {definition.output} rose to {row['xhigh']:.3f} V")
+    if evaluates and row["xhigh"] < (1 - HELD_SHARE) * corner.vdd:
+        raise SimulationError(f"{where}: {definition.output} rose only to {row['xhigh']:.3f} V")
     if row["qrise"] >= 0 or row["qfall"] <= 0:
         raise SimulationError(f"{where}: input charge has the wrong sign")
     return {"rise": -row["qrise"] / corner.vdd * 1e12, "fall": row["qfall"] / corner.vdd * 1e12}
@@ -107,7 +110,7 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
     workers = worker_count() if workers is None else workers
     if workers < 1:
         raise ValueError(f"{workers} workers; at least one is needed")
-    arcs = footed_arcs(definition)
+    arcs = cell_arcs(definition)
     points = grid_points()
     screen = [deck.Point(tech.GRID_SLEWS_NS[SCREEN_POINT[0]], tech.GRID_LOADS_PF[SCREEN_POINT[1]])]
     started = time.monotonic()
@@ -152,7 +155,7 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
             figures = [arc_figures(arc, point, row, corner.vdd, powers,
                                    f"{definition.name} {arc.name} point {index}")
                        for index, (point, row) in enumerate(zip(points, rows))]
-            arc_tables.append({
+            entry = {
                 "kind": arc.kind,
                 "pin": arc.pin,
                 "pin_edge": arc.pin_edge,
@@ -161,7 +164,10 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
                 "side": dict(sides[arc.name]),
                 "seconds": round(seconds, 2),
                 **{name: table(figures, name) for name in ("delay", "transition", "energy")},
-            })
+            }
+            if arc.when:
+                entry["when"] = arc.when
+            arc_tables.append(entry)
         result = {
             "cell": definition.name,
             "corner": corner.name,

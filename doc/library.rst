@@ -595,10 +595,11 @@ the build. The other figures are defined as follows.
   C·VDD² of the load where X rises.
 * Input capacitance is the charge over swing of an 18.6 ps edge, rising and
   falling, with every other input and clock low, so that X holds low.
-* Leakage is the operating point of every input vector with CLK low and
-  high, with the power of every source (inputs too). A nodeset on X selects
-  the held state where the half keeper gives two operating points (CLK high,
-  function false).
+  B1 of pindo_domao21u_1 is the exception, described below.
+* Leakage is the operating point of every legal state of the inputs and
+  clocks, with the power of every source (inputs too). A nodeset on X
+  selects the held state where the half keeper gives two operating points
+  (evaluating, function false).
 
 The output function is the domino abstraction, for example ``CLK & A``, and
 CLK carries ``clock : true``. Every cell carries ``dont_use : true``, because
@@ -609,6 +610,52 @@ extracted pindo_dombuf_1 at tt (not part of CI) the rising edge of CLK
 returned 1.1 fC to VDD and the falling edge drew 1.1 fC, so the power of the
 clock net is that of the CLK pin capacitance.
 
+pindo_domao21u_1 evaluates whenever CLK or CLK2 is high and precharges only
+while both are low. Its arcs are listed in the table below. It has no clock
+rise arc, because a rising clock never switches X in a legal state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Edges
+     - State of the other pins
+     - Liberty
+   * - precharge
+     - CLK2 fall to X fall
+     - CLK low, data inputs at the slowest vector with the function false
+     - ``cell_fall`` and ``fall_transition`` of the CLK2 arc
+       (``combinational_fall``), ``when : "!CLK&!(B1|A1&A2)"``
+   * - precharge
+     - CLK fall to X fall
+     - CLK2 low, data inputs as above
+     - the CLK arc, likewise, ``when : "!CLK2&!(B1|A1&A2)"``
+   * - data
+     - input rise to X rise
+     - other inputs at a vector in which this input decides X, with CLK and
+       CLK2 in any of the three states that evaluate, the slowest of all
+     - the input's ``combinational_rise`` arc
+
+A precharge deck starts with both clocks low, raises the measured clock and
+holds high the first input that makes the function true until X has
+settled, because with no foot the clocks alone never raise X. That input
+falls 0.1 ns before the measured edge, so X is held by the floating ``dyn``
+as it is in the block. The ``when`` of each precharge arc keeps signoff's
+arcs check to legal side states (design review, R7), and internal power
+carries the same ``when``. In a data arc the hold state (CLK low, CLK2 high)
+can be the slowest, because ``dyn`` then also discharges the node between
+the two series precharge PMOS.
+
+Every deck and leakage state of the cell is legal by its ``legal``
+expression, which the characteriser checks before it writes a deck. B1
+cannot rise with both clocks low, because its device would fight the
+precharge PMOS, so its capacitance is taken with CLK2 high and every other
+pin low. X evaluates on the rising edge, and the rising figure carries the
+Miller charge of ``dyn`` falling, as it does in any legal swing of B1 with
+A1 and A2 low. The Liberty function is ``(CLK | CLK2) & (B1 | A1 & A2)``,
+the evaluate condition (the precharge expression negated) and the logic
+function, and both clock pins carry ``clock : true``.
+
 All decks use Gear integration with a 1 ps maximum step, and signoff's
 ``[spice]`` options give it the same method. Trapezoidal integration stopped
 with "timestep too small" at the end of a 4.18 ns falling clock ramp of the
@@ -617,8 +664,8 @@ precharge arc. A 10 ps maximum step moved the fastest evaluate delay from
 
 The Verilog ``specify`` delays are read from the tt Liberty at the first slew
 index (18.6 ps) and at the load index nearest 10 fF, which is 1 fF in this
-grid. An arc with both edges gives ``(rise, fall)`` and a rise-only data arc
-gives one number.
+grid. An arc with both edges gives ``(rise, fall)``, and an arc with one edge
+(a data arc, or a precharge arc of pindo_domao21u_1) gives one number.
 
 The figures of the three cells at an input slew of 18.6 ps are given in the
 table below, from the Liberty of run CI-10 (section 7). Capacitances and

@@ -12,13 +12,16 @@ import pytest
 
 from pindo import tech
 from pindo.definition import read_definition
+from pindo.characterise import deck
 from pindo.characterise.corners import CornerError, corner
 from pindo.views import liberty, verilog
 from pindo.views.liberty import LibertyError, lef_area, library_text, read_library, read_result, table_values
 from pindo.views.verilog import liberty_delays, nearest_index
 
 REPOSITORY = Path(__file__).resolve().parents[1]
+CELLS      = REPOSITORY / "cells"
 DOMBUF     = REPOSITORY / "cells" / "pindo_dombuf_1" / "definition.toml"
+DOMAO21U   = REPOSITORY / "cells" / "pindo_domao21u_1" / "definition.toml"
 DOMBUF_LEF = REPOSITORY / "cells" / "pindo_dombuf_1" / "pindo_dombuf_1.lef"
 DOMBUF_V   = REPOSITORY / "cells" / "pindo_dombuf_1" / "pindo_dombuf_1.v"
 TYPICAL    = REPOSITORY / "lib" / "pindo_tt_1p20V_25C.lib"
@@ -226,6 +229,177 @@ def test_or_function_is_bracketed(tmp_path):
     output = library.one("cell", "pindo_domor2_1").one("pin", "X")
     assert output.attributes["function"] == "CLK & (A | B)"
     assert [group.attributes["related_pin"] for group in output.find("timing")] == ["A", "B", "CLK"]
+
+
+# ---------------------------------------------------------------------------
+# unfooted cell
+# ---------------------------------------------------------------------------
+
+PRECHARGE_WHEN = {"CLK": "!CLK2&!(B1|A1&A2)", "CLK2": "!CLK&!(B1|A1&A2)"}
+
+
+def hand_unfooted_result(definition, corner_name="tt"):
+    result = hand_result(definition, corner_name)
+    arcs = []
+    for number, clock in enumerate(definition.clocks):
+        arc = hand_arc("precharge", clock, "fall", "fall", {"A1": 1, "A2": 0, "B1": 0}, 0.20 + 0.05 * number)
+        arcs.append({**arc, "when": PRECHARGE_WHEN[clock]})
+    for number, pin in enumerate(definition.inputs):
+        arcs.append(hand_arc("data", pin, "rise", "rise", {"CLK": 0, "CLK2": 1}, 0.30 + 0.1 * number))
+    result["arcs"] = arcs
+    result["capacitance"] = {**result["capacitance"], "CLK2": {"rise": 0.0024, "fall": 0.0022}}
+    result["leakage"] = [{"levels": levels, "output": output, "power": 50.0 + index}
+                         for index, (levels, output) in enumerate(deck.leakage_states(definition))]
+    return result
+
+
+@pytest.fixture
+def domao21u():
+    return read_definition(DOMAO21U)
+
+
+@pytest.fixture
+def unfooted_library(domao21u):
+    return read_library(library_text("tt", [(domao21u, hand_unfooted_result(domao21u), SMALL_AREA)]))
+
+
+def unfooted_output(library):
+    return library.one("cell", "pindo_domao21u_1").one("pin", "X")
+
+
+def test_unfooted_function(unfooted_library):
+    assert unfooted_output(unfooted_library).attributes["function"] == "(CLK | CLK2) & (B1 | A1 & A2)"
+
+
+@pytest.mark.parametrize("name, function", [
+    ("pindo_dombuf_1",  "CLK & A"),
+    ("pindo_domor2_1",  "CLK & (A | B)"),
+    ("pindo_domand2_1", "CLK & A & B"),
+    ("pindo_domao21_1", "CLK & (B1 | A1 & A2)"),
+])
+def test_footed_functions(name, function):
+    assert liberty.cell_function(read_definition(CELLS / name / "definition.toml")) == function
+
+
+def test_committed_functions_are_unchanged():
+    library = read_library(TYPICAL.read_text())
+    for name in ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1"):
+        written = library.one("cell", name).one("pin", "X").attributes["function"]
+        assert written == liberty.cell_function(read_definition(CELLS / name / "definition.toml"))
+
+
+@pytest.mark.parametrize("clock", ["CLK", "CLK2"])
+def test_unfooted_precharge_timing(unfooted_library, clock):
+    timing = timing_of(unfooted_output(unfooted_library), clock)
+    assert timing.attributes["timing_type"] == "combinational_fall"
+    assert timing.attributes["timing_sense"] == "positive_unate"
+    assert timing.attributes["when"] == PRECHARGE_WHEN[clock]
+    assert [group.kind for group in timing.groups] == ["cell_fall", "fall_transition"]
+
+
+@pytest.mark.parametrize("clock", ["CLK", "CLK2"])
+def test_unfooted_precharge_power_carries_the_when(unfooted_library, clock):
+    power = power_of(unfooted_output(unfooted_library), clock)
+    assert power.attributes["when"] == PRECHARGE_WHEN[clock]
+    assert [group.kind for group in power.groups] == ["fall_power"]
+
+
+@pytest.mark.parametrize("pin", ["A1", "A2", "B1"])
+def test_unfooted_data_timing(unfooted_library, pin):
+    output = unfooted_output(unfooted_library)
+    timing = timing_of(output, pin)
+    assert timing.attributes["timing_type"] == "combinational_rise"
+    assert "when" not in timing.attributes
+    assert "when" not in power_of(output, pin).attributes
+
+
+def test_unfooted_timing_order(unfooted_library):
+    related = [group.attributes["related_pin"] for group in unfooted_output(unfooted_library).find("timing")]
+    assert related == ["A1", "A2", "B1", "CLK", "CLK2"]
+
+
+def test_unfooted_clock_pins(unfooted_library):
+    cell = unfooted_library.one("cell", "pindo_domao21u_1")
+    assert cell.one("pin", "CLK").attributes["clock"] == "true"
+    assert cell.one("pin", "CLK2").attributes["clock"] == "true"
+    assert "clock" not in cell.one("pin", "B1").attributes
+    assert float(cell.one("pin", "CLK2").attributes["capacitance"]) == pytest.approx(0.0023)
+
+
+def test_unfooted_leakage_states_are_the_legal_ones(unfooted_library):
+    cell = unfooted_library.one("cell", "pindo_domao21u_1")
+    whens = [group.attributes["when"] for group in cell.find("leakage_power")]
+    assert len(whens) == 27
+    assert "!A1&!A2&!B1&!CLK&!CLK2" in whens
+    assert "A1&!A2&!B1&!CLK&!CLK2" in whens
+    assert "!A1&!A2&B1&!CLK&CLK2" in whens
+    assert "!A1&!A2&B1&!CLK&!CLK2" not in whens
+    assert "A1&A2&!B1&!CLK&!CLK2" not in whens
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(50.0 + 13.0)
+
+
+def test_footed_cell_text_beside_the_unfooted_one(dombuf, domao21u):
+    alone = library_text("tt", [(dombuf, hand_result(dombuf), SMALL_AREA)])
+    both = library_text("tt", [(dombuf, hand_result(dombuf), SMALL_AREA),
+                               (domao21u, hand_unfooted_result(domao21u), SMALL_AREA)])
+    cell = alone[alone.index("  cell (pindo_dombuf_1)"):alone.rindex("}")]
+    assert cell in both
+    assert "when : \"!CLK" not in cell
+
+
+def test_illegal_leakage_state_fails(domao21u):
+    result = hand_unfooted_result(domao21u)
+    result["leakage"].append({"levels": {"A1": 0, "A2": 0, "B1": 1, "CLK": 0, "CLK2": 0},
+                              "output": 0, "power": 90.0})
+    with pytest.raises(LibertyError, match="is not legal"):
+        library_text("tt", [(domao21u, result, SMALL_AREA)])
+
+
+def test_leakage_state_without_a_clock_fails(domao21u):
+    result = hand_unfooted_result(domao21u)
+    del result["leakage"][0]["levels"]["CLK2"]
+    with pytest.raises(LibertyError, match="no level for pin CLK2"):
+        library_text("tt", [(domao21u, result, SMALL_AREA)])
+
+
+def test_arcs_of_one_pin_with_different_whens_fail(domao21u):
+    result = hand_unfooted_result(domao21u)
+    result["arcs"].append({**hand_arc("evaluate", "CLK", "rise", "rise", {}, 0.1), "when": "CLK2"})
+    with pytest.raises(LibertyError, match="arcs from CLK differ in their when"):
+        library_text("tt", [(domao21u, result, SMALL_AREA)])
+
+
+def test_when_naming_another_pin_fails(domao21u):
+    result = hand_unfooted_result(domao21u)
+    arc_for(result, "CLK2", "fall")["when"] = "!CLK&!Q"
+    with pytest.raises(LibertyError, match="when of CLK2 names Q"):
+        library_text("tt", [(domao21u, result, SMALL_AREA)])
+
+
+def test_garbled_when_in_a_written_result_fails(domao21u):
+    result = hand_unfooted_result(domao21u)
+    arc_for(result, "CLK", "fall")["when"] = "!CLK2&(B1"
+    with pytest.raises(LibertyError, match="when of CLK: .*ends early"):
+        library_text("tt", [(domao21u, result, SMALL_AREA)])
+
+
+@pytest.mark.parametrize("when, message", [
+    ("!CLK&", "when: .*ends early"),
+    ("!CLK+B1", r"when: unexpected '\+'"),
+    ("", "has when ''"),
+    (3, "has when 3"),
+    (None, "has when None"),
+])
+def test_result_with_garbled_when_fails(tmp_path, domao21u, when, message):
+    result = hand_unfooted_result(domao21u)
+    arc_for(result, "CLK2", "fall")["when"] = when
+    with pytest.raises(LibertyError, match=message):
+        read_result(result_file(tmp_path, result))
+
+
+def test_unfooted_result_file_reads_back(tmp_path, domao21u):
+    result = hand_unfooted_result(domao21u)
+    assert read_result(result_file(tmp_path, result)) == result
 
 
 # ---------------------------------------------------------------------------
@@ -504,6 +678,22 @@ def test_delays_from_hand_library(dombuf, typical_library):
         ("CLK", None, "X"): (arc_for(result, "CLK", "rise")["delay"][0][0],
                              arc_for(result, "CLK", "fall")["delay"][0][0]),
     }
+
+
+def test_fall_only_arcs_give_one_number(domao21u, unfooted_library):
+    result = hand_unfooted_result(domao21u)
+    delays = liberty_delays(domao21u, unfooted_library)
+    assert delays[("CLK", None, "X")] == arc_for(result, "CLK", "fall")["delay"][0][0]
+    assert delays[("CLK2", None, "X")] == arc_for(result, "CLK2", "fall")["delay"][0][0]
+    assert delays[("B1", None, "X")] == arc_for(result, "B1", "rise")["delay"][0][0]
+    assert delays[("CLK2", None, "X")] != delays[("CLK", None, "X")]
+
+
+def test_timing_without_delay_tables_fails(domao21u):
+    library = read_library('library (x) { cell (pindo_domao21u_1) { pin (X) { timing () {'
+                           ' related_pin : "CLK2"; timing_type : combinational_fall; } } } }')
+    with pytest.raises(LibertyError, match="no cell_rise or cell_fall table"):
+        liberty_delays(domao21u, library)
 
 
 SPECIFY_LINE = re.compile(r"^\s*\((\w+) => (\w+)\) = (?:\(([0-9.]+), ([0-9.]+)\)|([0-9.]+));\s*$")

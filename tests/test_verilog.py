@@ -220,6 +220,19 @@ def test_two_clock_clears_only_with_both_low(tmp_path, icarus):
     assert simulate(tmp_path, model, definition, steps) == []
 
 
+def test_two_clock_evaluates_in_the_hold_state(tmp_path, icarus):
+    # no foot, so a rising input discharges dyn whichever clock is high
+    definition, model = model_for(tmp_path, UNFOOTED)
+    steps = [
+        BOTH_LOW,
+        ("CLK2 alone rises", {"CLK2": 1}, 0),
+        ("B1 rises with CLK low", {"B1": 1}, 1),
+        ("B1 falls", {"B1": 0}, 1),
+        ("cleared with both low", {"CLK2": 0}, 0),
+    ]
+    assert simulate(tmp_path, model, definition, steps) == []
+
+
 def test_two_clock_model_text(tmp_path):
     definition = read_definition(write_definition(tmp_path, UNFOOTED))
     text = render_verilog(definition)
@@ -352,6 +365,55 @@ def test_specify_delays_apply(tmp_path, icarus):
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
     assert run.stdout.splitlines()[:4] == ["rise early 0", "rise late 1", "fall early 1", "fall late 0"]
+
+
+def test_fall_only_delays_are_single_numbers(tmp_path):
+    definition = read_definition(write_definition(tmp_path, UNFOOTED))
+    text = render_verilog(definition, delays={
+        ("CLK2", None, "X"): 0.3,
+        ("B1", None, "X"):   0.1,
+        ("CLK", None, "X"):  0.25,
+    })
+    block = text[text.index("  specify"):text.index("  endspecify")].splitlines()
+    assert block == [
+        "  specify",
+        "    (B1 => X) = 0.100;",
+        "    (CLK => X) = 0.250;",
+        "    (CLK2 => X) = 0.300;",
+    ]
+
+
+def test_fall_only_delay_applies(tmp_path, icarus):
+    definition = read_definition(write_definition(tmp_path, UNFOOTED))
+    model = write_verilog(definition, tmp_path / "pindo_domao21u_1.v", delays={
+        ("B1", None, "X"):   0.2,
+        ("CLK", None, "X"):  0.5,
+        ("CLK2", None, "X"): 0.7,
+    })
+    # sampled 0.1 ns either side of the CLK2 path delay
+    testbench = tmp_path / "testbench.v"
+    testbench.write_text(
+        "`timescale 1ns/10ps\n"
+        "module testbench;\n"
+        "  reg A1, A2, B1, CLK, CLK2;\n  wire X;\n"
+        "  pindo_domao21u_1 dut (.X(X), .A1(A1), .A2(A2), .B1(B1), .CLK(CLK), .CLK2(CLK2));\n"
+        "  initial begin\n"
+        "    A1 = 1'b0; A2 = 1'b0; B1 = 1'b0; CLK = 1'b0; CLK2 = 1'b0; #2;\n"
+        "    CLK = 1'b1; #1 B1 = 1'b1; #1 B1 = 1'b0; #1 CLK2 = 1'b1; #1 CLK = 1'b0; #2;\n"
+        "    $display(\"held %b\", X);\n"
+        "    CLK2 = 1'b0; #0.6 $display(\"fall early %b\", X); #0.2 $display(\"fall late %b\", X);\n"
+        "    $finish;\n"
+        "  end\n"
+        "endmodule\n"
+    )
+    binary = tmp_path / "testbench.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-gspecify", "-o", str(binary), str(model), str(testbench)],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    assert run.stdout.splitlines()[:3] == ["held 1", "fall early 1", "fall late 0"]
 
 
 @pytest.mark.parametrize("delays, message", [

@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 from pindo import tech
-from pindo.definition import DefinitionError, read_definition
+from pindo.definition import (DefinitionError, expression_pins, expression_text, negation,
+                              parse_expression, read_definition)
 from pindo.characterise.corners import CornerError, corner
 
 COMMAND       = "python3 -m pindo.views.liberty"
@@ -67,6 +68,13 @@ def read_result(path):
         for key in ("pin_edge", "output_edge"):
             if arc.get(key) not in ("rise", "fall"):
                 raise LibertyError(f"{path}: arc from {arc['pin']} has {key} {arc.get(key)!r}")
+        if "when" in arc:
+            if not isinstance(arc["when"], str) or not arc["when"].strip():
+                raise LibertyError(f"{path}: arc from {arc['pin']} has when {arc['when']!r}")
+            try:
+                parse_expression(arc["when"])
+            except ValueError as error:
+                raise LibertyError(f"{path}: arc from {arc['pin']}, when: {error}") from None
         for name in ("delay", "transition", "energy"):
             table = arc.get(name)
             if (not isinstance(table, list) or len(table) != rows
@@ -130,12 +138,33 @@ def when_text(levels):
 
 
 def cell_function(definition):
-    """The domino abstraction: X follows the function while evaluating."""
-    clock = " & ".join(definition.clocks)
+    """The domino abstraction: X follows the function while evaluating,
+    that is while the precharge expression is false."""
+    evaluating = negation(definition.precharge_tree)
+    condition = expression_text(evaluating)
+    if evaluating[0] == "or":
+        condition = f"({condition})"
     function = definition.function.strip()
     if definition.function_tree[0] == "or":
         function = f"({function})"
-    return f"{clock} & {function}"
+    return f"{condition} & {function}"
+
+
+def pin_condition(definition, pin, edges):
+    """The when of a pin's timing and power groups, shared by its arcs."""
+    conditions = {arc.get("when", "") for arc in edges.values()}
+    if len(conditions) > 1:
+        raise LibertyError(f"{definition.name}: arcs from {pin} differ in their when")
+    condition = conditions.pop()
+    if condition:
+        try:
+            named = expression_pins(parse_expression(condition))
+        except ValueError as error:
+            raise LibertyError(f"{definition.name}: when of {pin}: {error}") from None
+        unknown = sorted(named - set(definition.inputs) - set(definition.clocks))
+        if unknown:
+            raise LibertyError(f"{definition.name}: when of {pin} names {', '.join(unknown)}")
+    return condition
 
 
 def header_lines(library, chosen):
@@ -226,6 +255,13 @@ def cell_lines(definition, result, area):
     states = result["leakage"]
     if not states:
         raise LibertyError(f"{name}: no leakage states")
+    for state in states:
+        try:
+            legal = definition.is_legal(state["levels"])
+        except ValueError as error:
+            raise LibertyError(f"{name}: leakage state {state['levels']}: {error}") from None
+        if not legal:
+            raise LibertyError(f"{name}: leakage state {state['levels']} is not legal")
     mean_leakage = sum(state["power"] for state in states) / len(states)
 
     # Clocked cells that a synthesis tool must never pick for static logic
@@ -246,6 +282,7 @@ def cell_lines(definition, result, area):
               f'      function : "{cell_function(definition)}";',
               f"      max_capacitance : {figure(MAX_LOAD_PF)};"]
     order = [pin for pin in definition.ports if pin in pins]
+    conditions = {pin: pin_condition(definition, pin, pins[pin]) for pin in order}
     for pin in order:
         edges = pins[pin]
         if set(edges) == {"rise", "fall"}:
@@ -258,6 +295,8 @@ def cell_lines(definition, result, area):
                   f'        related_pin : "{pin}";',
                   "        timing_sense : positive_unate;",
                   f"        timing_type : {timing_type};"]
+        if conditions[pin]:
+            lines.append(f'        when : "{conditions[pin]}";')
         for edge in ("rise", "fall"):
             if edge in edges:
                 lines += table_lines(f"cell_{edge}", tech.GRID_TEMPLATE, edges[edge]["delay"], 8)
@@ -266,6 +305,8 @@ def cell_lines(definition, result, area):
     for pin in order:
         edges = pins[pin]
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        if conditions[pin]:
+            lines.append(f'        when : "{conditions[pin]}";')
         for edge in ("rise", "fall"):
             if edge in edges:
                 lines += table_lines(f"{edge}_power", POWER_TEMPLATE, edges[edge]["energy"], 8)

@@ -118,7 +118,7 @@ def table_entry(group, where):
 
 def liberty_delays(definition, library):
     """Path delays of one cell from a library read by pindo.views.liberty:
-    (rise, fall) where both tables exist, one number for a rise-only arc."""
+    (rise, fall) where both tables exist, else the one table's number."""
     cell = library.one("cell", definition.name)
     output = cell.one("pin", definition.output)
     delays = {}
@@ -133,10 +133,10 @@ def liberty_delays(definition, library):
             raise LibertyError(f"{where}: more than one delay table per edge")
         if rise and fall:
             delays[(pin, None, definition.output)] = (rise[0], fall[0])
-        elif rise:
-            delays[(pin, None, definition.output)] = rise[0]
+        elif rise or fall:
+            delays[(pin, None, definition.output)] = (rise or fall)[0]
         else:
-            raise LibertyError(f"{where}: no cell_rise table")
+            raise LibertyError(f"{where}: no cell_rise or cell_fall table")
     if not delays:
         raise LibertyError(f"{definition.name}: no timing arcs in Liberty")
     return delays

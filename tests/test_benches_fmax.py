@@ -537,10 +537,17 @@ def test_rate_past_the_clock_edge_fails_without_a_run(tmp_path, case):
     assert not setting.folder.exists()
 
 
-def test_unfooted_cell_has_no_fmax_bench(tmp_path):
-    definition = read_definition(write_definition(tmp_path, UNFOOTED))
-    with pytest.raises(BenchError, match="defined for footed cells with one clock"):
+@pytest.mark.parametrize("fields, changes", [
+    (UNFOOTED, {"clocks": ["CLK"], "precharge": "!CLK", "ports": ["X", "A1", "A2", "B1", "CLK", "VDD", "VSS"]}),
+    (UNFOOTED, {"precharge": "!CLK | !CLK2"}),
+    (FOOTED, {"clocks": ["CLK", "CLK2"], "precharge": "!CLK & !CLK2", "ports": ["X", "A", "CLK", "CLK2", "VDD", "VSS"]}),
+    (FOOTED, {"precharge": "CLK"}),
+])
+def test_cell_of_another_clocking_has_no_fmax_bench(tmp_path, fields, changes):
+    definition = read_definition(write_definition(tmp_path, fields, **changes))
+    with pytest.raises(BenchError, match="defined for footed cells with one clock and unfooted cells with two"):
         fmax.run(definition, setting_in(tmp_path))
+    assert not setting_in(tmp_path).folder.exists()
 
 
 def test_run_searches_every_vector_in_both_cases(tmp_path, monkeypatch):

@@ -197,10 +197,11 @@ def test_unknown_part_fails(tmp_path):
         hold.hold_deck(definition, setting_in(tmp_path), "middle")
 
 
-def test_unfooted_cell_has_no_hold_bench(tmp_path):
-    definition = read_definition(write_definition(tmp_path, UNFOOTED))
-    with pytest.raises(BenchError, match="defined for footed cells with one clock"):
+def test_cell_of_another_clocking_has_no_hold_bench(tmp_path):
+    definition = read_definition(write_definition(tmp_path, UNFOOTED, precharge="!CLK | !CLK2"))
+    with pytest.raises(BenchError, match="defined for footed cells with one clock and unfooted cells with two"):
         hold.run(definition, setting_in(tmp_path))
+    assert not setting_in(tmp_path).folder.exists()
 
 
 # ---------------------------------------------------------------------------

@@ -34,6 +34,70 @@ def ramp_s():
 
 
 # ---------------------------------------------------------------------------
+# kinds of cell and their legal states
+# ---------------------------------------------------------------------------
+
+def clocking(definition):
+    """'footed' for a footed cell that precharges while its one clock is
+    low, 'unfooted' for an unfooted cell that precharges only while its own
+    clock and the next phase are both low."""
+    clocks = definition.clocks
+    if definition.footed and len(clocks) == 1:
+        if definition.clock_states(True) == [{clocks[0]: 0}]:
+            return "footed"
+    elif not definition.footed and len(clocks) == 2:
+        if definition.clock_states(True) == [{clocks[0]: 0, clocks[1]: 0}]:
+            return "unfooted"
+    raise BenchError(f"{definition.name}: the benches are defined for footed cells with one clock and "
+                     f"unfooted cells with two, each precharging only while every clock is low")
+
+
+def next_clock(definition):
+    """The next phase of an unfooted cell, whose fall opens its precharge;
+    None for a footed cell."""
+    return definition.clocks[1] if clocking(definition) == "unfooted" else None
+
+
+def cases(definition):
+    """Held data would stay high while both clocks of an unfooted cell are
+    low, which its pipeline never does, so such a cell runs the falling
+    case alone."""
+    return CASES if clocking(definition) == "footed" else ("falling",)
+
+
+def check_case(definition, case):
+    known_case(case)
+    if case not in cases(definition):
+        raise BenchError(f"{definition.name}: the {case} case is defined for footed cells only")
+
+
+def state_text(levels):
+    return " ".join(f"{pin}={bit}" for pin, bit in levels.items())
+
+
+def check_legal(definition, states, what):
+    """Every logic state that a stimulus passes through must be legal for
+    the cell."""
+    for levels in states:
+        if not definition.is_legal(levels):
+            raise BenchError(f"{definition.name}: {what} passes through the illegal state {state_text(levels)}")
+
+
+def visited_states(definition, vector, case):
+    low = {pin: 0 for pin in definition.inputs}
+    clocks = definition.clocks
+    if clocking(definition) == "footed":
+        states = [({clocks[0]: 0}, low), ({clocks[0]: 1}, vector)]
+        if case == "held":
+            states.append(({clocks[0]: 0}, vector))
+    else:
+        own, later = clocks
+        states = [({own: 0, later: 0}, low), ({own: 1, later: 0}, vector),
+                  ({own: 1, later: 1}, vector), ({own: 0, later: 1}, low)]
+    return [{**clock_levels, **data} for clock_levels, data in states]
+
+
+# ---------------------------------------------------------------------------
 # input vectors: each least set of high inputs that makes the function true
 # ---------------------------------------------------------------------------
 
@@ -62,14 +126,16 @@ def high_pins(definition, vector):
 # deck at one rate
 # ---------------------------------------------------------------------------
 
-def clock_wave(period):
+def clock_wave(period, lag=0.0):
     """A 50% clock that starts low for half a period, so that the first
-    window after the operating point is an evaluate window."""
+    window after the operating point is an evaluate window. The next phase
+    of an unfooted cell is the same wave, lag seconds later."""
     ramp = ramp_s()
     width = period / 2 - ramp
     if width <= 0:
         return None
-    return f"PULSE(0 {{vdd}} {number(period / 2)} {number(ramp)} {number(ramp)} {number(width)} {number(period)})"
+    delay = period / 2 + lag
+    return f"PULSE(0 {{vdd}} {number(delay)} {number(ramp)} {number(ramp)} {number(width)} {number(period)})"
 
 
 def stop_time(period):
@@ -95,25 +161,44 @@ def data_wave(case, period):
     return pwl([(0, "0"), (rise, "0"), (rise + ramp_s(), "{vdd}")])
 
 
-def fmax_deck(definition, setting, ghz, vector, case):
+def wave_vectors(definition):
+    return [*definition.clocks, definition.output, "xdut.dyn"]
+
+
+def clock_waves(definition, ghz):
+    """Each clock's source. The next phase of an unfooted cell lags by a
+    quarter period, which also leaves a quarter period for its precharge,
+    so a rate at which that quarter is shorter than an edge is not run."""
     period = 1e-9 / ghz
     wave = clock_wave(period)
     if wave is None:
         raise BenchError(f"{ghz:.4g} GHz: a half period is shorter than the clock's edge")
+    waves = {definition.clocks[0]: wave}
+    later = next_clock(definition)
+    if later is not None:
+        if period / 4 <= ramp_s():
+            raise BenchError(f"{ghz:.4g} GHz: a quarter period is shorter than the clock's edge")
+        waves[later] = clock_wave(period, lag=period / 4)
+    return waves
+
+
+def fmax_deck(definition, setting, ghz, vector, case):
+    check_case(definition, case)
+    period = 1e-9 / ghz
+    waves = clock_waves(definition, ghz)
     data = data_wave(case, period)
-    clock = definition.clocks[0]
     lines = setting.deck_head(f"{definition.name} fmax at {setting.corner}, {ghz:.6g} GHz, "
                               f"{case} case, high {high_pins(definition, vector)}")
     lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     for pin in definition.clocks:
-        lines.append(f"V{pin} {pin} 0 {wave}")
+        lines.append(f"V{pin} {pin} 0 {waves[pin]}")
     for pin in definition.inputs:
         lines.append(f"V{pin} {pin} 0 {data if vector[pin] else '0'}")
     lines += [f"CLOAD {definition.output} 0 {number(LOAD_F)}"]
     lines += [f"XDUT {' '.join(definition.ports)} {definition.name}"]
     lines += [".control", "set num_threads=1", *WRDATA_SETUP,
               f"tran {number(TIME_STEP)} {number(stop_time(period))} 0 {number(MAX_STEP)}",
-              wrdata_command(WAVE_FILE, [clock, definition.output, "xdut.dyn"]),
+              wrdata_command(WAVE_FILE, wave_vectors(definition)),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -156,25 +241,39 @@ def reached(times, values, level, sense, start, stop):
     return inside[-1] - start if held else None
 
 
-def clock_windows(waves, clock, vdd):
+def clock_edges(waves, clock, vdd, rise_count, fall_count):
     times, wave = waves.times, waves[clock]
     rises = crossings(times, wave, vdd / 2, "rise")
     falls = crossings(times, wave, vdd / 2, "fall")
-    if len(rises) != CYCLES + 1 or len(falls) != CYCLES:
+    if len(rises) != rise_count or len(falls) != fall_count:
         raise BenchError(f"{clock} crosses VDD/2 {len(rises)} times rising and {len(falls)} times "
-                         f"falling, {CYCLES + 1} and {CYCLES} expected")
+                         f"falling, {rise_count} and {fall_count} expected")
+    return rises, falls
+
+
+def clock_windows(waves, clock, vdd, later=None):
+    """Evaluate windows from clock rising to clock falling. A footed cell
+    precharges from clock falling to its next rise, an unfooted one from
+    the fall of the next phase (later) to that rise."""
+    rises, falls = clock_edges(waves, clock, vdd, CYCLES + 1, CYCLES)
     for k in range(CYCLES):
         if not rises[k] < falls[k] < rises[k + 1]:
             raise BenchError(f"{clock} edges out of order in cycle {k}")
     evaluate_windows = [(rises[k], falls[k]) for k in range(CYCLES)]
-    precharge_windows = [(falls[k], rises[k + 1]) for k in range(CYCLES)]
-    return evaluate_windows, precharge_windows
+    if later is None:
+        return evaluate_windows, [(falls[k], rises[k + 1]) for k in range(CYCLES)]
+
+    later_rises, later_falls = clock_edges(waves, later, vdd, CYCLES, CYCLES)
+    for k in range(CYCLES):
+        if not rises[k] < later_rises[k] < falls[k] < later_falls[k] < rises[k + 1]:
+            raise BenchError(f"{later} edges out of order against {clock} in cycle {k}")
+    return evaluate_windows, [(later_falls[k], rises[k + 1]) for k in range(CYCLES)]
 
 
-def judge_windows(waves, clock, output, vdd):
+def judge_windows(waves, clock, output, vdd, later=None):
     times = waves.times
     x, dyn = waves[output], waves["xdut.dyn"]
-    evaluate_windows, precharge_windows = clock_windows(waves, clock, vdd)
+    evaluate_windows, precharge_windows = clock_windows(waves, clock, vdd, later)
     windows = []
     for k, (start, stop) in enumerate(evaluate_windows):
         used = {"X": reached(times, x, vdd * EVALUATE_PCT / 100, "rise", start, stop)}
@@ -186,10 +285,11 @@ def judge_windows(waves, clock, output, vdd):
     return windows
 
 
-def delays(waves, clock, output, vdd):
+def delays(waves, clock, output, vdd, later=None):
     """50% delays in every cycle: CLK rising to X rising (evaluate) and CLK
-    falling to X falling (precharge), the worst of the cycles for each."""
-    evaluate_windows, precharge_windows = clock_windows(waves, clock, vdd)
+    falling to X falling (precharge), the worst of the cycles for each. An
+    unfooted cell's precharge delay runs from the fall of the next phase."""
+    evaluate_windows, precharge_windows = clock_windows(waves, clock, vdd, later)
     times, x = waves.times, waves[output]
     found = {}
     for name, windows, sense in (("evaluate", evaluate_windows, "rise"),
@@ -271,7 +371,7 @@ def run_folder(setting, definition, vector, case, ghz):
 
 
 def run_trial(definition, setting, ghz, vector, case):
-    known_case(case)
+    check_case(definition, case)
     try:
         text = fmax_deck(definition, setting, ghz, vector, case)
     except BenchError as error:
@@ -281,8 +381,9 @@ def run_trial(definition, setting, ghz, vector, case):
     path = folder / WAVE_FILE
     if not path.is_file():
         raise BenchError(f"{path}: ngspice wrote no waveform")
-    waves = read_waves(path.read_text(), [definition.clocks[0], definition.output, "xdut.dyn"], str(path))
-    return Trial(ghz, judge_windows(waves, definition.clocks[0], definition.output, setting.vdd), waves=waves)
+    waves = read_waves(path.read_text(), wave_vectors(definition), str(path))
+    windows = judge_windows(waves, definition.clocks[0], definition.output, setting.vdd, next_clock(definition))
+    return Trial(ghz, windows, waves=waves)
 
 
 def search(definition, setting, vector, case):
@@ -290,14 +391,15 @@ def search(definition, setting, vector, case):
 
 
 def run(definition, setting):
-    """The search for every least true vector in both cases."""
-    if not definition.footed or len(definition.clocks) != 1:
-        raise BenchError(f"{definition.name}: the fmax bench is defined for footed cells with one clock")
+    """The search for every least true vector in each case of the cell."""
+    later = next_clock(definition)
     results = []
     for vector in least_true_vectors(definition):
-        for case in CASES:
+        for case in cases(definition):
+            check_legal(definition, visited_states(definition, vector, case),
+                        f"the {case} case of high {high_pins(definition, vector)}")
             first, passing, failing = search(definition, setting, vector, case)
-            settled = delays(first.waves, definition.clocks[0], definition.output, setting.vdd)
+            settled = delays(first.waves, definition.clocks[0], definition.output, setting.vdd, later)
             results.append({"case": case, "vector": vector, "first": first, "passing": passing,
                             "failing": failing, "delays": settled})
     return results
@@ -308,15 +410,18 @@ def run(definition, setting):
 # ---------------------------------------------------------------------------
 
 def covered(definition, results):
-    """Every least true vector must be searched once in each case. A search
-    missing, repeated or of another vector fails, so that the printed
-    figures stand for exactly the searches the bench runs."""
+    """Every least true vector must be searched once in each case of the
+    cell. A search missing, repeated, of another vector or of a case the
+    cell does not run fails, so that the printed figures stand for exactly
+    the searches the bench runs."""
     expected = [(case, high_pins(definition, vector))
-                for vector in least_true_vectors(definition) for case in CASES]
+                for vector in least_true_vectors(definition) for case in cases(definition)]
     found = []
     for result in results:
         if result.get("case") not in CASES:
             raise BenchError(f"{definition.name}: unknown fmax case {result.get('case')!r}")
+        if result["case"] not in cases(definition):
+            raise BenchError(f"{definition.name}: the {result['case']} case is defined for footed cells only")
         key = (result["case"], high_pins(definition, result["vector"]))
         if key not in expected:
             raise BenchError(f"{definition.name}: high {key[1]} is not a least true vector")

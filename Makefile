@@ -23,7 +23,7 @@ CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/definit
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views check test own-benches signoff kit-table clean
+.PHONY: all build views check test own-benches taper signoff kit-table clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -86,10 +86,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # hold at the fast-hot corner, which signoff does not hold (design review, R8)
-own-benches: build
-	for cell in $(CELLS); do \
-	  $(PYTHON) -m pindo.benches hold $$cell --corner fh --build $(BUILD) \
-	    --limits signoff/pindo.limits.toml || exit 1; \
+own-benches: build $(CELLS:%=own-hold-%)
+
+# one cell on its own, for example make own-hold-pindo_domao21u_1
+own-hold-%: $(BUILD)/extracted/%.spice
+	$(PYTHON) -m pindo.benches hold $* --corner fh --build $(BUILD) \
+	  --limits signoff/pindo.limits.toml
+
+# tapered against untapered stack of pindo_domao21_1, printed and not judged
+taper:
+	for corner in tt ss; do \
+	  $(PYTHON) -m pindo.benches.taper pindo_domao21_1 --corner $$corner --build $(BUILD) || exit 1; \
 	done
 
 signoff: build
@@ -98,7 +105,7 @@ signoff: build
 kit-table:
 	$(PYTHON) -m pindo.benches.kit_table $(BUILD)/signoff/pindo/report.json
 
-check: build test own-benches signoff kit-table
+check: build test own-benches taper signoff kit-table
 
 clean:
 	rm -rf $(BUILD)

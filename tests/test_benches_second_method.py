@@ -10,8 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from pindo.benches import fmax, hold, plain, setting
+from pindo.benches import fmax, hold, plain, schematic, setting
 from pindo.benches.judge import printed_figures
+from pindo.characterise import deck as decks
+from pindo.characterise.corners import corner
 from pindo.definition import read_definition
 
 REPOSITORY  = Path(__file__).resolve().parents[1]
@@ -30,6 +32,13 @@ WINDOW_DECK = CASES / "fmax_window_1ghz.sp"
 HELD_DECK   = CASES / "fmax_held_1ghz.sp"
 HIGH_DECK   = CASES / "hold_high.sp"
 LOW_DECK    = CASES / "hold_low.sp"
+CELLS       = REPOSITORY / "cells"
+AO21        = "pindo_domao21_1"
+AO21U       = "pindo_domao21u_1"
+AO21U_DECK  = CASES / "fmax_unfooted_window_1ghz.sp"
+KIT_A21O    = REPOSITORY / "benches" / "kit_a21o.sp"
+KIT_A21O_NET = BUILD / "extracted" / "sg13g2_a21o_1.spice"
+B1_HIGH     = {"A1": 0, "A2": 0, "B1": 1}
 
 STEP_GHZ    = 9.9 / 4096
 WINDOW_GHZ  = 1.0
@@ -37,6 +46,10 @@ SLACK_PS    = 1.0
 DELAY_PS    = 1.0
 WINDOW_PS   = 1.0
 HOLD_PCT    = 0.05
+
+# CLK2 rises with CLK in kit_a21o and a quarter period later in the fmax
+# bench, which moves the unfooted evaluate delay by 0.9 ps at tt.
+UNFOOTED_PS = 2.0
 
 # Printed figures are rounded to 0.1 ps and 0.0001 GHz, which can put a window
 # time that fills its half period up to 0.053 ps past the printed half period.
@@ -205,3 +218,66 @@ def test_hold_figures_match_meas(ngspice, tmp_path):
         f"hold x_min_pct {figures['x_min_pct']:.4f} against .meas {high['x_min_pct']:.4f}, tolerance {HOLD_PCT}"
     assert abs(figures["x_peak_pct"] - low["x_peak_pct"]) <= HOLD_PCT, \
         f"hold x_peak_pct {figures['x_peak_pct']:.4f} against .meas {low['x_peak_pct']:.4f}, tolerance {HOLD_PCT}"
+
+
+# ---------------------------------------------------------------------------
+# unfooted precharge window at 1.0 GHz against .meas
+# ---------------------------------------------------------------------------
+
+def schematic_setting(tmp_path, *cells):
+    """The typical corner on schematic netlists of the cells. Both methods
+    simulate the same netlist, and what is compared is the measurement, so
+    the schematic stands in for the layout."""
+    for cell in cells:
+        text = schematic.standin_text(CELLS, cell, "tests/test_benches_second_method.py")
+        (tmp_path / f"{cell}.spice").write_text(text)
+    typical = corner("tt")
+    return setting.Setting("tt", typical.vdd, tuple(decks.corner_lines(typical)),
+                           tmp_path / f"{cells[0]}.spice", tmp_path / "bench")
+
+
+def test_unfooted_precharge_window_matches_meas(ngspice, tmp_path):
+    definition = read_definition(CELLS / AO21U / "definition.toml")
+    typical = schematic_setting(tmp_path, AO21U)
+    assert_same_stimulus(AO21U_DECK, fmax.fmax_deck(definition, typical, WINDOW_GHZ, B1_HIGH, "falling"))
+    trial = fmax.run_trial(definition, typical, WINDOW_GHZ, B1_HIGH, "falling")
+    second = [window for window in trial.windows if window.kind == "precharge" and window.index == 1]
+    assert len(second) == 1 and second[0].passed, f"no completed second precharge window in {trial.windows}"
+    bench = {"precharge_x_ps":     second[0].used["X"] * 1e12,
+             "precharge_dyn_ps":   second[0].used["dyn"] * 1e12,
+             "precharge_delay_ps": fmax.delays(trial.waves, "CLK", "X", typical.vdd, "CLK2")["precharge"] * 1e12}
+
+    deck = plain.run_plain(AO21U_DECK, replace(typical, folder=tmp_path / "plain"), [typical.netlist], list(bench))
+    numbers = ", ".join(f"{name} bench {bench[name]:.2f} and .meas {deck[name]:.2f}" for name in bench)
+    for name in bench:
+        assert abs(bench[name] - deck[name]) <= WINDOW_PS, f"{name} off by more than {WINDOW_PS} ps: {numbers}"
+
+
+# ---------------------------------------------------------------------------
+# kit_a21o evaluate delays against the fmax bench
+# ---------------------------------------------------------------------------
+
+def test_kit_a21o_evaluate_matches_the_fmax_bench(ngspice, tmp_path):
+    # B1 alone on the clock edge is the one input that both benches drive
+    # the same way; the deck's A1 and A2 rows switch one pin with the other
+    # held high, which no fmax vector does.
+    extracted(KIT_A21O_NET)
+    typical = schematic_setting(tmp_path, AO21, AO21U)
+    names = ["rise_ps", "b1_evaluate_s", "a1_evaluate_s", "a2_evaluate_s", "b1_unfooted_s", "a1_unfooted_s",
+             "a2_unfooted_s", "evaluate_ps", "evaluate_unfooted_ps", "lead_ps", "lead_unfooted_ps"]
+    deck = plain.run_plain(KIT_A21O, replace(typical, folder=tmp_path / "kit"),
+                           [KIT_A21O_NET, tmp_path / f"{AO21}.spice", tmp_path / f"{AO21U}.spice"], names)
+
+    for cell, key, tolerance in ((AO21, "evaluate", DELAY_PS), (AO21U, "unfooted", UNFOOTED_PS)):
+        definition = read_definition(CELLS / cell / "definition.toml")
+        chosen = replace(typical, netlist=tmp_path / f"{cell}.spice", folder=tmp_path / cell)
+        trial = fmax.run_trial(definition, chosen, WINDOW_GHZ, B1_HIGH, "falling")
+        bench_ps = fmax.delays(trial.waves, "CLK", "X", chosen.vdd, fmax.next_clock(definition))["evaluate"] * 1e12
+        deck_ps = deck[f"b1_{key}_s"] * 1e12
+        assert abs(bench_ps - deck_ps) <= tolerance, \
+            f"{cell} through B1: fmax bench {bench_ps:.2f} ps, kit_a21o {deck_ps:.2f} ps, tolerance {tolerance} ps"
+
+        slowest = max(deck[f"{pin}_{key}_s"] for pin in ("b1", "a1", "a2")) * 1e12
+        evaluate, lead = ("evaluate_ps", "lead_ps") if key == "evaluate" else ("evaluate_unfooted_ps", "lead_unfooted_ps")
+        assert deck[evaluate] == pytest.approx(slowest, abs=0.01)
+        assert deck[lead] == pytest.approx(deck["rise_ps"] - slowest, abs=0.01)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import bisect
+import json
 import os
 import subprocess
 import sys
@@ -31,11 +32,13 @@ LOAD_PF    = 0.01
 TOLERANCE  = 0.15
 
 
-def built_cells(tmp_path, *names):
+def built_cells(tmp_path, *names, drawn=True):
     for name in names:
         folder = tmp_path / "cells" / name
         folder.mkdir(parents=True)
         write_definition(folder, FOOTED, name=name)
+        if drawn:
+            (folder / f"{name}.py").write_text("# placement recipe\n")
     return tmp_path / "cells"
 
 
@@ -94,6 +97,62 @@ def test_table_of_the_built_buffer():
     assert [line[5] for line in lines[6:]] == ["not built"] * 4
 
 
+# figures of the stand-in runs of the carry merges, in the order of their rows
+CARRY_MERGE = {
+    "evaluate_delay_domao21_tt":   92.4,  "evaluate_delay_domao21_ss":   137.5,
+    "precharge_delay_domao21_tt":  158.8, "precharge_delay_domao21_ss":  243.2,
+    "fmax_domao21_tt":             2.43,  "fmax_domao21_ss":             1.5623,
+    "evaluate_delay_domao21u_tt":  100.4, "evaluate_delay_domao21u_ss":  154.1,
+    "precharge_delay_domao21u_tt": 130.7, "precharge_delay_domao21u_ss": 199.5,
+    "fmax_domao21u_tt":            1.4269, "fmax_domao21u_ss":           0.9145,
+}
+
+
+def report_with(tmp_path, figures, drop=()):
+    report = json.loads(REPORT.read_text())
+    report["figures"].update({f"spec.{name}": value for name, value in figures.items() if name not in drop})
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def test_table_prints_both_carry_merges_once_their_figures_exist(tmp_path):
+    built = {"pindo_dombuf_1", "pindo_domao21_1", "pindo_domao21u_1"}
+    lines = table_rows(read_figures(report_with(tmp_path, CARRY_MERGE)), built)
+    assert lines[6:] == [
+        ["sg13g2_a21o_1", "tt", "111.5", "119.5", "pindo_domao21_1", "92.4", "158.8", "2.430"],
+        ["sg13g2_a21o_1", "tt", "111.5", "119.5", "pindo_domao21u_1", "100.4", "130.7", "1.427"],
+        ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21_1", "137.5", "243.2", "1.562"],
+        ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21u_1", "154.1", "199.5", "0.914"],
+    ]
+    assert [line[4] for line in lines[:6]] == ["pindo_dombuf_1"] * 2 + ["pindo_domor2_1"] * 2 + ["pindo_domand2_1"] * 2
+
+
+def test_one_carry_merge_built_prints_the_other_as_not_built(tmp_path):
+    figures = {name: value for name, value in CARRY_MERGE.items() if "domao21u" not in name}
+    lines = table_rows(read_figures(report_with(tmp_path, figures)), {"pindo_dombuf_1", "pindo_domao21_1"})
+    assert lines[6] == ["sg13g2_a21o_1", "tt", "111.5", "119.5", "pindo_domao21_1", "92.4", "158.8", "2.430"]
+    assert lines[7] == ["sg13g2_a21o_1", "tt", "111.5", "119.5", "pindo_domao21u_1", "not built", "", ""]
+    with pytest.raises(BenchError, match="no figure for row evaluate_delay_domao21u_tt"):
+        table_rows(read_figures(report_with(tmp_path, figures)), {"pindo_dombuf_1", "pindo_domao21_1",
+                                                                   "pindo_domao21u_1"})
+
+
+@pytest.mark.parametrize("missing", ["precharge_delay_domao21u_ss", "fmax_domao21_tt", "evaluate_delay_domao21_ss"])
+def test_carry_merge_missing_one_figure_fails(tmp_path, missing):
+    path = report_with(tmp_path, CARRY_MERGE, drop=(missing,))
+    with pytest.raises(BenchError, match=f"no figure for row {missing}$"):
+        table_rows(read_figures(path), {"pindo_dombuf_1", "pindo_domao21_1", "pindo_domao21u_1"})
+
+
+def test_kit_table_command_prints_the_carry_merges(tmp_path, capsys):
+    cells = built_cells(tmp_path, "pindo_dombuf_1", "pindo_domao21_1", "pindo_domao21u_1")
+    assert kit_table.main([str(report_with(tmp_path, CARRY_MERGE)), "--cells", str(cells)]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert output[-1].split() == ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21u_1", "154.1", "199.5",
+                                  "0.914"]
+
+
 def test_built_cell_without_its_figure_fails():
     with pytest.raises(BenchError, match="the report has no figure for row evaluate_delay_domor2_tt"):
         table_rows(read_figures(REPORT), {"pindo_dombuf_1", "pindo_domor2_1"})
@@ -144,6 +203,34 @@ def test_kit_table_command_with_a_missing_figure_fails(tmp_path, capsys):
 
 def test_kit_table_command_without_cells_fails(tmp_path):
     assert kit_table.main([str(REPORT), "--cells", str(tmp_path / "nothing")]) != 0
+
+
+def test_defined_cells_count_as_built_once_drawn(tmp_path):
+    cells = built_cells(tmp_path, "pindo_dombuf_1")
+    built_cells(tmp_path, "pindo_domao21_1", "pindo_domao21u_1", drawn=False)
+    assert kit_table.drawn_cells(cells) == {"pindo_dombuf_1"}
+    (cells / "pindo_domao21_1" / "pindo_domao21_1.py").write_text("# placement recipe\n")
+    assert kit_table.drawn_cells(cells) == {"pindo_dombuf_1", "pindo_domao21_1"}
+
+
+def test_kit_table_command_prints_defined_cells_as_not_built(tmp_path, capsys):
+    cells = built_cells(tmp_path, "pindo_dombuf_1")
+    built_cells(tmp_path, "pindo_domao21_1", "pindo_domao21u_1", drawn=False)
+    assert kit_table.main([str(REPORT), "--cells", str(cells)]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert output[-1].split() == ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21u_1", "not", "built"]
+
+
+def test_kit_table_command_without_a_drawn_cell_fails(tmp_path, capsys):
+    cells = built_cells(tmp_path, "pindo_dombuf_1", drawn=False)
+    assert kit_table.main([str(REPORT), "--cells", str(cells)]) == 1
+    assert f"no drawn cell in {cells}" in capsys.readouterr().err
+
+
+def test_repository_cells_are_drawn_or_defined():
+    drawn = kit_table.drawn_cells(REPOSITORY / "cells")
+    defined = {path.parent.name for path in (REPOSITORY / "cells").glob("*/definition.toml")}
+    assert {"pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1"} <= drawn <= defined
 
 
 # ---------------------------------------------------------------------------

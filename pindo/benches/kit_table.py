@@ -85,6 +85,19 @@ def render(lines):
     return "\n".join(text)
 
 
+def drawn_cells(cells):
+    """Cells with a definition and a placement recipe. A cell defined but not
+    drawn yet has no layout for signoff to bench, so it has no figures."""
+    cells = Path(cells)
+    if not cells.is_dir():
+        raise BenchError(f"cells folder {cells} not found")
+    found = {path.parent.name for path in cells.glob("*/definition.toml")
+             if (path.parent / f"{path.parent.name}.py").is_file()}
+    if not found:
+        raise BenchError(f"no drawn cell in {cells}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pindo.benches.kit_table",
                                      description="Print pindo fmax beside the kit cells' delays from a signoff report.")
@@ -92,12 +105,7 @@ def main(argv=None):
     parser.add_argument("--cells", default="cells")
     arguments = parser.parse_args(argv)
     try:
-        if not Path(arguments.cells).is_dir():
-            raise BenchError(f"cells folder {arguments.cells} not found")
-        built = {path.parent.name for path in Path(arguments.cells).glob("*/definition.toml")}
-        if not built:
-            raise BenchError(f"no cell definition in {arguments.cells}")
-        text = render(table_rows(read_figures(arguments.report), built))
+        text = render(table_rows(read_figures(arguments.report), drawn_cells(arguments.cells)))
     except BenchError as error:
         print(f"error: kit table: {error}", file=sys.stderr)
         return 1

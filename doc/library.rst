@@ -740,7 +740,11 @@ table below.
        pipeline can. The precharge then also charges the foot node through
        the input device. 10 fF on X. Three evaluate and three precharge
        windows are judged at each rate, from VDD/2 crossing to VDD/2
-       crossing of CLK.
+       crossing of CLK. The unfooted pindo_domao21u_1 runs the falling case
+       only, because held data would be high while both of its clocks are
+       low, which its definition makes illegal. Its CLK2 is CLK delayed by
+       a quarter period, and its precharge window runs from CLK2 falling to
+       the next CLK rising.
      - ``ghz``: the highest rate found by one run at 0.1 GHz and 12
        bisection steps up to 10 GHz (2.4 MHz resolution), the lowest over
        every least true vector and both cases. A window passes when X
@@ -751,21 +755,42 @@ table below.
        precharge (CLK falling to X falling) at 0.1 GHz, each the longest
        over every least true vector and both cases. Comment lines give the
        rate and the first failing window of each search, and name the case
-       and vector that set fmax.
+       and vector that set fmax. The precharge delay and window times of
+       the unfooted cell are counted from CLK2 falling.
    * - hold
      - Part low: every data input at 0.30 V, CLK rises after a 1 ns
        precharge and stays high for 1 us. Part high: each least true vector
-       rises with CLK and falls 2 ns later, and X is held for 20 ns.
+       rises with CLK and falls 2 ns later, and X is held for 20 ns. On the
+       unfooted cell CLK2 rises 0.5 ns after CLK, part low lasts from CLK
+       rising to 1 us after CLK2 rising, and a third part covers its own
+       hold state: each least true vector evaluates, then CLK falls with the
+       data while CLK2 stays high, and X is held for 20 ns.
      - ``x_peak_pct``: the highest X in part low, in % of VDD.
-       ``x_min_pct``: the lowest X in part high.
+       ``x_min_pct``: the lowest X in part high and in the hold state.
    * - kit_buf, kit_or2, kit_and2, kit_a21o
      - One input at a time rises and falls with 40 ps edges, the others at
-       their non-controlling level, 10 fF on the output. kit_buf, kit_or2
-       and kit_and2 also drive the nearest pindo cell beside the kit cell,
-       with each input in turn on the same edge as CLK.
+       their non-controlling level, 10 fF on the output. Each deck also
+       drives the nearest pindo cells beside the kit cell, with each input
+       in turn on the same edge as CLK. Both clocks of pindo_domao21u_1 are
+       on that edge, so its data is never high while it precharges.
      - 50% rise and fall delays of the slower input. ``lead_ps`` is the
        kit cell's rise delay less the pindo cell's evaluate delay, each of
-       its slower input.
+       its slower input. kit_a21o prints ``evaluate_ps`` and ``lead_ps``
+       for pindo_domao21_1 and ``evaluate_unfooted_ps`` and
+       ``lead_unfooted_ps`` for pindo_domao21u_1.
+
+The taper study (``python3 -m pindo.benches.taper pindo_domao21_1
+--corner tt``) is run by ``make check`` at tt and ss and judges nothing. In
+one ngspice run it simulates the tapered stack of pindo_domao21_1 beside an
+untapered copy whose A1 and A2 devices both have the mean of the tapered
+widths, so the summed gate width of the pair is the same. Every other device
+is unchanged. Both variants are written from the CDL, so they carry no
+wiring. A rewritten extraction would have given the untapered devices the
+diffusion areas of the tapered layout, while the schematic lets the device
+model size the diffusion of each variant from its own width. With 10 fF on X
+and 40 ps slews it prints the evaluate delay from CLK rising with A1 and A2
+high and from A2 rising last with CLK and A1 high, the precharge delay with
+A1 and A2 still high, and the untapered less the tapered delay of each.
 
 The hold bench at fh is the project's own run in ``make check``. It is
 judged by the same hold rows of signoff/pindo.limits.toml that signoff

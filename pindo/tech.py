@@ -53,7 +53,9 @@ PSD_SIDE     = 0.07
 # ---------------------------------------------------------------------------
 
 GAT_TO_ACT     = 0.07   # Gat.d
+GAT_SPACE      = 0.18   # Gat.b
 CNT_SIZE       = 0.16   # Cnt.a
+CNT_IN_ACT     = 0.07   # Cnt.c
 CNT_IN_GAT     = 0.07   # Cnt.d
 M1_SPACE       = 0.18   # M1.b
 M1_ENDCAP      = 0.05   # M1.c1

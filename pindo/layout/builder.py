@@ -254,6 +254,22 @@ class CellBuilder:
 
     def _implants(self):
         psd = self.region(tech.PSD)
+        band = db.Region(box(-tech.PSD_SIDE, tech.PSD_PMOS_Y[0], self.width + tech.PSD_SIDE,
+                             tech.PSD_PMOS_Y[1]))
+        thin = []
+        for x_left, x_right, y_bottom, ring_width in self.pmos_rings:
+            grow = tech.PSD_TO_NACT_NW
+            outer = db.Region(box(x_left - grow, y_bottom - grow, x_right + grow, tech.ROW_HEIGHT))
+            inner = db.Region(box(x_left + ring_width + grow, y_bottom + ring_width + grow,
+                                  x_right - ring_width - grow, tech.WELL_TIE[0] - grow))
+            band -= outer - inner
+            # Under a ring near the template NWell edge the band keeps only
+            # a strip below the cut, thinner than pSD.a.  The strip is
+            # removed, and a p+ ring's bridge below takes its place.
+            cut = round(y_bottom - grow, 3)
+            if cut - tech.PSD_PMOS_Y[0] < tech.PSD_SPACE:
+                band -= db.Region(box(x_left - grow, tech.PSD_PMOS_Y[0], x_right + grow, cut))
+                thin.append((x_left, x_right, cut))
         for x_left, x_right, y_top, ring_width in self.nmos_rings:
             grow = tech.PSD_ENC_PWELL
             outer = db.Region(box(x_left - grow, tech.SUB_TIE_PSD[0], x_right + grow, y_top + grow))
@@ -264,16 +280,11 @@ class CellBuilder:
             # 0.31 um between them breaks pSD.b.  The bridge runs 0.31 um past
             # the n+ ring cut on each side to avoid a narrow corner (pSD.a).
             margin = tech.PSD_SPACE + tech.PSD_TO_NACT_NW
-            psd.insert(box(max(0.0, x_left - margin), tech.PSD_PMOS_Y[0] + 0.01,
-                           min(self.width, x_right + margin), y_top))
-        band = db.Region(box(-tech.PSD_SIDE, tech.PSD_PMOS_Y[0], self.width + tech.PSD_SIDE,
-                             tech.PSD_PMOS_Y[1]))
-        for x_left, x_right, y_bottom, ring_width in self.pmos_rings:
-            grow = tech.PSD_TO_NACT_NW
-            outer = db.Region(box(x_left - grow, y_bottom - grow, x_right + grow, tech.ROW_HEIGHT))
-            inner = db.Region(box(x_left + ring_width + grow, y_bottom + ring_width + grow,
-                                  x_right - ring_width - grow, tech.WELL_TIE[0] - grow))
-            band -= outer - inner
+            top = tech.PSD_PMOS_Y[0] + 0.01
+            for p_left, p_right, cut in thin:
+                if p_left < x_right and p_right > x_left:
+                    top = max(top, cut)
+            psd.insert(box(max(0.0, x_left - margin), top, min(self.width, x_right + margin), y_top))
         psd.insert(band)
 
     def finish(self) -> db.Cell:

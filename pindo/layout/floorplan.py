@@ -14,34 +14,118 @@ NWELL_RAISED = 2.05
 RING_WIDTH   = 0.30
 
 # ---------------------------------------------------------------------------
-# p+ ring around the evaluate stack, closed by the substrate tie strip
+# limits that do not move with the NWell edge
 # ---------------------------------------------------------------------------
 
-NRING_TOP      = round(NWELL_RAISED - tech.NW_TO_PTIE, 3)
-NRING_INNER    = round(NRING_TOP - RING_WIDTH, 3)
 NMOS_BOTTOM    = round(tech.SUB_TIE_PSD[1] + tech.PSD_GATE_SPACE, 3)
-NMOS_TOP       = round(NRING_INNER - tech.PSD_ENC_PWELL - tech.PSD_GATE_SPACE, 3)
-NMOS_MAX_W     = round(NMOS_TOP - NMOS_BOTTOM, 3)
+PMOS_TOP       = round(tech.WELL_TIE[0] - tech.PSD_TO_NACT_NW - tech.PSD_GATE_ENC, 3)
 
-# poly bars under and over the stack, Gat.d from every Activ edge
+# poly bar under the stack, Gat.d from the tie strip and the stack
 NBAR_LOW       = (round(tech.SUB_TIE[1] + tech.GAT_TO_ACT, 3),
                   round(NMOS_BOTTOM - tech.GAT_TO_ACT, 3))
-NBAR_HIGH      = (round(NMOS_TOP + tech.GAT_TO_ACT, 3),
-                  round(NRING_INNER - tech.GAT_TO_ACT, 3))
 
 # NMOS outside the rings, below NW.d from the template NWell edge
 OUTER_NMOS_TOP   = round(tech.NWELL_Y[0] - tech.NW_TO_NACT, 3)
 OUTER_NMOS_MAX_W = round(OUTER_NMOS_TOP - NMOS_BOTTOM, 3)
 
+
 # ---------------------------------------------------------------------------
-# n+ ring around precharge and keeper, closed by the well tie strip
+# rows: ring and band limits for one NWell edge over the rings
 # ---------------------------------------------------------------------------
 
-PRING_BOTTOM   = round(NWELL_RAISED + tech.NW_ENC_NTIE, 3)
-PRING_INNER    = round(PRING_BOTTOM + RING_WIDTH, 3)
-PMOS_BOTTOM    = round(PRING_INNER + tech.PSD_TO_NACT_NW + tech.PSD_GATE_ENC, 3)
-PMOS_TOP       = round(tech.WELL_TIE[0] - tech.PSD_TO_NACT_NW - tech.PSD_GATE_ENC, 3)
-PMOS_MAX_W     = round(PMOS_TOP - PMOS_BOTTOM, 3)
+@dataclass(frozen=True)
+class Row:
+    """Rings and device bands under an NWell edge at nwell over the rings.
+    Raising the edge widens the NMOS band by as much as it narrows the
+    PMOS band."""
+    nwell: float
+
+    def __post_init__(self):
+        if self.nwell < tech.NWELL_Y[0] - 1e-9:
+            raise ValueError(f"NWell edge {self.nwell} um is below the template's {tech.NWELL_Y[0]} um")
+        if self.nmos_max_w <= 0 or self.pmos_max_w <= 0:
+            raise ValueError(f"NWell edge {self.nwell} um leaves no room for one of the device bands")
+
+    @property
+    def recessed(self) -> bool:
+        """The edge over the rings is above the template's, so the cell
+        cuts an NWell recess."""
+        return self.nwell > tech.NWELL_Y[0] + 1e-9
+
+    # p+ ring around the evaluate stack, closed by the substrate tie strip
+
+    @property
+    def nring_top(self) -> float:
+        return round(self.nwell - tech.NW_TO_PTIE, 3)
+
+    @property
+    def nring_inner(self) -> float:
+        return round(self.nring_top - RING_WIDTH, 3)
+
+    @property
+    def nmos_top(self) -> float:
+        return round(self.nring_inner - tech.PSD_ENC_PWELL - tech.PSD_GATE_SPACE, 3)
+
+    @property
+    def nmos_max_w(self) -> float:
+        return round(self.nmos_top - NMOS_BOTTOM, 3)
+
+    @property
+    def nbar_high(self) -> tuple:
+        """Poly bar over the stack, Gat.d from the stack and the ring."""
+        return (round(self.nmos_top + tech.GAT_TO_ACT, 3),
+                round(self.nring_inner - tech.GAT_TO_ACT, 3))
+
+    # n+ ring around precharge and keeper, closed by the well tie strip
+
+    @property
+    def pring_bottom(self) -> float:
+        return round(self.nwell + tech.NW_ENC_NTIE, 3)
+
+    @property
+    def pring_inner(self) -> float:
+        return round(self.pring_bottom + RING_WIDTH, 3)
+
+    @property
+    def pmos_bottom(self) -> float:
+        return round(self.pring_inner + tech.PSD_TO_NACT_NW + tech.PSD_GATE_ENC, 3)
+
+    @property
+    def pmos_max_w(self) -> float:
+        return round(PMOS_TOP - self.pmos_bottom, 3)
+
+    def pmos_y(self, width: float) -> float:
+        """Centre of a PMOS island of the given width, against its bottom limit."""
+        if width > self.pmos_max_w + 1e-9:
+            raise ValueError(f"PMOS finger {width} um is wider than the ring holds ({self.pmos_max_w} um)")
+        return round(self.pmos_bottom + width / 2, 3)
+
+    def nmos_y(self, width: float) -> float:
+        """Centre of an NMOS island of the given width, against its bottom limit."""
+        if width > self.nmos_max_w + 1e-9:
+            raise ValueError(f"NMOS finger {width} um is wider than the ring holds ({self.nmos_max_w} um)")
+        return round(NMOS_BOTTOM + width / 2, 3)
+
+
+# The raised row of the footed cells, and the template row, whose 1.75 um
+# edge gives the n+ ring a 0.68 um PMOS band for series precharge devices.
+RAISED   = Row(NWELL_RAISED)
+TEMPLATE = Row(tech.NWELL_Y[0])
+
+# ---------------------------------------------------------------------------
+# p+ ring and n+ ring of the raised row
+# ---------------------------------------------------------------------------
+
+NRING_TOP      = RAISED.nring_top
+NRING_INNER    = RAISED.nring_inner
+NMOS_TOP       = RAISED.nmos_top
+NMOS_MAX_W     = RAISED.nmos_max_w
+NBAR_HIGH      = RAISED.nbar_high
+
+PRING_BOTTOM   = RAISED.pring_bottom
+PRING_INNER    = RAISED.pring_inner
+PMOS_BOTTOM    = RAISED.pmos_bottom
+PMOS_MAX_W     = RAISED.pmos_max_w
 
 # ---------------------------------------------------------------------------
 # beside an island
@@ -57,10 +141,8 @@ SIDE_ZONE      = 0.50
 
 
 def pmos_y(width: float) -> float:
-    """Centre of a PMOS island of the given width, against its bottom limit."""
-    if width > PMOS_MAX_W + 1e-9:
-        raise ValueError(f"PMOS finger {width} um is wider than the ring holds ({PMOS_MAX_W} um)")
-    return round(PMOS_BOTTOM + width / 2, 3)
+    """Centre of a PMOS island of the given width in the raised row."""
+    return RAISED.pmos_y(width)
 
 
 def outer_nmos_y(width: float) -> float:
@@ -79,10 +161,8 @@ def via_rows(y: float) -> tuple:
 
 
 def nmos_y(width: float) -> float:
-    """Centre of an NMOS island of the given width, against its bottom limit."""
-    if width > NMOS_MAX_W + 1e-9:
-        raise ValueError(f"NMOS finger {width} um is wider than the ring holds ({NMOS_MAX_W} um)")
-    return round(NMOS_BOTTOM + width / 2, 3)
+    """Centre of an NMOS island of the given width in the raised row."""
+    return RAISED.nmos_y(width)
 
 
 # ---------------------------------------------------------------------------
@@ -148,3 +228,9 @@ def pin_top_below(jumper_y: float) -> float:
     jumper_y. A router's Via1 at the pin's top end then keeps M2.b from the
     jumper's via Metal2."""
     return round(jumper_y - VIA_M2_END - tech.M2_SPACE, 3)
+
+
+def pin_bottom_above(jumper_y: float) -> float:
+    """Bottom of a pin that starts above a Metal2 jumper of another net at
+    jumper_y, with the same room for a router's Via1 as pin_top_below."""
+    return round(jumper_y + VIA_M2_END + tech.M2_SPACE, 3)

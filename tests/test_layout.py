@@ -18,7 +18,7 @@ from pindo.template_check import compare_template
 ROOT = Path(__file__).resolve().parents[1]
 
 
-CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1")
+CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21u_1")
 
 
 def built(tmp_path_factory, name):
@@ -259,7 +259,7 @@ def test_signal_pins_keep_a_via_landing(drawn):
     pins = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.METAL1_PIN)))
     cut = round(tech.VIA1_SIZE / 2 * 1000)
     cuts = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.VIA1)))
-    for pin in ("A", "B", "CLK", "X"):
+    for pin in ("A", "B", "A1", "A2", "B1", "CLK", "CLK2", "X"):
         if pin not in found.shapes:
             continue
         others = db.Region()
@@ -311,7 +311,9 @@ def test_floorplan_by_hand():
 
 
 @pytest.mark.parametrize("place, limit", [(floorplan.nmos_y, 0.70), (floorplan.pmos_y, 0.38),
-                                          (floorplan.outer_nmos_y, 0.96)])
+                                          (floorplan.outer_nmos_y, 0.96),
+                                          (floorplan.TEMPLATE.nmos_y, 0.40),
+                                          (floorplan.TEMPLATE.pmos_y, 0.68)])
 def test_finger_just_past_ring(place, limit):
     place(limit)
     with pytest.raises(ValueError, match="wider than the (ring|row) holds"):

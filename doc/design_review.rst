@@ -9,9 +9,9 @@ pindo specification (its sections are cited by number) and the test or run
 that must confirm it on the real cells. Figures come from schematic ngspice
 probes with devices sized by the plan's rules, unless a row says otherwise.
 N1 to N3 were found while drawing and benching the first cell, N4 to N6
-while adding pindo_domor2_1 and pindo_domand2_1, and N7 and N8 in a review
+while adding pindo_domor2_1 and pindo_domand2_1, N7 and N8 in a review
 of those three cells with decks and a place-and-route run outside the
-project. C1 to C3 are the cases of a second review. "The thesis" is *Clock
+project, and N9 while drawing pindo_domao21u_1. C1 to C3 are the cases of a second review. "The thesis" is *Clock
 Logic Domino Circuits for High-Speed and Energy Efficient Microprocessor
 Pipelines*. The findings are listed in the table below.
 
@@ -292,6 +292,31 @@ Pipelines*. The findings are listed in the table below.
        in PORT or OBS by net) and tests/test_layout.py (a pin under a
        foreign jumper is refused). The routed block of use case 4.
      - fixed (run CI-10). The routed block is not built yet.
+   * - N9
+     - high
+     - Under the raised NWell edge of N2 the n+ ring holds 0.38 um PMOS
+       fingers. With 0.38 and 0.76 um series precharge PMOS, X of
+       pindo_domao21u_1 fell to 10% of VDD 360 ps after CLK2 at tt, against
+       a precharge window of 250 ps, so each PMOS needs about 1.4 um and
+       four fingers. The island order of section 3.2 (VDD, CLK2, p1, CLK,
+       ``dyn``, X, VDD) also cannot be wired. CLK's gates stand between
+       those of CLK2 and X, whose endcaps block its poly bar on both sides,
+       and the band has no room for a poly contact above or below the
+       channel.
+     - The unfooted cell keeps the template NWell edge over its rings, which
+       gives 0.68 um PMOS and 0.40 um NMOS fingers. The keeper stands at the
+       end of the series island and the CLK2 bar runs under the island and
+       under the keeper's gate, in the order p1, CLK, ``dyn``, CLK, p1, CLK2,
+       VDD, CLK2, p1, CLK2, VDD, X, ``dyn``. Section 3.2 must take this order
+       as its example (*pindo library*, section 3.8).
+     - signoff drc, lvs, abutment, lef and original on pindo_domao21u_1,
+       tests/test_rows.py (Gat.b under the keeper, Cnt.c at the step, M1.b
+       between the two right pads) and tests/test_islands.py. The fmax rows
+       of the cell.
+     - drawn with 1.36 and 2.04 um series PMOS, and the five checks pass. A
+       probe on the extracted cell (not part of CI) gave X at 10% of VDD
+       181 ps (tt) and 287 ps (ss) after CLK2. The specification still shows
+       the old order, and the fmax rows are not run yet.
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring

@@ -96,7 +96,8 @@ and precharges only while CLK and CLK2 are both low.
      - X = B1 + A1·A2
      - CLK, CLK2
      - sg13g2_a21o_1
-     - not built yet
+     - drawn, passes drc, lvs, abutment, lef and original (section 3.8), not
+       characterised or benched yet
    * - pindo_domao22_1
      - X = A1·A2 + B1·B2
      - CLK
@@ -156,7 +157,7 @@ lower left corner of the prBoundary.
    * - Pins
      - Metal1 pin (8/2) shape and label
      - every port, in the top cell, and a plain text label (8/25) on ``dyn``
-       and on every other inner net (``foot``, ``n1``)
+       and on every other inner net (``foot``, ``n1``, ``p1``)
 
 Every cell carries its own well and substrate ties in the two strips, because
 the kit has no tap cell.
@@ -188,7 +189,8 @@ stack lost against the 0.30 um keeper (design review, N2). The NWell edge is
 therefore raised to y = 2.05 um over the rings and kept at 1.75 um at both
 cell sides. The p+ ring then holds a 0.70 um finger and the n+ ring a 0.38 um
 finger. The pSD of the p+ ring runs up into the PMOS implant to avoid a
-pSD.b gap (design review, N1).
+pSD.b gap (design review, N1). pindo_domao21u_1 keeps the template edge over
+its rings for its series precharge PMOS (section 3.8).
 
 The ring contacts leave no room for a Metal1 wire between them, so signals
 cross a ring on short Metal2 jumpers with Via1 at both ends (design review,
@@ -210,7 +212,7 @@ table below.
      - every other Metal1 shape
    * - Via1
      - every cut on the pin's net
-     - every cut on an inner net (``dyn``, ``foot``, ``n1``)
+     - every cut on an inner net (``dyn``, ``foot``, ``n1``, ``p1``)
    * - Metal2
      - every shape on the pin's net, jumpers included
      - every shape on an inner net
@@ -487,6 +489,163 @@ one straight Metal2 wire from B's drain column into the ring, kept short
 because it shares charge with ``dyn`` when A rises and B stays low
 (design review, N5). The CLK and B pins stand on their gate pads above the
 outside island.
+
+3.8 pindo_domao21u_1
+~~~~~~~~~~~~~~~~~~~~
+
+pindo_domao21u_1 is 7.68 um wide (16 sites), against 3.36 um for
+sg13g2_a21o_1. Its devices are listed in the table below, from
+cells/pindo_domao21u_1/pindo_domao21u_1.cdl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Drain, gate, source
+     - Place
+   * - MP0
+     - sg13_lv_pmos
+     - 1.36/0.13
+     - 2
+     - dyn, CLK, p1
+     - n+ ring
+   * - MP1
+     - sg13_lv_pmos
+     - 2.04/0.13
+     - 3
+     - p1, CLK2, VDD
+     - n+ ring
+   * - MP2
+     - sg13_lv_pmos
+     - 0.30/0.13
+     - 1
+     - dyn, X, VDD
+     - n+ ring
+   * - MN0
+     - sg13_lv_nmos
+     - 0.80/0.13
+     - 2
+     - dyn, B1, VSS
+     - p+ ring
+   * - MN1
+     - sg13_lv_nmos
+     - 0.80/0.13
+     - 2
+     - dyn, A1, n1
+     - p+ ring
+   * - MN2
+     - sg13_lv_nmos
+     - 0.90/0.13
+     - 1
+     - n1, A2, VSS
+     - outside
+   * - MP3
+     - sg13_lv_pmos
+     - 2.20/0.13
+     - 2
+     - X, dyn, VDD
+     - outside
+   * - MN3
+     - sg13_lv_nmos
+     - 0.55/0.13
+     - 1
+     - X, dyn, VSS
+     - outside
+
+The cell precharges through two PMOS in series, so each is about twice the
+footed cells' 0.76 um, with the own-phase CLK device next to ``dyn``
+(*Clock Logic Domino Circuits for High-Speed and Energy Efficient
+Microprocessor Pipelines*, sections 3.4.1 and 3.4.2). The CLK2 device is the
+wider one because it adds no capacitance to ``dyn``. Under the raised NWell
+edge of section 3.2 the n+ ring holds 0.38 um fingers only, so this cell
+keeps the template edge at y = 1.75 um over its rings and draws no NWell
+recess. The n+ ring then holds 0.68 um fingers and the p+ ring 0.40 um
+fingers. B1 and A1 get two 0.40 um fingers each, which is enough because the
+unfooted cell evaluates for half a period and precharges for a quarter.
+
+In a schematic probe (not part of CI) with a 10 fF load and 5 fF of wiring on
+``dyn``, CLK low and CLK2 falling, X fell to 10% of VDD in the times of the
+table below, counted from the 50% point of CLK2. The precharge window is
+250 ps at the 1.0 GHz limit at tt and 500 ps at the 0.5 GHz limit at ss. The
+same probe on the extracted netlist gave 181 ps at tt and 287 ps at ss, and
+with CLK high, B1 or A1 and A2 rising pulled X to 90% of VDD within 106 and
+144 ps at tt, and 161 and 225 ps at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK PMOS (um)
+     - CLK2 PMOS (um)
+     - B1 and A1 (um)
+     - tt
+     - ss
+   * - 0.38
+     - 0.76
+     - 1.40
+     - 360 ps
+     - 597 ps
+   * - 1.36
+     - 1.36
+     - 0.80
+     - 223 ps
+     - 348 ps
+   * - 1.36
+     - 2.04
+     - 0.80
+     - 201 ps
+     - 314 ps
+
+All three PMOS share one island of seven columns in the n+ ring, in the
+order p1, CLK, ``dyn``, CLK, p1, CLK2, VDD, CLK2, p1, CLK2, VDD, X, ``dyn``.
+The fingers stand against the top of the band. A gate net between two others
+in one island cannot be contacted, because the neighbours' 0.18 um endcaps
+block its poly bar on both sides and the band leaves no room for a poly
+contact above or below the channel. The example order in section 3.2 of the
+pindo specification (VDD, CLK2, p1, CLK, ``dyn``, X, VDD) puts CLK there.
+The keeper therefore stands at the right end of the island, and the CLK2 bar
+runs under the island and on under the keeper's gate to a pad below the
+keeper's pad.
+The keeper is 0.30 um high against the top of the band, so its poly ends
+0.27 um above the bar (Gat.b is 0.18 um). This needs fingers of at least
+0.59 um beside a 0.30 um keeper, and the stage refuses narrower ones. The
+VDD column that CLK2 shares with the keeper keeps only the keeper's contact,
+because the Activ steps down beside it (Cnt.c). The keeper and CLK2 pads
+share the 0.50 um side zone, so each gets Metal1 0.23 um wide and 0.395 um
+high (M1.d). p1 and ``dyn`` are strapped on two Metal2 rows, at y = 3.085
+and 2.63 um.
+
+The p+ ring holds one island of five columns (``dyn``, n1, ``dyn``, VSS,
+``dyn``), with A1 contacted on the left and B1 on the right. Between the VSS
+rail and the ring's top bar the 0.40 um stack leaves 0.70 um of Metal1, which
+holds two Metal2 rows only with horizontal Via1. ``dyn`` takes the low row at
+y = 0.505 um and n1 the high one at 0.995 um. n1 leaves the ring over its top
+bar on one Metal2 wire to A2, which stands outside the rings at the left edge
+under the wider n+ ring. A2 is one 0.90 um finger, at least as wide as A1 and
+below the 0.96 um that the row holds outside the rings. Under the n+ ring the
+PMOS implant keeps only a 0.20 um strip below the ring's cut, thinner than
+pSD.a, so the strip is removed and the p+ ring's bridge fills the gap over
+the p+ ring.
+
+CLK and A2 share the left track, B1 and CLK2 the track between the rings and
+the inverter, and A1 stands between A2 and the p+ ring. Without a recess the
+inverter's PMOS stands NW.c (0.31 um) above the template edge, at y = 2.06 um.
+This lowers ``dyn``'s jumper to the inverter to y = 1.805 um, which leaves
+CLK2 a pin of 0.72 um under the X jumper. The A1, B1 and CLK2 pins are too
+short for a router's Via1 beside a jumper's Via1 at mid-pin, so their
+jumpers end at one end of the pin. The islands on ``dyn`` keep HR.S with
+room: the PMOS island is 1.297 um and the NMOS island 1.40 um from the A2
+island.
+
+Two other arrangements were weighed and rejected. A CLK2 PMOS in an island
+of its own, inside the n+ ring and 0.60 um from the ``dyn`` island, would
+still have 0.38 um fingers under the raised edge. About 1.4 um then takes
+four fingers for each series PMOS, an island of six columns for CLK and the
+keeper and one of five for CLK2, and an n+ ring about 7.4 um wide against
+4.96 um here. A wider frame alone adds columns but no finger height, so it
+meets the same count.
 
 4 Build flow
 ------------

@@ -18,7 +18,7 @@ from pindo.template_check import compare_template
 ROOT = Path(__file__).resolve().parents[1]
 
 
-CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1")
+CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1", "pindo_domao21u_1")
 
 
 def built(tmp_path_factory, name):
@@ -309,7 +309,9 @@ def test_floorplan_by_hand():
 
 
 @pytest.mark.parametrize("place, limit", [(floorplan.nmos_y, 0.70), (floorplan.pmos_y, 0.38),
-                                          (floorplan.outer_nmos_y, 0.96)])
+                                          (floorplan.outer_nmos_y, 0.96),
+                                          (floorplan.TEMPLATE.nmos_y, 0.40),
+                                          (floorplan.TEMPLATE.pmos_y, 0.68)])
 def test_finger_just_past_ring(place, limit):
     place(limit)
     with pytest.raises(ValueError, match="wider than the (ring|row) holds"):

@@ -490,6 +490,101 @@ because it shares charge with ``dyn`` when A rises and B stays low
 (design review, N5). The CLK and B pins stand on their gate pads above the
 outside island.
 
+3.7 pindo_domao21_1
+~~~~~~~~~~~~~~~~~~~
+
+pindo_domao21_1 is 8.64 um wide (18 sites), against 3.36 um for
+sg13g2_a21o_1. Its devices are listed in the table below, from
+cells/pindo_domao21_1/pindo_domao21_1.cdl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Drain, gate, source
+     - Place
+   * - MP0
+     - sg13_lv_pmos
+     - 0.76/0.13
+     - 2
+     - dyn, CLK, VDD
+     - n+ ring
+   * - MP1
+     - sg13_lv_pmos
+     - 0.30/0.13
+     - 1
+     - dyn, X, VDD
+     - n+ ring
+   * - MN0
+     - sg13_lv_nmos
+     - 1.40/0.13
+     - 2
+     - dyn, B1, foot
+     - p+ ring
+   * - MN1
+     - sg13_lv_nmos
+     - 1.40/0.13
+     - 2
+     - dyn, A1, n1
+     - p+ ring
+   * - MN2
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - n1, A2, foot
+     - outside
+   * - MN3
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - foot, CLK, VSS
+     - outside
+   * - MP2
+     - sg13_lv_pmos
+     - 2.20/0.13
+     - 2
+     - X, dyn, VDD
+     - outside
+   * - MN4
+     - sg13_lv_nmos
+     - 0.55/0.13
+     - 1
+     - X, dyn, VSS
+     - outside
+
+The stack is tapered (*Clock Logic Domino Circuits for High-Speed and Energy
+Efficient Microprocessor Pipelines*, section 4.2.8). B1 and A1, which drain
+on ``dyn``, are 1.40 um, and A2 and the foot one level down are 1.92 um, the
+two 0.96 um fingers that fit outside the rings. B1 and A1 have
+different sources (foot and n1), so the only column they can share is
+``dyn``. The p+ ring therefore holds one island of five columns (``dyn``,
+foot, ``dyn``, n1, ``dyn``), with B1 contacted on the left and A1 on the
+right, and the whole frame is used where the AND2 used three columns. A2 and
+the foot form one island outside the rings as in the AND2 (foot, VSS, foot,
+n1, foot), and the CLK and A2 pins stand on its gate pads. The precharge
+stage and the output inverter are the shared ones of section 3.2.
+
+Inside the p+ ring three Metal2 tracks are stacked over the stack with no
+spacing to spare. ``dyn`` joins its columns at y = 1.255 um, level with the
+gate pads, the foot leaves its column at 0.80 um and climbs to the track
+outside at 1.08 um, and n1 runs underneath on one straight wire at 0.39 um
+with its Via1 at 0.505 um, the lowest that keeps M1.b above the VSS rail. The
+B1 pin stands over the last column of the outside island, and its jumper
+crosses the top left corner of the p+ ring. A1 stands right of the ring,
+where the AND2 has its A pin. The ``dyn`` island keeps HR.S with room: the
+NMOS island is 1.01 um from the A2 and foot island and the PMOS island
+1.74 um from the nearest other island.
+
+The ``dyn`` strap runs over the A1 and B1 poly bars, so the extraction finds
+0.27 fF from A1 and 0.20 fF from B1 onto ``dyn``, against 0.13 fF from A in
+the AND2. ``dyn`` also carries three drain columns, so it precharges more
+slowly than in the AND2 and its fmax is the lowest of the footed cells
+(section 6.2). The taper study of section 6.3 compares the stack with an
+untapered one.
+
 3.8 pindo_domao21u_1
 ~~~~~~~~~~~~~~~~~~~~
 

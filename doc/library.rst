@@ -91,13 +91,14 @@ and precharges only while CLK and CLK2 are both low.
      - X = B1 + A1·A2
      - CLK
      - sg13g2_a21o_1
-     - not built yet
+     - drawn, characterised and benched, every check of its own passes (section 8)
    * - pindo_domao21u_1
      - X = B1 + A1·A2
      - CLK, CLK2
      - sg13g2_a21o_1
-     - drawn, passes drc, lvs, abutment, lef and original (section 3.8), not
-       characterised or benched yet
+     - drawn, characterised and benched, every check of its own passes. signoff
+       cannot simulate its precharge arcs, which the project re-checks
+       (section 5)
    * - pindo_domao22_1
      - X = A1·A2 + B1·B2
      - CLK
@@ -582,7 +583,7 @@ The ``dyn`` strap runs over the A1 and B1 poly bars, so the extraction finds
 0.27 fF from A1 and 0.20 fF from B1 onto ``dyn``, against 0.13 fF from A in
 the AND2. ``dyn`` also carries three drain columns, so it precharges more
 slowly than in the AND2 and its fmax is the lowest of the footed cells
-(section 6.2). The taper study of section 6.3 compares the stack with an
+(section 6.2). The taper study of section 6.2 compares the stack with an
 untapered one.
 
 3.8 pindo_domao21u_1
@@ -1009,6 +1010,85 @@ which took 0.2 fF off its capacitance against run CI-7 (2.12 and 2.48 fF at
 tt), so B is now the OR2's larger data input. The shared ``dyn`` island moved
 no other figure of the table by more than 1%.
 
+The figures of the two carry-merge cells at the same slew are given in the
+table below, from the Liberty of run CI-11 (section 7), in which the three
+cells above came out unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (delays and transitions at 1 fF / 23.4 fF)
+     - domao21 tt
+     - domao21 ss
+     - domao21u tt
+     - domao21u ss
+   * - CLK rise to X rise, delay
+     - 73.4 / 115.0 ps
+     - 116.8 / 181.9 ps
+     - none
+     - none
+   * - Precharge edge to X fall, delay
+     - CLK: 131.9 / 210.8 ps
+     - CLK: 206.4 / 337.0 ps
+     - CLK2: 100.4 / 176.9 ps
+     - CLK2: 156.2 / 282.6 ps
+   * - Other clock's fall to X fall, delay
+     - none
+     - none
+     - CLK: 95.3 / 171.9 ps
+     - CLK: 148.5 / 275.1 ps
+   * - Data rise to X rise, slower input, delay
+     - A2: 68.2 / 109.8 ps
+     - A2: 108.7 / 173.8 ps
+     - A2: 92.1 / 140.1 ps
+     - A2: 151.6 / 227.5 ps
+   * - X rise transition (CLK arc, or the slower data arc)
+     - 17.4 / 61.6 ps
+     - 27.5 / 95.4 ps
+     - 22.7 / 66.0 ps
+     - 36.3 / 102.7 ps
+   * - X fall transition (precharge edge)
+     - 31.8 / 118.0 ps
+     - 51.3 / 196.2 ps
+     - 28.9 / 116.0 ps
+     - 46.6 / 192.8 ps
+   * - Internal energy, evaluate plus precharge, at 1 fF
+     - 31.6 fJ
+     - 25.5 fJ
+     - 31.1 fJ
+     - 25.2 fJ
+   * - Capacitance of the larger data input, rise / fall
+     - B1: 2.12 / 2.50 fF
+     - B1: 2.13 / 2.48 fF
+     - B1: 2.57 / 2.05 fF
+     - B1: 2.50 / 1.99 fF
+   * - Capacitance of the clocks, rise / fall
+     - CLK: 4.48 / 4.34 fF
+     - CLK: 4.31 / 4.16 fF
+     - CLK: 2.40 / 2.40 fF, CLK2: 3.29 / 3.29 fF
+     - CLK: 2.34 / 2.34 fF, CLK2: 3.19 / 3.19 fF
+   * - Leakage, lowest / highest state
+     - 150.0 / 330.2 pW
+     - 513.0 / 1495.1 pW
+     - 111.1 / 244.4 pW
+     - 534.3 / 1200.0 pW
+
+A2 is the slower data input of both cells, at the bottom of the A1 and A2
+stack. The unfooted cell's data arcs are slower than the footed cell's,
+because its B1 and A1 devices are 0.80 um against 1.40 um (section 3.8), and
+their slowest side state is the hold state, in which ``dyn`` also discharges
+p1 through the CLK PMOS. Its precharge arcs are faster, because its series
+PMOS are wider than the footed cells' 0.76 um and its ``dyn`` carries less
+diffusion.
+
+signoff's arcs check passes pindo_domao21u_1 but notes that no allowed input
+sequence shows its two precharge arcs or the energy of X, so it does not
+simulate them. X can be high with data low only after the inputs have
+fallen in the hold state, and signoff keeps the inputs monotonic whenever
+the cell does not precharge. Those tables are therefore re-checked by the
+project's own second simulation in ``make check`` (design review, N10), and
+the item stays on the pending list with a reason that starts with "tool:".
+
 6 Benches
 ---------
 
@@ -1168,9 +1248,70 @@ the input devices that are still on.
      - 1.572
 
 The vector with B high sets the OR2's falling case, and both vectors give
-the same held fmax. The hold figures of run CI-10 are given in the table
+the same held fmax. The fmax figures of the two carry-merge cells in run
+CI-11 are given in the table below, in GHz. The unfooted cell runs the
+falling case only, because data held high while both clocks are low is
+illegal, and its precharge window is the quarter period from CLK2 falling to
+CLK rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Limit
+     - Falling, B1
+     - Falling, A1 and A2
+     - Held, B1
+     - Held, A1 and A2
+     - fmax
+   * - pindo_domao21_1
+     - tt
+     - ≥ 2.0
+     - 2.684
+     - 2.626
+     - 2.394
+     - 2.283
+     - 2.283
+   * - pindo_domao21_1
+     - ss
+     - ≥ 1.0
+     - 1.693
+     - 1.654
+     - 1.514
+     - 1.449
+     - 1.449
+   * - pindo_domao21u_1
+     - tt
+     - ≥ 1.0
+     - 1.434
+     - 1.415
+     - –
+     - –
+     - 1.415
+   * - pindo_domao21u_1
+     - ss
+     - ≥ 0.5
+     - 0.902
+     - 0.893
+     - –
+     - –
+     - 0.893
+
+pindo_domao21_1 has the lowest fmax of the footed cells, 7.5% below the
+AND2 at tt, with the same branch widths. Its ``dyn`` carries three drain
+columns, and in the held case the precharge also charges the foot net of
+both branches. The precharge PMOS is already the two 0.38 um fingers that the
+n+ ring holds under the raised NWell edge. The unfooted cell passes its rows
+with 41% (tt) and 79% (ss) to spare. In every search of both cells the
+precharge window failed first, at X falling to 10% of VDD.
+
+The hold figures of runs CI-10 and CI-11 are given in the table
 below, in % of VDD, with the fh column from the project's own bench in the
-same run. Every row passes.
+same run. The rows of the two carry-merge cells are from CI-11. The unfooted
+cell's hold_high row also takes a part in its own hold state, in which CLK
+and the data fall while CLK2 stays high, and that part sets the row at ss.
+Every row passes.
 
 .. list-table::
    :header-rows: 1
@@ -1195,6 +1336,16 @@ same run. Every row passes.
      - 0.11
      - 0.20
      - 0.09
+   * - hold_low_domao21
+     - ≤ 10
+     - 0.09
+     - 0.19
+     - 0.05
+   * - hold_low_domao21u
+     - ≤ 10
+     - 0.43
+     - 0.70
+     - 0.46
    * - hold_high_dombuf
      - ≥ 90
      - 99.67
@@ -1210,6 +1361,16 @@ same run. Every row passes.
      - 99.60
      - 99.46
      - 99.68
+   * - hold_high_domao21
+     - ≥ 90
+     - 99.65
+     - 99.52
+     - 99.72
+   * - hold_high_domao21u
+     - ≥ 90
+     - 99.79
+     - 99.69
+     - 99.84
 
 The hold_low figure at ss is the coupling of the rising CLK edge onto X, at
 its peak 2 ps after CLK crosses VDD/2. In a probe of pindo_dombuf_1 at ss
@@ -1227,7 +1388,13 @@ evaluate_lead_dombuf, _domor2 and _domand2, measured by the kit decks with
 data falling), by 3.3 and 5.9 ps for the buffer, 9.9 and 16.5 ps for the OR2
 and 7.9 and 15.5 ps for the AND2 (tt and ss). The precharge delay is longer
 than the kit cell's fall delay in every row, because the output inverter is
-skewed for a fast rising X. Cells not built yet print as not built.
+skewed for a fast rising X. The rows of sg13g2_a21o_1 are from CI-11.
+pindo_domao21_1 evaluates 8.6 ps (tt) and 15.2 ps (ss) ahead of the kit
+cell. pindo_domao21u_1 evaluates 5.8 ps (tt) and 14.2 ps (ss) behind it (the
+stretch row evaluate_lead_domao21u, which has no limit), because its 0.80 um
+B1 and A1 devices discharge ``dyn`` more slowly. Its precharge delay is the
+shortest of the library. The unfooted cell's figures count from CLK2 falling
+for precharge and from CLK and the data rising for evaluate.
 
 .. list-table::
    :header-rows: 1
@@ -1292,18 +1459,73 @@ skewed for a fast rising X. Cells not built yet print as not built.
      - tt
      - 111.5
      - 119.5
-     - pindo_domao21_1, pindo_domao21u_1
-     - not built
-     -
-     -
+     - pindo_domao21_1
+     - 100.2
+     - 168.7
+     - 2.283 GHz
+   * - sg13g2_a21o_1
+     - tt
+     - 111.5
+     - 119.5
+     - pindo_domao21u_1
+     - 116.6
+     - 128.0
+     - 1.415 GHz
    * - sg13g2_a21o_1
      - ss
      - 172.6
      - 183.8
-     - pindo_domao21_1, pindo_domao21u_1
-     - not built
-     -
-     -
+     - pindo_domao21_1
+     - 152.8
+     - 262.5
+     - 1.449 GHz
+   * - sg13g2_a21o_1
+     - ss
+     - 172.6
+     - 183.8
+     - pindo_domao21u_1
+     - 183.6
+     - 199.2
+     - 0.893 GHz
+
+The taper study of run CI-11 is given in the table below, in ps, with the
+untapered less the tapered delay in the last column of each corner. The
+taper gains 0.2 to 2.2 ps, at most 1% of any delay, because the foot and B1
+branch are the same in both and A1 and A2 differ by only 0.52 um. The study
+has no wiring, so it says only that the taper costs nothing at equal input
+capacitance, and the cell keeps it as the thesis sizes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay
+     - tt, tapered
+     - tt, untapered
+     - tt, difference
+     - ss, tapered
+     - ss, untapered
+     - ss, difference
+   * - CLK rising, A1 and A2 high
+     - 89.4
+     - 89.6
+     - 0.2
+     - 135.3
+     - 135.8
+     - 0.5
+   * - A2 rising last, CLK and A1 high
+     - 84.6
+     - 85.6
+     - 1.0
+     - 127.9
+     - 129.0
+     - 1.1
+   * - CLK falling, A1 and A2 still high
+     - 158.8
+     - 160.2
+     - 1.4
+     - 243.2
+     - 245.4
+     - 2.2
 
 The keeper-gate-cut fault (tests/faults/keeper_gate_cut.patch) removes the
 Metal2 jumper from the keeper's gate pad of pindo_dombuf_1 to X, so the gate

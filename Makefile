@@ -23,7 +23,7 @@ CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/definit
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views check test own-benches taper signoff kit-table clean
+.PHONY: all build views check test own-benches taper precharge-arcs signoff kit-table clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -99,13 +99,24 @@ taper:
 	  $(PYTHON) -m pindo.benches.taper pindo_domao21_1 --corner $$corner --build $(BUILD) || exit 1; \
 	done
 
+# Precharge arcs of the unfooted cell, which signoff's arcs check cannot
+# reach, re-simulated with an own deck and judged against lib/. Both corners
+# run before the exit status is given.
+precharge-arcs: $(BUILD)/extracted/pindo_domao21u_1.spice
+	status=0; \
+	for corner in tt ss; do \
+	  $(PYTHON) -m pindo.benches.precharge_arcs pindo_domao21u_1 --corner $$corner --build $(BUILD) \
+	    --workers 2 || status=1; \
+	done; \
+	exit $$status
+
 signoff: build
 	signoff run signoff/pindo.toml
 
 kit-table:
 	$(PYTHON) -m pindo.benches.kit_table $(BUILD)/signoff/pindo/report.json
 
-check: build test own-benches taper signoff kit-table
+check: build test own-benches taper precharge-arcs signoff kit-table
 
 clean:
 	rm -rf $(BUILD)

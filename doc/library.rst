@@ -1310,6 +1310,118 @@ Metal2 jumper from the keeper's gate pad of pindo_dombuf_1 to X, so the gate
 floats. signoff's faults check rebuilt the layout from the patched recipe and
 measured hold_low_dombuf at 100% of VDD at tt and ss, so the fault is caught.
 
+6.3 Precharge arcs of pindo_domao21u_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's arcs check leaves the two precharge arcs of pindo_domao21u_1 and
+their internal energy unsimulated, because X can only be high with data low
+once the inputs have fallen in the hold state, and its precharge rule keeps
+the inputs monotonic whenever the cell is not precharging. The project
+judges those tables itself with ``python3 -m pindo.benches.precharge_arcs
+pindo_domao21u_1 --corner CORNER``, which ``make precharge-arcs`` runs at tt
+and ss as part of ``make check``. It writes its own stimulus and ``.meas``
+statements, and shares with the characteriser only the corner header, the
+number and PWL formatting and the batch runner.
+
+Each arc and grid point is one ngspice run on build/extracted/NAME.spice.
+The side states are every data-low state that the arc's ``when`` allows,
+(A1, A2) at 00, 01 or 10 with B1 low, one instance of the cell each, with
+its own supply and input sources and the grid load on X. The shared clocks
+start low, so the run starts precharged. CLK and then CLK2 rise, B1 pulses
+high for 3.6 ns so that X evaluates, the clock that the side state holds
+low falls while B1 still holds ``dyn`` low, and B1 falls. The measured
+clock falls 1.5 ns later, on a straight ramp whose 20 to 80% time is the
+table's slew index. The side state is thus the hold state (CLK low, CLK2
+high) for the CLK2 arc and CLK high with CLK2 low for the CLK arc. Every
+state on the way is checked against the cell's ``legal`` expression before
+the deck is written.
+
+Delay and transition come from ``.meas`` statements at the library's own
+thresholds. The energy is the charge drawn from the instance's supply from
+the edge to 3 ns plus 20 ns per pF after the ramp, times VDD, less the
+leakage over that window. X falls, so no load term is taken off. The
+leakage is the supply current at the operating point at time 0, which is
+the precharged state after the edge with the same pins. A transient window
+would not serve, because with A1 high the stack node ``n1`` is still
+charging 30 ns after the edge (2 to 25 nA at tt). X must be above 90% of
+VDD from the end of evaluation to the edge and below 5% at the stop, or the
+run fails.
+
+The Liberty entry of each table is compared with the figures of the side
+state with the largest delay. The limits are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty table
+     - Limit
+   * - delay
+     - ``cell_fall`` of the clock's timing group
+     - within 5% or 2 ps
+   * - transition
+     - ``fall_transition`` of the same group
+     - within 5% or 2 ps
+   * - energy
+     - ``fall_power`` of the clock's internal_power group
+     - within a factor of 1.35
+
+The command prints one line for each point and figure with both values and
+its verdict. It exits non-zero on any miss, and on any file, cell, table or
+measure that is missing or cannot be read. The points are the screen point
+(slew index 3 and load index 3, 329 ps and 64.8 fF) and the grid corner with
+the slowest clock and the lightest load (index 6 and 0, 2.507 ns and 1 fF).
+The figures of ``make precharge-arcs`` on the committed Liberty are given in
+the table below, as Liberty and ngspice values. Delays and transitions are
+in ps and energies in fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc and point
+     - Delay
+     - Transition
+     - Energy
+   * - tt, CLK2, 329 ps, 64.8 fF
+     - 378.8 / 378.3
+     - 284.6 / 284.6
+     - 19.51 / 19.47
+   * - tt, CLK2, 2.507 ns, 1 fF
+     - 152.6 / 151.7
+     - 72.5 / 72.6
+     - 19.46 / 19.46
+   * - tt, CLK, 329 ps, 64.8 fF
+     - 400.0 / 400.7
+     - 284.6 / 284.6
+     - 16.36 / 16.43
+   * - tt, CLK, 2.507 ns, 1 fF
+     - 224.8 / 227.4
+     - 85.8 / 85.5
+     - 16.88 / 16.94
+   * - ss, CLK2, 329 ps, 64.8 fF
+     - 594.4 / 593.4
+     - 474.3 / 474.3
+     - 15.64 / 15.58
+   * - ss, CLK2, 2.507 ns, 1 fF
+     - 413.7 / 411.9
+     - 94.1 / 94.3
+     - 15.20 / 15.19
+   * - ss, CLK, 329 ps, 64.8 fF
+     - 610.6 / 611.9
+     - 474.3 / 474.3
+     - 13.22 / 13.29
+   * - ss, CLK, 2.507 ns, 1 fF
+     - 501.5 / 505.8
+     - 111.3 / 110.7
+     - 13.04 / 13.11
+
+Every figure passed. The largest difference is the CLK delay at the grid
+corner, 1.2% (2.6 ps) at tt and 0.8% (4.3 ps) at ss, which passes on the 5%
+share. A1 high with A2 low was the slowest side state at every point,
+because ``dyn`` then also charges ``n1``. At the grid corner it was 36 to
+48% slower than the other two at tt, so a table taken from any other side
+state would miss. ``make precharge-arcs`` took 35 s with two workers.
+
 7 Run budget
 ------------
 

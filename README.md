@@ -25,7 +25,8 @@ The project needs the `signoff` command installed on the machine. Its last line 
 
 ```
 make          # build the library from source into build/ and refresh the committed views
-make check    # tests, the own hold bench at fh, the taper study, signoff run signoff/pindo.toml, then the kit table
+make check    # tests, the own hold bench at fh, the taper study, the precharge arcs of pindo_domao21u_1,
+              # signoff run signoff/pindo.toml, then the kit table
 ```
 
 CI runs `bash .ci/run`.

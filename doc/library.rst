@@ -1422,6 +1422,14 @@ because ``dyn`` then also charges ``n1``. At the grid corner it was 36 to
 48% slower than the other two at tt, so a table taken from any other side
 state would miss. ``make precharge-arcs`` took 35 s with two workers.
 
+The delay at the grid corner also depends on how the side state was
+reached, which the ``when`` does not fix. In a probe (not part of CI) that
+discharged ``dyn`` through A2 instead of B1 for the A1-high side state, as
+the characteriser does, both delays at the grid corner fell by 4.8 ps at tt
+and 6.3 ps at ss, and the CLK2 table entry at tt was then 3.9% above the
+simulation. At the screen point the change was 1.4 ps or less. The check
+keeps the B1 pulse because it gives the slower delay.
+
 7 Run budget
 ------------
 

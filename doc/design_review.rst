@@ -11,7 +11,8 @@ probes with devices sized by the plan's rules, unless a row says otherwise.
 N1 to N3 were found while drawing and benching the first cell, N4 to N6
 while adding pindo_domor2_1 and pindo_domand2_1, N7 and N8 in a review
 of those three cells with decks and a place-and-route run outside the
-project, and N9 while drawing pindo_domao21u_1. C1 to C3 are the cases of a second review. "The thesis" is *Clock
+project, N9 while drawing pindo_domao21u_1 and N10 in its sign-off. C1 to
+C3 are the cases of a second review. "The thesis" is *Clock
 Logic Domino Circuits for High-Speed and Energy Efficient Microprocessor
 Pipelines*. The findings are listed in the table below.
 
@@ -102,7 +103,8 @@ Pipelines*. The findings are listed in the table below.
      - ``legal = "CLK | CLK2 | !(B1 | A1 & A2)"``, and the same condition in
        the ``when`` of the precharge arcs (section 1.3).
      - signoff logic and arcs checks on pindo_domao21u_1 at tt and ss
-     - not built yet
+     - pass in run CI-11 with the ``legal`` expression and the ``when``. The
+       arcs check cannot simulate the two precharge arcs under it (N10)
    * - R8
      - medium
      - A spec row at corner fh stops ``signoff validate`` with SIGNOFF ERROR
@@ -136,7 +138,8 @@ Pipelines*. The findings are listed in the table below.
        with data held high into precharge (N7): pindo_dombuf_1 2.725 and
        1.734 GHz, pindo_domor2_1 2.486 and 1.574 GHz, pindo_domand2_1 2.469
        and 1.572 GHz at tt and ss (run CI-10 in *pindo library*, section
-       6.2). Other cells not built yet
+       6.2). pindo_domao21_1 2.283 and 1.449 GHz, pindo_domao21u_1 1.415
+       and 0.893 GHz (run CI-11). pindo_domao22_1 not built yet
    * - R10
      - medium
      - The CI budget counted each bench once, but signoff re-runs every bench
@@ -313,10 +316,30 @@ Pipelines*. The findings are listed in the table below.
        tests/test_rows.py (Gat.b under the keeper, Cnt.c at the step, M1.b
        between the two right pads) and tests/test_islands.py. The fmax rows
        of the cell.
-     - drawn with 1.36 and 2.04 um series PMOS, and the five checks pass. A
-       probe on the extracted cell (not part of CI) gave X at 10% of VDD
-       181 ps (tt) and 287 ps (ss) after CLK2. The specification still shows
-       the old order, and the fmax rows are not run yet.
+     - drawn with 1.36 and 2.04 um series PMOS, and the five checks pass.
+       fmax 1.415 GHz (tt) and 0.893 GHz (ss) against 1.0 and 0.5 GHz (run
+       CI-11). The specification still shows the old order.
+   * - N10
+     - medium
+     - Found in signoff's run on pindo_domao21u_1. Its arcs check passed but
+       noted that no allowed input sequence shows the CLK and CLK2 precharge
+       arcs or the energy of X, so those tables are not simulated. X can be
+       high with data low only once the inputs have fallen in the hold state
+       (CLK low, CLK2 high), which is how the cell works in the block, and
+       signoff keeps the inputs monotonic whenever the precharge expression
+       ``!CLK & !CLK2`` is false. Declaring ``!CLK`` instead would let the
+       logic check expect a precharged X in the hold state.
+     - The precharge expression stays as section 1.3 gives it. The project
+       re-simulates both precharge arcs with its own deck at two grid points
+       per arc and corner, with every data-low side state, and holds the
+       tables to 5% or 2 ps and the energy to a factor of 1.35
+       (``make precharge-arcs``, *pindo library*, section 6.3). The item
+       stays on the pending list with a reason that starts with "tool:".
+     - python3 -m pindo.benches.precharge_arcs in ``make check``, and
+       tests/test_precharge_arcs.py (limits, slowest side state, a planted
+       6% error that must fail)
+     - open for signoff. The own re-check passes all 24 comparisons, the
+       largest difference 1.2% (run CI-11)
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring

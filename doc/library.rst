@@ -1086,7 +1086,8 @@ sequence shows its two precharge arcs or the energy of X, so it does not
 simulate them. X can be high with data low only after the inputs have
 fallen in the hold state, and signoff keeps the inputs monotonic whenever
 the cell does not precharge. Those tables are therefore re-checked by the
-project's own second simulation in ``make check`` (design review, N10), and
+project's own second simulation in ``make check`` (section 6.3, design
+review N10), and
 the item stays on the pending list with a reason that starts with "tool:".
 
 6 Benches

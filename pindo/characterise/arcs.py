@@ -5,7 +5,7 @@
 import itertools
 from dataclasses import dataclass
 
-from pindo.definition import expression_text
+from pindo.definition import expression_text, truth
 
 
 class ArcError(ValueError):
@@ -29,16 +29,10 @@ class Arc:
 
 
 def evaluate(tree, levels):
-    kind, operand = tree
-    if kind == "pin":
-        if operand not in levels:
-            raise ArcError(f"no level for pin {operand}")
-        return bool(levels[operand])
-    if kind == "not":
-        return not evaluate(operand, levels)
-    if kind == "and":
-        return all(evaluate(node, levels) for node in operand)
-    return any(evaluate(node, levels) for node in operand)
+    try:
+        return truth(tree, levels)
+    except ValueError as error:
+        raise ArcError(str(error)) from None
 
 
 def input_vectors(pins):

@@ -113,8 +113,8 @@ Pipelines*. The findings are listed in the table below.
      - Sign-off corners are tt and ss. ff and fh are run by the project's own
        benches in ``make check``, with their own tests (section 5.1).
      - Own hold bench at fh, with a test just past its limit
-     - the three built cells pass at fh, hold low at 0.09% of VDD or less
-       and hold high at 99.68% or more (run CI-10). Tests just past both
+     - the five built cells pass at fh, hold low at 0.46% of VDD or less
+       and hold high at 99.68% or more (run CI-11). Tests just past both
        limits in tests/test_benches_hold.py and tests/test_benches_judge.py
        pass
    * - R9
@@ -152,8 +152,10 @@ Pipelines*. The findings are listed in the table below.
        7 s for drc and 8 s for abutment (34 junctions in one array), so
        abutment is not a cost risk (section 9).
      - CI time split recorded in *pindo library*, section 7, with its run
-     - recorded for three cells with their benches and fault (run CI-10,
-       *pindo library*, section 7)
+     - recorded for five cells with their benches and fault (run CI-11,
+       *pindo library*, section 7). The projection for release 1 passes
+       60 minutes once pindo_domao22_1, the upset bench and the block are
+       added
    * - R11
      - high
      - With the internal precharge removed, the worst droop of
@@ -185,8 +187,8 @@ Pipelines*. The findings are listed in the table below.
      - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
        PMOS band.
      - Kit DRC of every cell (signoff drc)
-     - the three built cells pass (run CI-10 in *pindo library*, section
-       8). Other cells not built yet.
+     - the five built cells pass (run CI-11 in *pindo library*, section
+       8). pindo_domao22_1 not built yet.
    * - N2
      - high
      - Found with a probe deck (not part of CI) on the extracted
@@ -202,8 +204,8 @@ Pipelines*. The findings are listed in the table below.
        the critical charge.
      - fmax rows at tt and ss on the extracted cell, and the cell-side
        template test in tests/test_layout.py
-     - fmax rows pass (run CI-10); template test passes on the three built
-       cells
+     - fmax rows pass (runs CI-10 and CI-11); template test passes on the
+       five built cells
    * - N3
      - high
      - Found by the fmax bench on the extracted pindo_dombuf_1 of commit
@@ -239,7 +241,7 @@ Pipelines*. The findings are listed in the table below.
      - tests/test_islands.py on every built cell (one ``dyn`` island per
        device type, nothing closer than 0.60 um), until the rule deck
        checks HR.S. Kit DRC and LVS of every cell.
-     - fixed (run CI-10)
+     - fixed (run CI-10), and kept by the two carry-merge cells (run CI-11)
    * - N5
      - low
      - Charge sharing in pindo_domand2_1: A rises while B stays low, with n1
@@ -350,7 +352,7 @@ Pipelines*. The findings are listed in the table below.
        The ring rules are unchanged. This is an architecture change to
        section 3.4, which kept cells below Metal2.
      - signoff drc, lvs, lef and abutment on every built cell
-     - fixed, all four pass on the three built cells (run CI-10 in *pindo
+     - fixed, all four pass on the five built cells (run CI-11 in *pindo
        library*, section 8)
    * - C2
      - high

@@ -923,8 +923,8 @@ grid. An arc with both edges gives ``(rise, fall)``, and an arc with one edge
 (a data arc, or a precharge arc of pindo_domao21u_1) gives one number.
 
 The figures of the three cells at an input slew of 18.6 ps are given in the
-table below, from the Liberty of run CI-10 (section 7). Capacitances and
-leakage do not depend on the load.
+table below, from the Liberty of run CI-10, which run CI-11 (section 7)
+wrote again unchanged. Capacitances and leakage do not depend on the load.
 
 .. list-table::
    :header-rows: 1
@@ -1185,9 +1185,9 @@ tests/test_benches_second_method.py and tests/test_kit_table.py.
 
 The fmax figures of the three cells are given in the table below, in GHz.
 Run CI-7 had the falling case only, on the cells drawn before the shared
-``dyn`` island and the shortened pins of section 3.2. Run CI-10 (section 7)
-has both cases on the cells as now drawn, and its fmax is the lower of the
-two. The held case sets fmax in every cell and corner, 6 to 7% below the
+``dyn`` island and the shortened pins of section 3.2. Run CI-10 has both
+cases on the cells as now drawn, and its fmax is the lower of the two. Run
+CI-11 (section 7) gave the same figures. The held case sets fmax in every cell and corner, 6 to 7% below the
 falling case in the buffer, 10% in the OR2 and 14% in the AND2, and every
 cell stays above its row (design review, N7). The falling case moved by
 less than 0.2% with the redraw. In every search the precharge window failed
@@ -1380,8 +1380,8 @@ its peak 2 ps after CLK crosses VDD/2. In a probe of pindo_dombuf_1 at ss
 counted against the row, which errs on the safe side.
 
 The kit table is printed by ``make check`` from build/signoff/pindo/report.json.
-Its figures in run CI-10 are given in the table below, in ps at 10 fF and
-40 ps slews. The Evaluate and Precharge columns are the longest 50% delays
+Its figures in run CI-11 (the same as in CI-10 for the three older cells)
+are given in the table below, in ps at 10 fF and 40 ps slews. The Evaluate and Precharge columns are the longest 50% delays
 of the fmax bench over both cases, so the held case now sets the precharge
 delay, 12 to 42 ps longer than in run CI-7. Every built pindo cell
 evaluates ahead of the rise delay of its kit cell (the stretch rows
@@ -1658,11 +1658,11 @@ keeps the B1 pulse because it gives the slower delay.
 
 CI must finish within 60 minutes on a two-core machine. The split planned in
 section 9 of the pindo specification and the measured one are given in the
-table below. The measured column is run CI-10: ``bash .ci/run`` on a fresh
-clone of commit e17e026 with an empty HOME, held to two cores of the build
-machine by ``taskset -c 0,1``. It exited 0 after 1330 s. It built,
-characterised and benched three cells, so the rows for parts not built yet
-are empty.
+table below. The measured column is run CI-11: ``bash .ci/run`` on a fresh
+clone of commit f6773af with an empty HOME and a copy of the shared lock
+beside it, held to two cores of the build machine by ``taskset -c 0,1``. It
+exited 0 after 2257 s (37.6 minutes). It built, characterised and benched
+five cells, so the rows for parts not built yet are empty.
 
 .. list-table::
    :header-rows: 1
@@ -1670,30 +1670,27 @@ are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-10
+     - Measured in CI-11
    * - Python dependencies, generation, rule deck
      - 6 cells
      - 2
-     - 26 s for 3 cells: tool check 2 s, and layout, extraction and views
-       24 s (the 909 s build step less characterisation). No rule deck yet
+     - 27 s for 5 cells: the 1689 s build step less characterisation. No rule deck yet
    * - Characterise
-     - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per
-       arc and corner
+     - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per arc and corner
      - 20
-     - 885 s for 3 cells (11 arcs × 2 corners)
+     - 1662 s for 5 cells (21 arcs × 2 corners)
    * - Block place and route
      - about 150 instances
      - 5
      - not built yet
    * - pytest and own benches at ff and fh
-     - 832 tests, hold at fh on 3 cells
+     - 1150 tests, hold at fh on 5 cells, taper study, precharge arcs of pindo_domao21u_1
      - 3
-     - 176 s for pytest, the fh benches not timed on their own
+     - 157 s for pytest and 36 s for the precharge arcs, the others not timed on their own
    * - signoff's own checks and the project benches inside it
-     - drawn and models checks, 10 benches at 2 corners on 3 cells
+     - drawn and models checks, 14 benches at 2 corners on 5 cells
      - 9
-     - about 240 s for the whole ``signoff run`` and the fh benches (the
-       419 s ``make check`` step less pytest)
+     - about 370 s for the whole ``signoff run``, the fh benches and the taper study (the 566 s ``make check`` step less pytest and the precharge arcs)
    * - Upset bench
      - about 1,840 transients
      - 14
@@ -1705,7 +1702,7 @@ are empty.
    * - Faults
      - 3
      - 1
-     - 11 s for keeper_gate_cut
+     - 10 s for keeper_gate_cut
    * - Margin
      -
      - 3
@@ -1713,62 +1710,63 @@ are empty.
    * - Total
      -
      - 60
-     - 1330 s
+     - 2257 s
 
-The time of each cell in CI-10 is listed in the table below. Generation is
-the layout step alone, Magic's devices and klayout.db's placement, as the
-build prints it. signoff runs drc on the cells side by side and abutment on
-one array of 57 junctions in 12 rows (the three pindo cells with each other
-and with three kit cells, in every flip), so each cell's share of those two
-checks is their time divided by three.
+The characterisation time of each cell in CI-11 is listed in the table
+below, with the layout step as the build prints it (Magic's devices and
+klayout.db's placement).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Arcs
      - Generation
-     - drc share
-     - Abutment share
      - Characterisation at tt
      - Characterisation at ss
-   * - pindo_dombuf_1 (3 arcs)
-     - 0.6 s
-     - 15.7 s
-     - 11.0 s
-     - 86.7 s
-     - 118.5 s
-   * - pindo_domor2_1 (4 arcs)
-     - 0.6 s
-     - 15.7 s
-     - 11.0 s
-     - 149.3 s
-     - 182.4 s
-   * - pindo_domand2_1 (4 arcs)
-     - 0.6 s
-     - 15.7 s
-     - 11.0 s
-     - 168.9 s
-     - 179.4 s
+   * - pindo_dombuf_1
+     - 3
+     - 1.5 s
+     - 96.6 s
+     - 102.4 s
+   * - pindo_domor2_1
+     - 4
+     - 0.9 s
+     - 144.2 s
+     - 157.9 s
+   * - pindo_domand2_1
+     - 4
+     - 0.9 s
+     - 136.0 s
+     - 139.1 s
+   * - pindo_domao21_1
+     - 5
+     - 1.0 s
+     - 189.8 s
+     - 200.5 s
+   * - pindo_domao21u_1
+     - 5
+     - 0.9 s
+     - 261.0 s
+     - 234.1 s
 
 Characterisation dominates the run. Each arc is one ngspice process of 49
 grid points, two run at a time, and a cell with more than one candidate
 side state first runs each candidate at one grid point to pick the slowest.
-CI-10 spent about 40 s an arc on two cores, against 29 s in CI-7 (632 s for
-the same 22 arcs). The characteriser and its decks did not change between
-the two runs and the extracted netlists differ little, so the difference is
-taken as the build machine's own variation, and the rate is measured again
-when the next cells land. Release 1 has 6 evaluate, 6 precharge and 15 data
-arcs, 54 arcs at two corners. That is about 26 minutes at the rate of CI-7
-and 36 minutes at the rate of CI-10, against the 20 planned, before the
-block and the upset bench are counted. If the measured sum passes 60
-minutes, the characterisation grid or the upset resolution is coarsened,
-never a check, a window or a limit, and the change is written in this
-section.
+CI-11 spent 39.6 s an arc on two cores, close to the 40 s of CI-10 and above
+the 29 s of CI-7. The unfooted cell costs the most, with 21 one-point
+screens before its five grids, because its data arcs try every evaluating
+clock state. pindo_domao22_1 adds 6 arcs at each corner, about 8 minutes at
+this rate, which brings characterisation to about 36 minutes against the 20
+planned. With the rest of the steps at their planned times (upset bench 14,
+block 8 minutes) release 1 would then need about 70 minutes. The measured
+sum is 37.6 minutes today. Once a run passes 60 minutes, the
+characterisation grid (5 × 5 instead of 7 × 7 roughly halves it) or the
+upset resolution is coarsened, never a check, a window or a limit, and the
+change is written in this section.
 
-The fmax bench now searches every vector twice (design review, N7), so the
-spec check took 211 s against 93 s in CI-7. signoff ran its checks side by
-side in CI-10. The times it reported for each check are listed in the table
-below.
+signoff ran its checks side by side in CI-11. The times it reported for each
+check are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1777,27 +1775,25 @@ below.
      - Seconds
      - Work
    * - drc
-     - 47
-     - kit deck on the three cells
+     - 45
+     - kit deck on the five cells
    * - abutment
-     - 33
-     - 57 side-by-side junctions in 12 rows, every pair and flip
+     - 59
+     - side-by-side junctions of the five cells with each other and three kit cells, every pair and flip
    * - logic
-     - 75
-     - 13 items at tt and ss
+     - 117
+     - 21 items at tt and ss, pindo_domao21u_1 on a sample of its vectors with its ``legal`` expression
    * - arcs
-     - 177
-     - 90 items: table entries, capacitances and leakage states at tt and ss
+     - 268
+     - 158 items: table entries, capacitances and leakage states at tt and ss
    * - spec
-     - 211
-     - fmax (two cases) and hold on three cells and the four kit decks at
-       tt and ss
+     - 328
+     - fmax and hold on five cells and the four kit decks at tt and ss
    * - faults
-     - 11
-     - keeper_gate_cut: layout rebuilt from the patched recipe, extracted,
-       hold_low at tt and ss
-   * - lvs, pex, lef, original, rebuilt, liberty
-     - 2 or less each
+     - 10
+     - keeper_gate_cut: layout rebuilt from the patched recipe, extracted, hold_low at tt and ss
+   * - lvs, pex, lef, original, rebuilt, liberty, lock
+     - 4 or less each
      -
    * - routed
      - 0
@@ -1808,25 +1804,31 @@ The checks overlap, so their seconds add up to more than the whole run.
 8 Sign-off state
 ----------------
 
-In run CI-10 signoff ended with SIGNOFF OPEN. drc, abutment, lvs, pex, lef,
-original, rebuilt, logic, liberty, arcs and faults passed for pindo_dombuf_1,
-pindo_domor2_1 and pindo_domand2_1, and their twelve binding spec rows
-passed at tt and ss. Every other item that failed is on the pending list
-(signoff/pending). The open checks are listed in the table below.
+In run CI-11 signoff ended with SIGNOFF OPEN. lock, drc, abutment, lvs, pex,
+lef, original, rebuilt, logic, liberty, arcs and faults passed for the five
+built cells, and their twenty binding spec rows passed at tt and ss. Every
+other item that failed is on the pending list (signoff/pending). The open
+checks are listed in the table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - State in CI-10
+     - State in CI-11
      - Reason
    * - spec
-     - open, 12 of 46 rows pass
-     - the other cells, the upset and droop benches, the rule deck and the
+     - open, 20 of 46 rows pass
+     - pindo_domao22_1, the upset and droop benches, the rule deck and the
        block are not built yet
    * - routed
      - open
      - block pindo_hc8 not built yet
-   * - lock, goals
+   * - goals
      - not applicable
-     - the fresh clone had no shared lock beside it, no goal with a bound
+     - no goal with a bound
+
+The arcs check passes pindo_domao21u_1 without simulating its two precharge
+arcs or the energy of X, because no input sequence that its precharge rule
+allows shows them (section 5). The project's own re-check of those tables
+passed in CI-11, and the item stays on the pending list with a reason that
+starts with "tool:" (design review, N10).

@@ -11,9 +11,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from pindo.benches.fmax import state_text as label
 from pindo.benches.plain import measured
 from pindo.benches.setting import BenchError
 from pindo.characterise import deck
+from pindo.characterise.arcs import ArcError
+from pindo.characterise.arcs import slowest as slowest_delay
 from pindo.characterise.corners import CornerError, corner
 from pindo.characterise.ngspice import SimulationError, run_deck
 from pindo.definition import DefinitionError, expression_pins, parse_expression, read_definition, truth
@@ -266,10 +269,6 @@ def check_stimulus(definition, clock, side, start, steps):
     return states
 
 
-def label(levels):
-    return " ".join(f"{pin}={bit}" for pin, bit in levels.items())
-
-
 # ---------------------------------------------------------------------------
 # deck
 # ---------------------------------------------------------------------------
@@ -422,13 +421,10 @@ def simulate(definition, chosen, netlist, run, thresholds, folder):
 
 def slowest(figures):
     """Index of the side state with the largest delay, the first of equals."""
-    if not figures:
-        raise BenchError("no side state was simulated")
-    best = 0
-    for index, figure in enumerate(figures):
-        if figure["delay"] > figures[best]["delay"]:
-            best = index
-    return best
+    try:
+        return slowest_delay([figure["delay"] for figure in figures])
+    except ArcError as error:
+        raise BenchError(str(error)) from None
 
 
 def timing_passes(liberty, ngspice):

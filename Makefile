@@ -4,8 +4,8 @@
 
 PYTHON  ?= python3
 BUILD   := build
-CELLS   := pindo_dombuf_1 pindo_domor2_1 pindo_domand2_1 pindo_domao21_1 pindo_domao21u_1
-KIT_CELLS := sg13g2_buf_1 sg13g2_or2_1 sg13g2_and2_1 sg13g2_a21o_1
+CELLS   := pindo_dombuf_1 pindo_domor2_1 pindo_domand2_1 pindo_domao21_1 pindo_domao21u_1 pindo_domao22_1
+KIT_CELLS := sg13g2_buf_1 sg13g2_or2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_a22oi_1
 
 CORNERS := tt ss
 LIBNAME_tt := pindo_tt_1p20V_25C

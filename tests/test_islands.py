@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "islands"
 CASE_NAMES = sorted(path.stem for path in CASES.glob("*.toml"))
 
-CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1", "pindo_domao21u_1")
+CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1", "pindo_domao21u_1",
+         "pindo_domao22_1")
 
 LAYERS = {
     "activ":       tech.ACTIV,

@@ -52,7 +52,7 @@ def test_read_figures_keeps_spec_rows():
     assert figures["kit_or2_fall_tt"] == 121.133
     assert figures["fmax_dombuf_tt"] == 1.8499
     assert "drc.pindo_dombuf_1" not in figures
-    assert len(figures) == 22
+    assert len(figures) == 26
 
 
 @pytest.mark.parametrize("case, message", [
@@ -93,8 +93,10 @@ def test_table_of_the_built_buffer():
     assert lines[3] == ["sg13g2_or2_1", "ss", "130.3", "187.1", "pindo_domor2_1", "not built", "", ""]
     assert lines[4] == ["sg13g2_and2_1", "tt", "102.0", "88.8", "pindo_domand2_1", "not built", "", ""]
     assert lines[5] == ["sg13g2_and2_1", "ss", "157.1", "133.0", "pindo_domand2_1", "not built", "", ""]
-    assert [line[4] for line in lines[6:]] == ["pindo_domao21_1", "pindo_domao21u_1"] * 2
-    assert [line[5] for line in lines[6:]] == ["not built"] * 4
+    assert [line[4] for line in lines[6:10]] == ["pindo_domao21_1", "pindo_domao21u_1"] * 2
+    assert lines[10] == ["sg13g2_a22oi_1", "tt", "94.2", "91.5", "pindo_domao22_1", "not built", "", ""]
+    assert lines[11] == ["sg13g2_a22oi_1", "ss", "140.6", "142.6", "pindo_domao22_1", "not built", "", ""]
+    assert [line[5] for line in lines[6:]] == ["not built"] * 6
 
 
 # figures of the stand-in runs of the carry merges, in the order of their rows
@@ -119,7 +121,7 @@ def report_with(tmp_path, figures, drop=()):
 def test_table_prints_both_carry_merges_once_their_figures_exist(tmp_path):
     built = {"pindo_dombuf_1", "pindo_domao21_1", "pindo_domao21u_1"}
     lines = table_rows(read_figures(report_with(tmp_path, CARRY_MERGE)), built)
-    assert lines[6:] == [
+    assert lines[6:10] == [
         ["sg13g2_a21o_1", "tt", "111.5", "119.5", "pindo_domao21_1", "92.4", "158.8", "2.430"],
         ["sg13g2_a21o_1", "tt", "111.5", "119.5", "pindo_domao21u_1", "100.4", "130.7", "1.427"],
         ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21_1", "137.5", "243.2", "1.562"],
@@ -149,7 +151,7 @@ def test_kit_table_command_prints_the_carry_merges(tmp_path, capsys):
     cells = built_cells(tmp_path, "pindo_dombuf_1", "pindo_domao21_1", "pindo_domao21u_1")
     assert kit_table.main([str(report_with(tmp_path, CARRY_MERGE)), "--cells", str(cells)]) == 0
     output = capsys.readouterr().out.splitlines()
-    assert output[-1].split() == ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21u_1", "154.1", "199.5",
+    assert output[11].split() == ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21u_1", "154.1", "199.5",
                                   "0.914"]
 
 
@@ -218,7 +220,45 @@ def test_kit_table_command_prints_defined_cells_as_not_built(tmp_path, capsys):
     built_cells(tmp_path, "pindo_domao21_1", "pindo_domao21u_1", drawn=False)
     assert kit_table.main([str(REPORT), "--cells", str(cells)]) == 0
     output = capsys.readouterr().out.splitlines()
-    assert output[-1].split() == ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21u_1", "not", "built"]
+    assert output[11].split() == ["sg13g2_a21o_1", "ss", "172.6", "183.8", "pindo_domao21u_1", "not", "built"]
+
+
+# figures of the first runs of pindo_domao22_1 at tt and ss, on the extracted cell
+AO22 = {
+    "evaluate_delay_domao22_tt":   110.9, "evaluate_delay_domao22_ss":   171.4,
+    "precharge_delay_domao22_tt":  141.3, "precharge_delay_domao22_ss":  219.0,
+    "fmax_domao22_tt":             2.633, "fmax_domao22_ss":             1.6735,
+}
+
+
+def test_table_prints_the_ao22_beside_the_inverting_kit_cell(tmp_path, capsys):
+    cells = built_cells(tmp_path, "pindo_dombuf_1", "pindo_domao22_1")
+    assert kit_table.main([str(report_with(tmp_path, AO22)), "--cells", str(cells)]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert output[12].split() == ["sg13g2_a22oi_1", "tt", "94.2", "91.5", "pindo_domao22_1", "110.9", "141.3", "2.633"]
+    assert output[13].split() == ["sg13g2_a22oi_1", "ss", "140.6", "142.6", "pindo_domao22_1", "171.4", "219.0",
+                                  "1.673"]
+    assert output[-2:] == ["", kit_table.KIT_NOTES["sg13g2_a22oi_1"]]
+    assert "inverts" in output[-1]
+
+
+def test_notes_follow_only_the_kit_cells_printed():
+    line = ["sg13g2_or2_1", "tt", "87.0", "121.1", "pindo_domor2_1", "not built", "", ""]
+    assert "inverts" not in render([line])
+    assert render([["sg13g2_a22oi_1", *line[1:]]]).endswith(kit_table.KIT_NOTES["sg13g2_a22oi_1"])
+
+
+def test_ao22_built_without_its_figures_fails(tmp_path):
+    figures = {name: value for name, value in AO22.items() if name != "fmax_domao22_ss"}
+    with pytest.raises(BenchError, match="no figure for row fmax_domao22_ss$"):
+        table_rows(read_figures(report_with(tmp_path, figures)), {"pindo_dombuf_1", "pindo_domao22_1"})
+
+
+def test_missing_a22oi_figure_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(REPORT.read_text().replace('"spec.kit_a22oi_rise_ss"', '"spec.kit_a22oi_rise_ff"'))
+    with pytest.raises(BenchError, match="no figure for row kit_a22oi_rise_ss"):
+        table_rows(read_figures(path), {"pindo_dombuf_1"})
 
 
 def test_kit_table_command_without_a_drawn_cell_fails(tmp_path, capsys):

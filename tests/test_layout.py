@@ -18,7 +18,8 @@ from pindo.template_check import compare_template
 ROOT = Path(__file__).resolve().parents[1]
 
 
-CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1", "pindo_domao21u_1")
+CELLS = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1", "pindo_domao21u_1",
+         "pindo_domao22_1")
 
 
 def built(tmp_path_factory, name):

@@ -455,7 +455,8 @@ def test_parse_ports():
 # built cells
 # ---------------------------------------------------------------------------
 
-BUILT = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1", "pindo_domao21u_1")
+BUILT = ("pindo_dombuf_1", "pindo_domor2_1", "pindo_domand2_1", "pindo_domao21_1", "pindo_domao21u_1",
+         "pindo_domao22_1")
 DRAWN = {"Metal1": tech.METAL1, "Via1": tech.VIA1, "Metal2": tech.METAL2}
 
 

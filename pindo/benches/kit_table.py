@@ -19,7 +19,14 @@ KIT_ROWS = (
     ("sg13g2_or2_1",  "kit_or2",  ("pindo_domor2_1",)),
     ("sg13g2_and2_1", "kit_and2", ("pindo_domand2_1",)),
     ("sg13g2_a21o_1", "kit_a21o", ("pindo_domao21_1", "pindo_domao21u_1")),
+    ("sg13g2_a22oi_1", "kit_a22oi", ("pindo_domao22_1",)),
 )
+
+# printed under the table for kit cells that are no exact match
+KIT_NOTES = {
+    "sg13g2_a22oi_1": "sg13g2_a22oi_1 inverts, because the kit has no non-inverting AO22. "
+                      "Its delays are those of Y as they are.",
+}
 
 HEADINGS = ("Kit cell", "Corner", "Rise ps", "Fall ps", "pindo cell", "Evaluate ps", "Precharge ps", "fmax GHz")
 
@@ -82,6 +89,10 @@ def render(lines):
         text.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
         if number == 0:
             text.append("  ".join("-" * width for width in widths))
+    notes = [KIT_NOTES[kit_cell] for kit_cell, _, _ in KIT_ROWS
+             if kit_cell in KIT_NOTES and any(line[0] == kit_cell for line in lines)]
+    if notes:
+        text += ["", *notes]
     return "\n".join(text)
 
 

@@ -23,7 +23,8 @@ CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/definit
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views check test own-benches taper precharge-arcs signoff kit-table clean
+.PHONY: all build views check test own-benches taper droop switch-point precharge-arcs signoff kit-table \
+        clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -99,6 +100,23 @@ taper:
 	  $(PYTHON) -m pindo.benches.taper pindo_domao21_1 --corner $$corner --build $(BUILD) || exit 1; \
 	done
 
+# worst charge-sharing pattern on the other cells with a stack node,
+# printed and not judged
+DROOP_CELLS := pindo_domand2_1 pindo_domao21_1 pindo_domao21u_1
+
+droop: $(DROOP_CELLS:%=$(BUILD)/extracted/%.spice)
+	status=0; \
+	for cell in $(DROOP_CELLS); do \
+	  for corner in tt ss; do \
+	    $(PYTHON) -m pindo.benches droop $$cell --corner $$corner --build $(BUILD) || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# switch point of every cell's output inverter, one table
+switch-point: $(EXTRACTED)
+	$(PYTHON) -m pindo.benches.switch_point $(CELLS) --build $(BUILD)
+
 # Precharge arcs of the unfooted cell, which signoff's arcs check cannot
 # reach, re-simulated with an own deck and judged against lib/. Both corners
 # run before the exit status is given.
@@ -116,7 +134,7 @@ signoff: build
 kit-table:
 	$(PYTHON) -m pindo.benches.kit_table $(BUILD)/signoff/pindo/report.json
 
-check: build test own-benches taper precharge-arcs signoff kit-table
+check: build test own-benches taper droop switch-point precharge-arcs signoff kit-table
 
 clean:
 	rm -rf $(BUILD)

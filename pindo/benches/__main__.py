@@ -6,13 +6,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from pindo.benches import fmax, hold
+from pindo.benches import droop, fmax, hold
 from pindo.benches.judge import judge, limit_text, printed_figures, read_rows, short_name
 from pindo.benches.setting import BenchError, from_signoff, own
 from pindo.definition import DefinitionError, read_definition
 from pindo.characterise.ngspice import SimulationError
 
-BENCHES = {"fmax": fmax, "hold": hold}
+BENCHES = {"droop": droop, "fmax": fmax, "hold": hold}
 
 
 def main(argv=None):
@@ -21,7 +21,7 @@ def main(argv=None):
                                      "Without --corner it runs as a signoff command bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("cell")
-    parser.add_argument("--corner", help="the project's own corner (ff or fh), outside signoff")
+    parser.add_argument("--corner", help="a corner of the project's own, outside signoff")
     parser.add_argument("--build", default="build")
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--limits", help="judge the figures by this file's binding rows (own corners)")

@@ -28,15 +28,15 @@ def wrdata_command(path, vectors):
     return f"wrdata {path} " + " ".join(f"v({vector})" for vector in vectors)
 
 
-def read_waves(text, vectors, where):
+def read_waves(text, vectors, where, axis="time"):
     """Parse wrdata output with one time column and a header line. Every
     row must hold one number a column; times must rise. A short, garbled
-    or empty file fails."""
+    or empty file fails. A DC sweep names its first column v-sweep."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
         raise BenchError(f"{where}: no waveform written")
     header = lines[0].split()
-    expected = ["time", *(f"v({vector})".lower() for vector in vectors)]
+    expected = [axis, *(f"v({vector})".lower() for vector in vectors)]
     if [name.lower() for name in header] != expected:
         raise BenchError(f"{where}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
     rows = []
@@ -51,7 +51,7 @@ def read_waves(text, vectors, where):
         if not all(math.isfinite(value) for value in row):
             raise BenchError(f"{where}: line {number} holds a value that is not finite")
         if rows and row[0] < rows[-1][0]:
-            raise BenchError(f"{where}: time falls at line {number}")
+            raise BenchError(f"{where}: {axis} falls at line {number}")
         rows.append(row)
     if len(rows) < 2:
         raise BenchError(f"{where}: {len(rows)} data rows, at least 2 needed")

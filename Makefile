@@ -23,8 +23,8 @@ CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/definit
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views check test own-benches taper droop switch-point precharge-arcs signoff kit-table \
-        clean
+.PHONY: all build views check test own-benches taper droop switch-point sharing precharge-arcs signoff \
+        kit-table clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -117,6 +117,12 @@ droop: $(DROOP_CELLS:%=$(BUILD)/extracted/%.spice)
 switch-point: $(EXTRACTED)
 	$(PYTHON) -m pindo.benches.switch_point $(CELLS) --build $(BUILD)
 
+# thesis equations (2.5) and (2.6) beside the simulated droop, printed
+sharing: $(BUILD)/extracted/pindo_domao22_1.spice
+	for corner in tt ss; do \
+	  $(PYTHON) -m pindo.benches.sharing pindo_domao22_1 --corner $$corner --build $(BUILD) || exit 1; \
+	done
+
 # Precharge arcs of the unfooted cell, which signoff's arcs check cannot
 # reach, re-simulated with an own deck and judged against lib/. Both corners
 # run before the exit status is given.
@@ -134,7 +140,7 @@ signoff: build
 kit-table:
 	$(PYTHON) -m pindo.benches.kit_table $(BUILD)/signoff/pindo/report.json
 
-check: build test own-benches taper droop switch-point precharge-arcs signoff kit-table
+check: build test own-benches taper droop switch-point sharing precharge-arcs signoff kit-table
 
 clean:
 	rm -rf $(BUILD)

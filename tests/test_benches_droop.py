@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from definitions import FOOTED, UNFOOTED, write_definition
+from definitions import FOOTED, write_definition
 from test_benches_fmax import level_at, waves_of
 from test_benches_second_method import assert_same_stimulus, bench_figures, extracted, own_setting
 from pindo.benches import __main__ as command
@@ -38,6 +38,9 @@ SWITCH_DECK = CASES / "switch_point_domand2.sp"
 VDD         = 1.2
 RAMP_PS     = 1e12 * fmax.ramp_s()
 
+AND2_FIELDS = {**FOOTED, "name": AND2, "function": "A & B", "inputs": ["A", "B"],
+               "nearest_kit": "sg13g2_and2_1", "ports": ["X", "A", "B", "CLK", "VDD", "VSS"]}
+
 # Synthetic waves in whole picoseconds: a 1 ns clock with 20 ps edges, two
 # evaluate windows from 510 to 1010 and 1510 to 2010 ps (50% points).
 EDGE_PS     = 20
@@ -58,10 +61,6 @@ def cell_definition(cell):
 def setting_in(tmp_path, corner="tt", vdd=VDD):
     header = (".lib cornerMOSlv.lib mos_tt", ".temp 25", ".option method=gear", f".param vdd={vdd}")
     return Setting(corner, vdd, header, tmp_path / "cell.spice", tmp_path / "run")
-
-
-AND2_FIELDS = {**FOOTED, "name": AND2, "function": "A & B", "inputs": ["A", "B"],
-               "nearest_kit": "sg13g2_and2_1", "ports": ["X", "A", "B", "CLK", "VDD", "VSS"]}
 
 
 # ---------------------------------------------------------------------------

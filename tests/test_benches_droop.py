@@ -272,16 +272,25 @@ def test_dip_while_the_clock_falls():
     # The clock starts to fall half an edge before its 50% point at 2010 ps.
     # The bench's edge is 66.7 ps, so its half is 33.3 ps.
     found = judged(dips((1700, 1.15), (2000, 1.0)))
-    assert found["dyn_min"] == pytest.approx(1.0)
-    assert found["high_min"] == pytest.approx(1.15)
+    assert found["dyn_min"] == pytest.approx(1.15)
+    assert found["dyn_at"] == pytest.approx(1700e-12)
+    assert found["edge_min"] == pytest.approx(1.0)
+    assert found["edge_at"] == pytest.approx(2000e-12)
 
 
 @pytest.mark.parametrize("at_ps, counted", [(2010 - RAMP_PS / 2 - 1, True), (2010 - RAMP_PS / 2 + 1, False)])
-def test_clock_high_window_ends_where_the_clock_starts_to_fall(at_ps, counted):
+def test_droop_window_ends_where_the_clock_starts_to_fall(at_ps, counted):
     points = [(0, VDD), (at_ps - 0.5, VDD), (at_ps, 1.0), (at_ps + 0.5, VDD), (2600, VDD)]
     found = judge_waves(finely_sampled(points), and2(), VDD)
-    assert found["dyn_min"] == pytest.approx(1.0)
-    assert (found["high_min"] == pytest.approx(1.0)) is counted
+    assert found["edge_min"] == pytest.approx(1.0)
+    assert (found["dyn_min"] == pytest.approx(1.0)) is counted
+
+
+@pytest.mark.parametrize("at_ps, counted", [(2010 - 1, True), (2010 + 1, False)])
+def test_edge_window_ends_at_the_clock_50_percent_point(at_ps, counted):
+    points = [(0, VDD), (at_ps - 0.5, VDD), (at_ps, 1.0), (at_ps + 0.5, VDD), (2600, VDD)]
+    found = judge_waves(finely_sampled(points), and2(), VDD)
+    assert (found["edge_min"] == pytest.approx(1.0)) is counted
 
 
 def finely_sampled(dyn):
@@ -310,9 +319,9 @@ def test_clock_starting_high_fails():
 # figures and the specification's rows
 # ---------------------------------------------------------------------------
 
-def result(dyn_min, vm=0.6535, high_min=None, corner="tt", at=1600e-12):
+def result(dyn_min, vm=0.6535, edge_min=None, corner="tt", at=1600e-12, edge_at=1600e-12):
     figures = Droop(corner, 2.0, VDD, vm, 1510e-12, 2010e-12, dyn_min, at,
-                    dyn_min if high_min is None else high_min, 0.005)
+                    dyn_min if edge_min is None else edge_min, edge_at, 0.005)
     definition = cell_definition("pindo_domao22_1")
     return definition, (pattern_of(definition, droop.read_stack_nodes(definition)), figures)
 
@@ -323,10 +332,17 @@ def figures_of(*arguments, **keywords):
 
 
 def test_report_figures():
-    figures = figures_of(1.1067, vm=0.6535, high_min=1.13)
-    assert figures == {"droop_mv": pytest.approx(93.3), "dyn_min_v": 1.1067, "vm_v": 0.6535,
-                       "margin_v": pytest.approx(0.4532), "x_peak_mv": 5.0,
-                       "clock_high_droop_mv": pytest.approx(70.0), "ghz": 2.0}
+    figures = figures_of(1.13, vm=0.6535, edge_min=1.1067)
+    assert figures == {"droop_mv": pytest.approx(70.0), "dyn_min_v": 1.13, "vm_v": 0.6535,
+                       "margin_v": pytest.approx(0.4532), "edge_droop_mv": pytest.approx(93.3),
+                       "x_peak_mv": 5.0, "ghz": 2.0}
+
+
+@pytest.mark.parametrize("dyn_min, edge_min", [(1.13, 1.10), (1.10, 1.13)])
+def test_margin_from_the_lower_of_both_windows(dyn_min, edge_min):
+    # The edge window holds the clock-high one, so a lower clock-high dip
+    # cannot occur on a real run, but the margin must not rely on it.
+    assert figures_of(dyn_min, vm=0.6, edge_min=edge_min)["margin_v"] == pytest.approx(0.50)
 
 
 def test_report_names_the_pattern():
@@ -335,12 +351,14 @@ def test_report_names_the_pattern():
     assert "# stack nodes: n1 (A1 above, A2 below); n2 (B1 above, B2 below)" in text
     assert "# cycle 1 evaluates with A2, B2 high and every other input low" in text
     assert "# cycle 2 evaluates with A1, B1 high and every other input low" in text
-    assert "# lowest dyn at 1600.0 ps, in the window 1510.0 to 2010.0 ps" in text
+    assert ("# lowest dyn while CLK is high at 1600.0 ps, and through its falling edge at 1600.0 ps, "
+            "in the window 1510.0 to 2010.0 ps") in text
 
 
-def test_report_says_when_the_falling_edge_sets_the_droop():
-    definition, found = result(1.15, at=2000e-12)
-    assert "# lowest dyn at 2000.0 ps, while CLK and the data fall" in "\n".join(droop.report(definition, found))
+def test_report_names_both_dips():
+    definition, found = result(1.15, edge_min=1.05, edge_at=2000e-12)
+    text = "\n".join(droop.report(definition, found))
+    assert "# lowest dyn while CLK is high at 1600.0 ps, and through its falling edge at 2000.0 ps" in text
 
 
 def verdicts(rows, dyn_min, vm=0.6535, corner="tt"):
@@ -356,7 +374,7 @@ def test_droop_row_just_past_its_limit(corner, dyn_min, passed):
 
 @pytest.mark.parametrize("vm, passed", [(1.17 - 0.30, True), (1.17 - 0.2999, False)])
 def test_margin_row_just_past_its_limit(vm, passed):
-    assert verdicts(ROWS, 1.17, vm=vm)["droop_margin_domao22"] is passed
+    assert verdicts(ROWS, 1.17, vm=vm)["margin_domao22"] is passed
 
 
 # ---------------------------------------------------------------------------
@@ -518,13 +536,15 @@ def test_droop_matches_meas(ngspice, tmp_path):
     assert_same_stimulus(DROOP_DECK, droop.droop_deck(definition, typical, pattern, 2.0))
 
     figures, text = bench_figures(tmp_path, "droop", "tt", AND2, AND2_SPICE)
-    deck = plain.run_plain(DROOP_DECK, typical, [AND2_SPICE], ["dyn_min_v", "droop_mv"])
-    numbers = (f"bench dyn_min_v {figures['dyn_min_v']:.4f} and droop_mv {figures['droop_mv']:.2f}, "
-               f".meas {deck['dyn_min_v']:.4f} and {deck['droop_mv']:.2f}")
-    assert "while CLK and the data fall" not in text, f"the lowest dyn is not a sharing dip:\n{text}"
+    deck = plain.run_plain(DROOP_DECK, typical, [AND2_SPICE], ["dyn_min_v", "droop_mv", "edge_droop_mv"])
+    numbers = (f"bench dyn_min_v {figures['dyn_min_v']:.4f}, droop_mv {figures['droop_mv']:.2f} and "
+               f"edge_droop_mv {figures['edge_droop_mv']:.2f}, .meas {deck['dyn_min_v']:.4f}, "
+               f"{deck['droop_mv']:.2f} and {deck['edge_droop_mv']:.2f}")
     assert abs(figures["dyn_min_v"] - deck["dyn_min_v"]) <= 0.5e-3, numbers
     assert abs(figures["droop_mv"] - deck["droop_mv"]) <= 0.5, numbers
-    assert figures["margin_v"] == pytest.approx(figures["dyn_min_v"] - figures["vm_v"], abs=2e-4)
+    assert abs(figures["edge_droop_mv"] - deck["edge_droop_mv"]) <= 0.5, numbers
+    lowest = min(figures["dyn_min_v"], VDD - figures["edge_droop_mv"] / 1e3)
+    assert figures["margin_v"] == pytest.approx(lowest - figures["vm_v"], abs=2e-4)
 
 
 def test_switch_point_matches_meas(ngspice, tmp_path):

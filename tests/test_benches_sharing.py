@@ -223,7 +223,7 @@ def test_discharged_lowest_of_two_dips(first, second):
 def test_discharged_dip_as_the_clock_falls():
     dyn = [(0, VDD), (590, VDD), (600, 1.15), (610, VDD), (995, VDD), (1005, 1.0), (1015, VDD), (1200, VDD)]
     definition, pattern = ao22_pattern()
-    assert sharing.judge_discharged(discharged_waves(dyn), definition, pattern, VDD) == pytest.approx((1.0, 1.15))
+    assert sharing.judge_discharged(discharged_waves(dyn), definition, pattern, VDD) == pytest.approx((1.15, 1.0))
 
 
 def test_discharged_clock_falling_first_fails():
@@ -251,23 +251,23 @@ def test_discharged_missing_waveform_fails(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 def study():
-    built = Droop("tt", 2.0, VDD, 0.6535, 783e-12, 1033e-12, 1.0789, 1033e-12, 1.2023, 0.005)
-    return sharing.Sharing("tt", VDD, ao22_nodes(), 0.4, "n1", 2e-15, 8e-15, built, (1.0667, 1.0741),
+    built = Droop("tt", 2.0, VDD, 0.6535, 783e-12, 1033e-12, 1.2023, 850e-12, 1.0789, 1033e-12, 0.005)
+    return sharing.Sharing("tt", VDD, ao22_nodes(), 0.4, "n1", 2e-15, 8e-15, built, (1.0741, 1.0667),
                            {"Vtn": {"CLK": 1}, "C_Int": {"xdut.dyn": 1}, "C_Dyn": {"xdut.n1": 0}})
 
 
 def test_report_figures():
     figures = printed_figures("\n".join(sharing.report(cell_definition(AO22), study())), "sharing")
     assert figures == {"c_int_ff": 2.0, "c_dyn_ff": 8.0, "vtn_v": 0.4, "eq25_dyn_v": 1.0, "eq26_dyn_v": 0.96,
-                       "eq25_droop_mv": 200.0, "eq26_droop_mv": 240.0, "built_droop_mv": pytest.approx(121.1),
-                       "discharged_droop_mv": pytest.approx(133.3)}
+                       "eq25_droop_mv": 200.0, "eq26_droop_mv": 240.0, "built_droop_mv": pytest.approx(-2.3),
+                       "discharged_droop_mv": pytest.approx(125.9)}
 
 
 def test_report_table():
     lines = sharing.report(cell_definition(AO22), study())
     assert "# equation (2.5), no keeper               1.0000      200.0" in lines
-    assert "# simulated, as built                     1.0789      121.1         -2.3" in lines
-    assert "# simulated, stack nodes started at 0 V   1.0667      133.3        125.9" in lines
+    assert "# simulated, as built                     1.2023       -2.3         121.1" in lines
+    assert "# simulated, stack nodes started at 0 V   1.0741      125.9         133.3" in lines
     assert "# C_Dyn: dyn from VDD to VDD - Vtn, with n1 at 0 V" in lines
 
 

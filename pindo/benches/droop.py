@@ -203,11 +203,12 @@ class Droop:
     ghz: float
     vdd: float
     vm: float            # V, switch point of the output inverter
-    start: float         # cycle 2's evaluate half period
+    start: float         # cycle 2's evaluate window
     stop: float
-    dyn_min: float       # V, lowest dyn inside it
-    dyn_at: float        # when dyn is lowest
-    high_min: float      # V, lowest dyn before the clock starts to fall
+    dyn_min: float       # V, lowest dyn while the clock is high
+    dyn_at: float        # when
+    edge_min: float      # V, lowest dyn in the whole window, the clock's falling edge included
+    edge_at: float       # when
     x_peak: float        # V, highest X inside the window
 
     @property
@@ -215,12 +216,12 @@ class Droop:
         return 1e3 * (self.vdd - self.dyn_min)
 
     @property
-    def margin_v(self):
-        return self.dyn_min - self.vm
+    def edge_droop_mv(self):
+        return 1e3 * (self.vdd - self.edge_min)
 
     @property
-    def high_droop_mv(self):
-        return 1e3 * (self.vdd - self.high_min)
+    def margin_v(self):
+        return min(self.dyn_min, self.edge_min) - self.vm
 
 
 def lowest_point(times, values, start, stop):
@@ -233,16 +234,18 @@ def lowest_point(times, values, start, stop):
 
 
 def judge_waves(waves, definition, vdd):
-    """Cycle 2's evaluate window and what happens in it: the lowest dyn
-    with its time, the lowest dyn up to the start of the clock's fall (half
-    a straight edge before its 50% point), and the highest X. The first
-    cycle, which discharges the stack nodes, is left out."""
+    """Cycle 2's evaluate window and what happens in it. Charge sharing is
+    judged while the clock is high, up to the start of its fall half a
+    straight edge before its 50% point. The clock and the data then fall
+    together and couple into dyn as the precharge starts, so the lowest dyn
+    of the whole window is kept apart. The first cycle, which discharges
+    the stack nodes, is left out."""
     start, stop = evaluate_windows(waves, definition.clocks[0], vdd)[-1]
     dyn = waves["xdut.dyn"]
-    when, dyn_min = lowest_point(waves.times, dyn, start, stop)
-    high_stop = max(start, stop - ramp_s() / 2)
-    return {"start": start, "stop": stop, "dyn_min": dyn_min, "dyn_at": when,
-            "high_min": lowest_point(waves.times, dyn, start, high_stop)[1],
+    dyn_at, dyn_min = lowest_point(waves.times, dyn, start, max(start, stop - ramp_s() / 2))
+    edge_at, edge_min = lowest_point(waves.times, dyn, start, stop)
+    return {"start": start, "stop": stop, "dyn_min": dyn_min, "dyn_at": dyn_at,
+            "edge_min": edge_min, "edge_at": edge_at,
             "x_peak": extreme(waves.times, waves[definition.output], start, stop, greatest=True)}
 
 
@@ -276,10 +279,9 @@ def node_text(node):
 
 
 def lowest_text(droop, clock):
-    # the clock starts to fall half an edge before the window closes
-    edge = f", while {clock} and the data fall" if droop.stop - droop.dyn_at < ramp_s() / 2 else ""
-    return (f"lowest dyn at {droop.dyn_at * 1e12:.1f} ps{edge}, in the window "
-            f"{droop.start * 1e12:.1f} to {droop.stop * 1e12:.1f} ps")
+    return (f"lowest dyn while {clock} is high at {droop.dyn_at * 1e12:.1f} ps, and through its falling edge "
+            f"at {droop.edge_at * 1e12:.1f} ps, in the window {droop.start * 1e12:.1f} to "
+            f"{droop.stop * 1e12:.1f} ps")
 
 
 def report(definition, result):
@@ -289,8 +291,8 @@ def report(definition, result):
             f"dyn_min_v = {droop.dyn_min:.4f}",
             f"vm_v = {droop.vm:.4f}",
             f"margin_v = {droop.margin_v:.4f}",
+            f"edge_droop_mv = {droop.edge_droop_mv:.2f}",
             f"x_peak_mv = {1e3 * droop.x_peak:.2f}",
-            f"clock_high_droop_mv = {droop.high_droop_mv:.2f}",
             f"ghz = {droop.ghz:.4f}",
             f"# {definition.name} at {droop.corner}: {droop.ghz:g} GHz{later}, {number(LOAD_F * 1e15)} fF on X, "
             f"{number(SLEW_S * 1e12)} ps input slews, inputs rise and fall with {definition.clocks[0]}",
@@ -299,6 +301,6 @@ def report(definition, result):
             "# then a precharge with every input low",
             f"# cycle 2 evaluates with {', '.join(pattern.upper)} high and every other input low",
             f"# {lowest_text(droop, definition.clocks[0])}",
-            f"# clock_high_droop_mv ends where {definition.clocks[0]} starts to fall, before its edge and the "
-            f"data's couple into dyn",
+            f"# droop_mv ends where {definition.clocks[0]} starts to fall; edge_droop_mv runs on to its 50% "
+            f"point while the data fall with it, and margin_v is from the lower of the two",
             f"# V_M from a DC sweep of dyn with {', '.join(definition.clocks)} high and every data input low"]

@@ -213,16 +213,16 @@ def discharged_vectors(definition, pattern):
 
 
 def judge_discharged(waves, definition, pattern, vdd):
-    """Lowest dyn from the first upper input rising to the clock falling,
-    each through VDD/2, as in the droop pattern's window, and the lowest up
-    to the start of the clock's fall."""
+    """Lowest dyn from the first upper input rising through VDD/2 to the
+    start of the clock's fall, as the droop bench judges it, and the lowest
+    on to the clock's 50% point."""
     start = one_crossing(waves.times, waves[pattern.upper[0]], vdd / 2, "rise", pattern.upper[0])
     stop = one_crossing(waves.times, waves[definition.clocks[0]], vdd / 2, "fall", definition.clocks[0])
     if not start < stop:
         raise BenchError(f"{definition.clocks[0]} falls before {pattern.upper[0]} rises")
     dyn = waves["xdut.dyn"]
-    return (droop.lowest_point(waves.times, dyn, start, stop)[1],
-            droop.lowest_point(waves.times, dyn, start, max(start, stop - ramp_s() / 2))[1])
+    return (droop.lowest_point(waves.times, dyn, start, max(start, stop - ramp_s() / 2))[1],
+            droop.lowest_point(waves.times, dyn, start, stop)[1])
 
 
 def run_discharged(definition, setting, pattern, ghz, folder):
@@ -248,7 +248,7 @@ class Sharing:
     c_int: float         # F, the stack nodes together
     c_dyn: float
     built: object        # the droop bench's Droop
-    discharged: tuple    # V, lowest dyn of cycle 2 alone, and before the clock falls
+    discharged: tuple    # V, lowest dyn of cycle 2 alone while the clock is high, and with its edge
     biases: dict         # measurement -> held levels
 
     @property
@@ -289,18 +289,19 @@ def run(definition, setting):
 
 
 def table(result):
-    """Lowest dyn and droop over the evaluate window, and the droop up to
-    the start of the clock's fall where a run has one."""
+    """Lowest dyn and droop while the clock is high, as the droop row
+    judges it, and the droop with the clock's falling edge where a run has
+    one."""
     rows = [("equation (2.5), no keeper", result.equation_25, None),
             ("equation (2.6), no keeper", result.equation_26, None),
-            ("simulated, as built", result.built.dyn_min, result.built.high_min),
+            ("simulated, as built", result.built.dyn_min, result.built.edge_min),
             ("simulated, stack nodes started at 0 V", *result.discharged)]
     width = max(len(name) for name, _, _ in rows)
-    lines = [f"# {'Droop at ' + result.corner:<{width}}  {'dyn V':>7}  {'droop mV':>9}  {'CLK high mV':>11}",
-             f"# {'-' * width}  {'-' * 7}  {'-' * 9}  {'-' * 11}"]
-    for name, value, high in rows:
-        high_text = "" if high is None else f"{1e3 * (result.vdd - high):.1f}"
-        lines.append(f"# {name:<{width}}  {value:>7.4f}  {1e3 * (result.vdd - value):>9.1f}  {high_text:>11}".rstrip())
+    lines = [f"# {'Droop at ' + result.corner:<{width}}  {'dyn V':>7}  {'droop mV':>9}  {'with edge mV':>12}",
+             f"# {'-' * width}  {'-' * 7}  {'-' * 9}  {'-' * 12}"]
+    for name, value, edge in rows:
+        edge_text = "" if edge is None else f"{1e3 * (result.vdd - edge):.1f}"
+        lines.append(f"# {name:<{width}}  {value:>7.4f}  {1e3 * (result.vdd - value):>9.1f}  {edge_text:>12}".rstrip())
     return lines
 
 

@@ -14,13 +14,16 @@ CLOAD X 0 1e-14
 XDUT X A B CLK VDD VSS pindo_domand2_1
 
 * ---------------------------------------------------------------------------
-* lowest dyn from CLK rising to CLK falling through VDD/2 in cycle 2
+* lowest dyn in cycle 2 from CLK rising through VDD/2 to the start of its
+* fall, and on to its 50% point
 * ---------------------------------------------------------------------------
 
 * CLK rises from 7.5e-10 s and falls from 1e-09 s, 66.7 ps each way.
 .tran 1e-12 1.25e-09 0 1e-12
-.meas tran dyn_min_v min v(xdut.dyn) from=7.8333333e-10 to=1.0333333e-09
+.meas tran dyn_min_v min v(xdut.dyn) from=7.8333333e-10 to=1e-09
+.meas tran edge_min_v min v(xdut.dyn) from=7.8333333e-10 to=1.0333333e-09
 .meas tran droop_mv param='1000*(vdd-dyn_min_v)'
+.meas tran edge_droop_mv param='1000*(vdd-edge_min_v)'
 
 .control
 set num_threads=1

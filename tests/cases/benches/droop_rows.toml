@@ -9,7 +9,7 @@ max     = 50
 unit    = "mV"
 
 [[spec]]
-name    = "droop_margin_domao22"
+name    = "margin_domao22"
 figure  = "droop_domao22.margin_v"
 min     = 0.30
 unit    = "V"

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_rows.py  NWell rows, wider n+ ring and series precharge stage
+# test_rows.py  NWell rows, ring stages and the split stack
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -299,3 +299,62 @@ def test_inverter_left_edge_at_the_recess(inverter_parts, left, fails):
             domino.output_stage(cell, frame, *inverter_parts, left=left)
     else:
         assert domino.output_stage(cell, frame, *inverter_parts, left=left).right == pytest.approx(6.395)
+
+
+# ---------------------------------------------------------------------------
+# two branches on dyn in the p+ ring
+# ---------------------------------------------------------------------------
+
+AO22_CDL = ROOT / "cells" / "pindo_domao22_1" / "pindo_domao22_1.cdl"
+
+
+@pytest.fixture(scope="module")
+def branch_parts(tmp_path_factory):
+    subckt = read_cdl(AO22_CDL)
+    return devices.parts(subckt, devices.generate(subckt, tmp_path_factory.mktemp("branches")))
+
+
+def split(branch_parts, left=None, right=None):
+    cell = CellBuilder("split", 9.60)
+    frame = domino.rings(cell, 3.69)
+    return cell, domino.split_stack(cell, frame, left or branch_parts["MN0"], right or branch_parts["MN1"])
+
+
+def test_split_stack_by_hand(branch_parts):
+    # island from 3.69 + 0.30 + 0.50 = 4.49, columns 0.51 apart from 4.64;
+    # 0.70 um fingers centred 0.35 over the stack bottom at 0.48; tracks at
+    # the pad row 1.255, M2.b below it at 0.80 and below that at 0.39
+    cell, stack = split(branch_parts)
+    assert stack.dyn == pytest.approx((4.64, 5.66, 6.68))
+    assert (stack.left, stack.right) == pytest.approx((5.15, 6.17))
+    assert stack.nmos_y == pytest.approx(0.83)
+    assert stack.tracks == pytest.approx((1.255, 0.80, 0.39))
+    labels = [(name, x) for layer, name, x, _ in cell.texts if layer == tech.METAL1_TEXT]
+    assert labels == [("dyn", pytest.approx(4.64))]
+
+
+def test_split_stack_pads_on_both_sides(branch_parts):
+    # 0.28 um outside the island (4.49 to 6.83), on the pad row 1.255
+    cell, _ = split(branch_parts)
+    poly = cell.region(tech.GATPOLY).merged()
+    for x in (4.21, 7.11):
+        assert (db.Region(box_um(x - 0.15, 1.105, x + 0.15, 1.405)) - poly).is_empty()
+        assert not (db.Region(box_um(x - 0.15, 1.105, x + 0.15, 1.405)) & cell.region(tech.CONT)).is_empty()
+
+
+@pytest.mark.parametrize("sizes, message", [
+    (((0.70, 2), (0.60, 2)), "one finger width"),
+    (((0.70, 1), (0.70, 2)), "left branch NMOS must have 2 finger"),
+    (((0.70, 2), (0.70, 3)), "right branch NMOS must have 2 finger"),
+])
+def test_split_stack_with_other_branches_fails(branch_parts, sizes, message):
+    chosen = [devices.Part(branch_parts[name].path, width, count)
+              for name, (width, count) in zip(("MN0", "MN1"), sizes)]
+    with pytest.raises(domino.StageError, match=message):
+        split(branch_parts, *chosen)
+
+
+def test_split_stack_wider_than_the_ring_fails(branch_parts):
+    wide = devices.Part(branch_parts["MN0"].path, 0.75, 2)
+    with pytest.raises(ValueError, match="wider than the ring holds"):
+        split(branch_parts, wide, wide)

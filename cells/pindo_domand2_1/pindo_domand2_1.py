@@ -5,7 +5,7 @@
 from pindo import tech
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
+from pindo.layout.devices import GATE_LENGTH
 from pindo.layout.floorplan import Island
 
 WIDTH = 8.64
@@ -20,8 +20,6 @@ FOOT_ISLAND  = Island(EDGE_SPACE, 5)
 RING_LEFT    = round(FOOT_ISLAND.right + tech.ACT_SPACE, 3)
 
 PIN_TOP      = round(tech.VDD_RAIL[0] - tech.M1_SPACE, 3)
-A_PIN_SPACE  = 0.11
-A_PIN_WIDTH  = 0.24
 
 
 def build(cell, devices):
@@ -77,27 +75,15 @@ def build(cell, devices):
 
     # ------------------------------------------------------------ dyn net
     cell.via1(dyn, high_via)
-    cell.m2_path([(dyn, high_via), precharge.dyn_via])
-    cell.m2_path([(dyn, inverter.input_pad[1]), inverter.input_pad])
+    domino.dyn_jumpers(cell, dyn, high_via, precharge, inverter)
     cell.net_label("dyn", dyn, nmos_y)
 
     # ------------------------------------------------------------ pins
-    clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
     pin_bottom = round(pad_y - tech.CNT_SIZE / 2, 3)
     pin_half = round(tech.CNT_SIZE / 2 + tech.M1_ENDCAP, 3)
-    a_pin = (round(frame.ring_right + A_PIN_SPACE, 3), round(frame.ring_right + A_PIN_SPACE + A_PIN_WIDTH, 3))
     cell.pin("CLK", clk - pin_half, pin_bottom, clk + pin_half, PIN_TOP)
     # B ends below the CLK jumper that crosses it to the precharge pad
-    cell.pin("B", b - pin_half, pin_bottom, b + pin_half, fp.pin_top_below(clock_pad[1]))
-    # A stops short of the dyn jumper to keep coupling onto dyn low
-    cell.pin("A", a_pin[0], 0.40, a_pin[1], 1.45)
-    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
-             keeper_pad[1] + fp.VIA_M1_END)
-
-    a = sum(a_pin) / 2
-    cell.via1(clk, clock_pad[1])
-    cell.m2_path([(clk, clock_pad[1]), clock_pad])
-    cell.via1(a, pad_a)
-    cell.m2_path([(frame.pad_right, pad_a), (a, pad_a)])
-    cell.via1(inverter.x, keeper_pad[1])
-    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])
+    cell.pin("B", b - pin_half, pin_bottom, b + pin_half, fp.pin_top_below(precharge.clock_pad[1]))
+    domino.right_pin(cell, frame, "A", pad_a)
+    domino.output_pin(cell, inverter, precharge)
+    domino.clock_jumper(cell, clk, precharge)

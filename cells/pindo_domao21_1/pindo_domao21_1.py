@@ -5,7 +5,7 @@
 from pindo import tech
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
+from pindo.layout.devices import GATE_LENGTH
 from pindo.layout.floorplan import Island
 
 WIDTH = 8.64
@@ -21,27 +21,21 @@ FOOT_ISLAND  = Island(EDGE_SPACE, 5)
 RING_LEFT    = round(FOOT_ISLAND.right + tech.ACT_SPACE, 3)
 
 PIN_TOP      = round(tech.VDD_RAIL[0] - tech.M1_SPACE, 3)
-A1_PIN_SPACE = 0.11
-A1_PIN_WIDTH = 0.24
 
 
 def build(cell, devices):
     frame = domino.rings(cell, RING_LEFT)
-    island = frame.island
-    pad_left, pad_right = frame.pad_left, frame.pad_right
-    pad_y = frame.input_pad_y
-    stack_w, foot_w = devices["MN0"].finger_width, devices["MN3"].finger_width
-    nmos_y = fp.nmos_y(stack_w)
+    foot_w = devices["MN3"].finger_width
     foot_y = fp.outer_nmos_y(foot_w)
 
-    # Three Metal2 tracks cross the stack.  dyn joins its three columns on
-    # the top one, level with the gate pads.  foot leaves its column on the
-    # middle one and n1 runs under it on the bottom one, whose vias sit
-    # M1.b over the VSS rail and overlap the wire.
-    dyn_track = pad_y
-    foot_track = fp.track_below(dyn_track)
-    n1_track = fp.track_below(foot_track, fp.VIA_SIDE_M2)
-    outer_track = fp.via_rows(nmos_y)[1]
+    # ------------------------------------------------------- evaluate stack
+    # dyn, foot, dyn, n1, dyn: B1 on the left, A1 on the right.  The foot
+    # leaves the stack on the middle track and n1 runs under it on the
+    # bottom one.
+    stack = domino.split_stack(cell, frame, devices["MN0"], devices["MN1"])
+    foot, n1 = stack.left, stack.right
+    dyn_track, foot_track, n1_track = stack.tracks
+    outer_track = fp.via_rows(stack.nmos_y)[1]
 
     # ------------------------------------------------------ foot and A2
     # foot, VSS, foot, n1, foot: the foot device on columns 0-2, A2 on 2-4
@@ -62,20 +56,6 @@ def build(cell, devices):
     for first, x in ((0, clk), (2, a2)):
         cell.poly(outside.gate(first) - GATE_LENGTH / 2, bar[0], outside.gate(first + 1) + GATE_LENGTH / 2, bar[1])
         cell.gate_pad(x, outer_pad_y, via=False)
-
-    # ------------------------------------------------------- evaluate stack
-    # dyn, foot, dyn, n1, dyn: B1 on columns 0-2, A1 on 2-4
-    dyn = island.column(0), island.column(2), island.column(4)
-    foot, n1 = island.column(1), island.column(3)
-    cell.place(devices["MN0"], island.device(0, 2), nmos_y)
-    cell.place(devices["MN1"], island.device(2, 2), nmos_y)
-
-    # B1's bar runs left to its pad, A1's right
-    stack_bar = fp.bar_above(nmos_y, stack_w)
-    cell.poly(pad_left - fp.PAD_HALF, stack_bar[0], island.gate(1) + GATE_LENGTH / 2, stack_bar[1])
-    cell.gate_pad(pad_left, pad_y, grow=-fp.PAD_M1_GROW)
-    cell.poly(island.gate(2) - GATE_LENGTH / 2, stack_bar[0], pad_right + fp.PAD_HALF, stack_bar[1])
-    cell.gate_pad(pad_right, pad_y, grow=-fp.PAD_M1_GROW)
 
     # ------------------------------------------------------- foot net
     # The wire climbs to the outer track at the island's last column, because
@@ -101,37 +81,23 @@ def build(cell, devices):
     # ------------------------------------------------------------ dyn net
     # The riser to the precharge stage leaves the strap over the foot
     # column, under the precharge island's dyn via.
-    riser = precharge.dyn_via[0]
-    cell.strap(dyn, dyn_track)
-    cell.m2_path([(riser, dyn_track), precharge.dyn_via])
-    cell.m2_path([(riser, inverter.input_pad[1]), inverter.input_pad])
-    cell.net_label("dyn", dyn[0], nmos_y)
+    domino.dyn_jumpers(cell, precharge.dyn_via[0], dyn_track, precharge, inverter)
 
     # ------------------------------------------------------------ pins
-    clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
     pin_bottom = round(outer_pad_y - tech.CNT_SIZE / 2, 3)
     pin_half = round(tech.CNT_SIZE / 2 + tech.M1_ENDCAP, 3)
-    pin_low_top = fp.pin_top_below(clock_pad[1])
+    pin_low_top = fp.pin_top_below(precharge.clock_pad[1])
     # B1 stands over the island's last column, the one track left beside A2
     b1 = foot_outside[-1]
     b1_via = round(pin_bottom + fp.VIA_M1_END, 3)
-    a1_pin = (round(frame.ring_right + A1_PIN_SPACE, 3), round(frame.ring_right + A1_PIN_SPACE + A1_PIN_WIDTH, 3))
     cell.pin("CLK", clk - pin_half, pin_bottom, clk + pin_half, PIN_TOP)
     # A2 and B1 end below the CLK jumper that crosses them to the precharge pad
     cell.pin("A2", a2 - pin_half, pin_bottom, a2 + pin_half, pin_low_top)
     cell.pin("B1", b1 - pin_half, pin_bottom, b1 + pin_half, pin_low_top)
-    # A1 stops short of the dyn jumper to keep coupling onto dyn low
-    cell.pin("A1", a1_pin[0], 0.40, a1_pin[1], 1.45)
-    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
-             keeper_pad[1] + fp.VIA_M1_END)
+    domino.right_pin(cell, frame, "A1", dyn_track)
+    domino.output_pin(cell, inverter, precharge)
 
-    a1 = sum(a1_pin) / 2
-    cell.via1(clk, clock_pad[1])
-    cell.m2_path([(clk, clock_pad[1]), clock_pad])
+    domino.clock_jumper(cell, clk, precharge)
     # B1 crosses the ring's upper left corner from its pad to the pin
     cell.via1(b1, b1_via)
-    cell.m2_path([(pad_left, pad_y), (pad_left, b1_via), (b1, b1_via)])
-    cell.via1(a1, pad_y)
-    cell.m2_path([(pad_right, pad_y), (a1, pad_y)])
-    cell.via1(inverter.x, keeper_pad[1])
-    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])
+    cell.m2_path([(frame.pad_left, dyn_track), (frame.pad_left, b1_via), (b1, b1_via)])

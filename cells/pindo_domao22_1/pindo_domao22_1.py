@@ -5,7 +5,7 @@
 from pindo import tech
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import COLUMN_INSET, COLUMN_M1, GATE_LENGTH
+from pindo.layout.devices import COLUMN_INSET, GATE_LENGTH
 from pindo.layout.floorplan import Island
 
 WIDTH = 9.60
@@ -26,28 +26,13 @@ RING_LEFT    = round(FOOT_ISLAND.right + tech.ACT_SPACE, 3)
 INTERNAL_ISLAND = Island(round(FOOT_ISLAND.column(1) - COLUMN_INSET, 3), 3)
 
 PIN_TOP      = round(tech.VDD_RAIL[0] - tech.M1_SPACE, 3)
-B1_PIN_SPACE = 0.11
-B1_PIN_WIDTH = 0.24
 
 
 def build(cell, devices):
     frame = domino.rings(cell, RING_LEFT)
-    island = frame.island
-    pad_left, pad_right = frame.pad_left, frame.pad_right
-    pad_y = frame.input_pad_y
-    stack_w, foot_w = devices["MN0"].finger_width, devices["MN4"].finger_width
+    foot_w = devices["MN4"].finger_width
     internal_w = devices["MP3"].finger_width
-    nmos_y = fp.nmos_y(stack_w)
     foot_y = fp.outer_nmos_y(foot_w)
-
-    # Three Metal2 tracks cross the stack, as in the AO21.  dyn joins its
-    # three columns on the top one.  n1 leaves the stack on the middle one
-    # and n2 runs under it on the bottom one to the outer island's n2
-    # column, which is left of n1's, so neither wire passes over the
-    # other's via.
-    dyn_track = pad_y
-    n1_track = fp.track_below(dyn_track)
-    n2_track = fp.track_below(n1_track, fp.VIA_SIDE_M2)
     outer_track = fp.via_rows(foot_y)[1]
 
     # ------------------------------------------------- B2, A2 and foot
@@ -100,18 +85,13 @@ def build(cell, devices):
     cell.gate_pad(clk, internal_pad_y, via=False)
 
     # ------------------------------------------------------- evaluate stack
-    # dyn, n1, dyn, n2, dyn: A1 on columns 0-2, B1 on 2-4
-    dyn = island.column(0), island.column(2), island.column(4)
-    n1, n2 = island.column(1), island.column(3)
-    cell.place(devices["MN0"], island.device(0, 2), nmos_y)
-    cell.place(devices["MN1"], island.device(2, 2), nmos_y)
-
-    # A1's bar runs left to its pad, B1's right
-    stack_bar = fp.bar_above(nmos_y, stack_w)
-    cell.poly(pad_left - fp.PAD_HALF, stack_bar[0], island.gate(1) + GATE_LENGTH / 2, stack_bar[1])
-    cell.gate_pad(pad_left, pad_y, grow=-fp.PAD_M1_GROW)
-    cell.poly(island.gate(2) - GATE_LENGTH / 2, stack_bar[0], pad_right + fp.PAD_HALF, stack_bar[1])
-    cell.gate_pad(pad_right, pad_y, grow=-fp.PAD_M1_GROW)
+    # dyn, n1, dyn, n2, dyn: A1 on the left, B1 on the right.  n1 leaves the
+    # stack on the middle track and n2 runs under it on the bottom one to
+    # the outer island's n2 column, which is left of n1's, so neither wire
+    # passes over the other's via.
+    stack = domino.split_stack(cell, frame, devices["MN0"], devices["MN1"])
+    n1, n2 = stack.left, stack.right
+    dyn_track, n1_track, n2_track = stack.tracks
 
     # ---------------------------------------------------- n1, n2 and foot
     for x in (n1, n1_outside):
@@ -133,36 +113,22 @@ def build(cell, devices):
     inverter = domino.output_stage(cell, frame, devices["MP2"], devices["MN5"])
 
     # ------------------------------------------------------------ dyn net
-    riser = precharge.dyn_via[0]
-    cell.strap(dyn, dyn_track)
-    cell.m2_path([(riser, dyn_track), precharge.dyn_via])
-    cell.m2_path([(riser, inverter.input_pad[1]), inverter.input_pad])
-    cell.net_label("dyn", dyn[0], nmos_y)
+    domino.dyn_jumpers(cell, precharge.dyn_via[0], dyn_track, precharge, inverter)
 
     # ------------------------------------------------------------ pins
-    clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
     pin_bottom = round(outer_pad_y - tech.CNT_SIZE / 2, 3)
     pin_half = round(tech.CNT_SIZE / 2 + tech.M1_ENDCAP, 3)
     a1 = foot[-1]
     a1_via = round(pin_bottom + fp.VIA_M1_END, 3)
-    b1_pin = (round(frame.ring_right + B1_PIN_SPACE, 3), round(frame.ring_right + B1_PIN_SPACE + B1_PIN_WIDTH, 3))
     cell.pin("B2", b2 - pin_half, pin_bottom, b2 + pin_half, PIN_TOP)
     cell.pin("A2", a2 - pin_half, round(a2_pad_y - tech.CNT_SIZE / 2, 3), a2 + pin_half, PIN_TOP)
     cell.pin("CLK", clk - pin_half, pin_bottom, clk + pin_half, PIN_TOP)
     # A1 ends below the CLK jumper that crosses it to the precharge pad
-    cell.pin("A1", a1 - pin_half, pin_bottom, a1 + pin_half, fp.pin_top_below(clock_pad[1]))
-    # B1 stops short of the dyn jumper to keep coupling onto dyn low
-    cell.pin("B1", b1_pin[0], 0.40, b1_pin[1], 1.45)
-    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
-             keeper_pad[1] + fp.VIA_M1_END)
+    cell.pin("A1", a1 - pin_half, pin_bottom, a1 + pin_half, fp.pin_top_below(precharge.clock_pad[1]))
+    domino.right_pin(cell, frame, "B1", dyn_track)
+    domino.output_pin(cell, inverter, precharge)
 
-    b1 = sum(b1_pin) / 2
-    cell.via1(clk, clock_pad[1])
-    cell.m2_path([(clk, clock_pad[1]), clock_pad])
+    domino.clock_jumper(cell, clk, precharge)
     # A1 crosses the ring's upper left corner from its pad to the pin
     cell.via1(a1, a1_via)
-    cell.m2_path([(pad_left, pad_y), (pad_left, a1_via), (a1, a1_via)])
-    cell.via1(b1, pad_y)
-    cell.m2_path([(pad_right, pad_y), (b1, pad_y)])
-    cell.via1(inverter.x, keeper_pad[1])
-    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])
+    cell.m2_path([(frame.pad_left, dyn_track), (frame.pad_left, a1_via), (a1, a1_via)])

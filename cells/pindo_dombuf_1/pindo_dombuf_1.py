@@ -4,7 +4,7 @@
 
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import COLUMN_M1, GATE_LENGTH
+from pindo.layout.devices import GATE_LENGTH
 
 WIDTH = 6.72
 
@@ -15,7 +15,6 @@ WIDTH = 6.72
 RING_LEFT    = 0.62
 PAD_CLK_N    = 0.56
 CLK_PIN      = (0.14, 0.40)
-A_PIN_SPACE  = 0.11
 
 
 def build(cell, devices):
@@ -57,26 +56,15 @@ def build(cell, devices):
 
     # ------------------------------------------------------------ dyn net
     cell.via1(dyn, dyn_via)
-    cell.m2_path([(dyn, dyn_via), (dyn, domino.DYN_VIA_P), precharge.dyn_via])
-    cell.m2_path([(dyn, inverter.input_pad[1]), inverter.input_pad])
+    domino.dyn_jumpers(cell, dyn, dyn_via, precharge, inverter)
     cell.net_label("dyn", dyn, nmos_y)
 
     # ------------------------------------------------------------ pins
-    clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
-    a_pin = (round(frame.ring_right + A_PIN_SPACE, 3), round(frame.ring_right + A_PIN_SPACE + 0.24, 3))
     cell.pin("CLK", CLK_PIN[0], 0.40, CLK_PIN[1], 3.38)
-    # A stops short of the dyn jumper to keep coupling onto dyn low
-    cell.pin("A", a_pin[0], 0.40, a_pin[1], 1.45)
-    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
-             keeper_pad[1] + fp.VIA_M1_END)
+    domino.right_pin(cell, frame, "A", pad_a)
+    domino.output_pin(cell, inverter, precharge)
 
     clk = sum(CLK_PIN) / 2
-    a = sum(a_pin) / 2
     cell.via1(clk, PAD_CLK_N)
-    cell.via1(clk, clock_pad[1])
     cell.m2_path([(clk, PAD_CLK_N), (pad_left, PAD_CLK_N)])
-    cell.m2_path([(clk, clock_pad[1]), clock_pad])
-    cell.via1(a, pad_a)
-    cell.m2_path([(pad_right, pad_a), (a, pad_a)])
-    cell.via1(inverter.x, keeper_pad[1])
-    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])
+    domino.clock_jumper(cell, clk, precharge)

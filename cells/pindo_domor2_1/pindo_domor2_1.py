@@ -5,7 +5,7 @@
 from pindo import tech
 from pindo.layout import domino
 from pindo.layout import floorplan as fp
-from pindo.layout.devices import COLUMN_M1, COLUMN_M1_END, GATE_LENGTH
+from pindo.layout.devices import COLUMN_M1_END, GATE_LENGTH
 
 WIDTH = 7.68
 
@@ -81,29 +81,18 @@ def build(cell, devices):
 
     # ------------------------------------------------------------ dyn net
     cell.strap(dyn, dyn_via)
-    cell.m2_path([(dyn[1], dyn_via), (dyn[1], domino.DYN_VIA_P), precharge.dyn_via])
-    cell.m2_path([(dyn[1], inverter.input_pad[1]), inverter.input_pad])
+    domino.dyn_jumpers(cell, dyn[1], dyn_via, precharge, inverter)
     cell.net_label("dyn", dyn[1], nmos_y)
 
     # ------------------------------------------------------------ pins
-    clock_pad, keeper_pad = precharge.clock_pad, precharge.keeper_pad
     a_pin = (round(RING_LEFT - PIN_SPACE - PIN_WIDTH, 3), round(RING_LEFT - PIN_SPACE, 3))
-    b_pin = (round(frame.ring_right + PIN_SPACE, 3), round(frame.ring_right + PIN_SPACE + PIN_WIDTH, 3))
     cell.pin("CLK", CLK_PIN[0], clock_pad_y - tech.CNT_SIZE / 2, CLK_PIN[1], PIN_TOP)
     # A ends below the CLK jumper that crosses it to the precharge pad
-    cell.pin("A", a_pin[0], a_pin_bottom, a_pin[1], fp.pin_top_below(clock_pad[1]))
-    # B stops short of the dyn jumper to keep coupling onto dyn low
-    cell.pin("B", b_pin[0], 0.40, b_pin[1], 1.45)
-    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
-             keeper_pad[1] + fp.VIA_M1_END)
+    cell.pin("A", a_pin[0], a_pin_bottom, a_pin[1], fp.pin_top_below(precharge.clock_pad[1]))
+    domino.right_pin(cell, frame, "B", pad_y)
+    domino.output_pin(cell, inverter, precharge)
 
     a = sum(a_pin) / 2
-    b = sum(b_pin) / 2
-    cell.via1(clk, clock_pad[1])
-    cell.m2_path([(clk, clock_pad[1]), clock_pad])
+    domino.clock_jumper(cell, clk, precharge)
     cell.via1(a, a_via)
     cell.m2_path([(pad_left, pad_y), (a, pad_y), (a, a_via)])
-    cell.via1(b, pad_y)
-    cell.m2_path([(pad_right, pad_y), (b, pad_y)])
-    cell.via1(inverter.x, keeper_pad[1])
-    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])

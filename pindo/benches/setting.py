@@ -2,6 +2,7 @@
 # setting.py  where a bench runs: models, netlist, supply and run folder
 # ---------------------------------------------------------------------------
 
+import argparse
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,3 +68,14 @@ def own(corner_name, cell, bench, build):
         raise BenchError(f"{netlist} not found (make build writes it with signoff extract)")
     return Setting(chosen.name, chosen.vdd, tuple(deck.corner_lines(chosen)), netlist.resolve(),
                    build / "bench" / bench / chosen.name / cell)
+
+
+def study_parser(prog, description):
+    """Command line of a study run on one cell at one corner, outside
+    signoff."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("cell")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--cells", default="cells")
+    return parser

@@ -2,7 +2,6 @@
 # sharing.py  thesis charge-sharing equations beside the simulated droop
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 import time
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ from pindo.benches import droop
 from pindo.benches.fmax import TIME_STEP, ramp_s
 from pindo.benches.hold import one_crossing
 from pindo.benches.plain import measured
-from pindo.benches.setting import BenchError, own
+from pindo.benches.setting import BenchError, own, study_parser
 from pindo.benches.waves import read_waves
 from pindo.cdl import CdlError, read_cdl
 from pindo.characterise.deck import level, number, pwl
@@ -326,13 +325,9 @@ def report(definition, result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pindo.benches.sharing",
-                                     description="C_Int and C_Dyn of an extracted cell in the thesis's "
-                                     "charge-sharing equations, beside the droop bench's simulated droop.")
-    parser.add_argument("cell")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--cells", default="cells")
+    parser = study_parser("python3 -m pindo.benches.sharing",
+                          "C_Int and C_Dyn of an extracted cell in the thesis's "
+                          "charge-sharing equations, beside the droop bench's simulated droop.")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     try:

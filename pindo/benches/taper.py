@@ -2,7 +2,6 @@
 # taper.py  tapered against untapered stack, one ngspice run
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 from pindo.benches.fmax import LOAD_F, MAX_STEP, TIME_STEP, clocking, ramp_s
 from pindo.benches.plain import measured
 from pindo.benches.schematic import cdl_path, read_schematic, subckt_lines
-from pindo.benches.setting import BenchError
+from pindo.benches.setting import BenchError, study_parser
 from pindo.benches.waves import WRDATA_SETUP, wrdata_command
 from pindo.characterise import deck
 from pindo.characterise.corners import CornerError, corner
@@ -159,13 +158,9 @@ def run(definition, chosen, cells, build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pindo.benches.taper",
-                                     description="Evaluate and precharge delays of a tapered stack against "
-                                     "an untapered one of the same input capacitance.")
-    parser.add_argument("cell")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--cells", default="cells")
+    parser = study_parser("python3 -m pindo.benches.taper",
+                          "Evaluate and precharge delays of a tapered stack against "
+                          "an untapered one of the same input capacitance.")
     arguments = parser.parse_args(argv)
     try:
         chosen = corner(arguments.corner)

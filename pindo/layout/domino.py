@@ -346,3 +346,93 @@ def output_stage(cell, frame, pmos, nmos, left=None) -> Inverter:
     for index in (0, 2):
         cell.column(island.column(index), pmos_y, tech.ROW_HEIGHT)
     return Inverter(x, nmos_y, pmos_bottom, pad, island.right)
+
+
+# ---------------------------------------------------------------------------
+# pins and jumpers of the footed cells
+# ---------------------------------------------------------------------------
+
+# An input right of the rings, between the p+ ring and the inverter.  It stops
+# short of dyn's jumper to the inverter to keep coupling onto dyn low.
+RIGHT_PIN_SPACE = 0.11
+RIGHT_PIN_WIDTH = 0.24
+RIGHT_PIN_Y     = (0.40, 1.45)
+
+
+def right_pin(cell, frame, name, pad_y):
+    """The pin right of the p+ ring, joined on Metal2 to the gate pad right
+    of the stack at pad_y."""
+    left = round(frame.ring_right + RIGHT_PIN_SPACE, 3)
+    right = round(left + RIGHT_PIN_WIDTH, 3)
+    cell.pin(name, left, RIGHT_PIN_Y[0], right, RIGHT_PIN_Y[1])
+    x = (left + right) / 2
+    cell.via1(x, pad_y)
+    cell.m2_path([(frame.pad_right, pad_y), (x, pad_y)])
+
+
+def clock_jumper(cell, x, precharge):
+    """Metal2 from a CLK pin at x to the precharge pad, at the pad's height."""
+    y = precharge.clock_pad[1]
+    cell.via1(x, y)
+    cell.m2_path([(x, y), precharge.clock_pad])
+
+
+def output_pin(cell, inverter, precharge):
+    """X on the inverter's middle column, up to the keeper's pad, and the
+    jumper that drives the keeper's gate."""
+    keeper_pad = precharge.keeper_pad
+    cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
+             keeper_pad[1] + fp.VIA_M1_END)
+    cell.via1(inverter.x, keeper_pad[1])
+    cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])
+
+
+def dyn_jumpers(cell, x, y, precharge, inverter):
+    """dyn from Metal2 at (x, y) over the stack up to the precharge stage's
+    via row and along it to the via, and across to the inverter's input
+    pad."""
+    cell.m2_path([(x, y), (x, precharge.dyn_via[1]), precharge.dyn_via])
+    cell.m2_path([(x, inverter.input_pad[1]), inverter.input_pad])
+
+
+# ---------------------------------------------------------------------------
+# two branches on dyn in the p+ ring
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SplitStack:
+    dyn: tuple             # dyn columns, joined on the top track
+    left: float            # source column of the left branch
+    right: float           # source column of the right branch
+    nmos_y: float
+    tracks: tuple          # Metal2 tracks: dyn's, the middle one and the bottom one
+
+
+def split_stack(cell, frame, left, right) -> SplitStack:
+    """Two two-finger NMOS draining on dyn, sharing the p+ ring's island of
+    five columns: dyn, left source, dyn, right source, dyn.  The left
+    device's bar runs to the pad left of the island and the right one's to
+    the pad right of it.  Three Metal2 tracks cross the stack: dyn's, level
+    with the pads, one M2.b below it, and a bottom one whose horizontal
+    vias sit M1.b over the VSS rail and overlap the wire."""
+    width = fingers(left, 2, "left branch NMOS")
+    if fingers(right, 2, "right branch NMOS") != width:
+        raise StageError(f"both branch NMOS must have one finger width, not {width} and {right.finger_width} um")
+    island = frame.island
+    nmos_y = frame.row.nmos_y(width)
+    pad_y = frame.input_pad_y
+    cell.place(left, island.device(0, 2), nmos_y)
+    cell.place(right, island.device(2, 2), nmos_y)
+
+    bar = fp.bar_above(nmos_y, width)
+    cell.poly(frame.pad_left - fp.PAD_HALF, bar[0], island.gate(1) + GATE_LENGTH / 2, bar[1])
+    cell.gate_pad(frame.pad_left, pad_y, grow=-fp.PAD_M1_GROW)
+    cell.poly(island.gate(2) - GATE_LENGTH / 2, bar[0], frame.pad_right + fp.PAD_HALF, bar[1])
+    cell.gate_pad(frame.pad_right, pad_y, grow=-fp.PAD_M1_GROW)
+
+    dyn = island.column(0), island.column(2), island.column(4)
+    middle = fp.track_below(pad_y)
+    tracks = (pad_y, middle, fp.track_below(middle, fp.VIA_SIDE_M2))
+    cell.strap(dyn, pad_y)
+    cell.net_label("dyn", dyn[0], nmos_y)
+    return SplitStack(dyn, island.column(1), island.column(3), nmos_y, tracks)

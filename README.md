@@ -25,8 +25,9 @@ The project needs the `signoff` command installed on the machine. Its last line 
 
 ```
 make          # build the library from source into build/ and refresh the committed views
-make check    # tests, the own hold bench at fh, the taper study, the precharge arcs of pindo_domao21u_1,
-              # signoff run signoff/pindo.toml, then the kit table
+make check    # tests, the own hold bench at fh, the taper study, the droop of the stacked cells,
+              # the switch point of every cell, the charge-sharing study of pindo_domao22_1,
+              # the precharge arcs of pindo_domao21u_1, signoff run signoff/pindo.toml, then the kit table
 ```
 
 CI runs `bash .ci/run`.
@@ -41,7 +42,7 @@ The repository is laid out as in the table below. GDS, extraction output, wavefo
 | pindo/                              | Python package: tech.py, layout/, characterise/, benches/, views/                                  |
 | rules/                              | hardening.toml and hardening_deck.py                                                               |
 | lib/                                | pindo_tt_1p20V_25C.lib, pindo_ss_1p08V_125C.lib (generated, committed)                             |
-| benches/                            | SPICE decks of the kit table (the fmax and hold benches are in pindo/benches)                      |
+| benches/                            | SPICE decks of the kit table (the fmax, hold and droop benches are in pindo/benches)               |
 | block/                              | gen_hc8.py, hc8.v, ORFS config.mk and SDC, testbench                                               |
 | signoff/                            | pindo.toml, pindo.limits.toml, pending                                                             |
 | tests/                              | test_*.py, cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches) |

@@ -25,6 +25,9 @@ REPORT     = CASES / "report.json"
 KIT_OR2    = REPOSITORY / "benches" / "kit_or2.sp"
 OR2_SPICE  = REPOSITORY / "build" / "extracted" / "sg13g2_or2_1.spice"
 DOMOR2     = REPOSITORY / "build" / "extracted" / "pindo_domor2_1.spice"
+KIT_A22OI  = REPOSITORY / "benches" / "kit_a22oi.sp"
+A22OI_SPICE = REPOSITORY / "build" / "extracted" / "sg13g2_a22oi_1.spice"
+DOMAO22    = REPOSITORY / "build" / "extracted" / "pindo_domao22_1.spice"
 KIT_TYP    = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 SLEW_NS    = 0.04
@@ -94,8 +97,8 @@ def test_table_of_the_built_buffer():
     assert lines[4] == ["sg13g2_and2_1", "tt", "102.0", "88.8", "pindo_domand2_1", "not built", "", ""]
     assert lines[5] == ["sg13g2_and2_1", "ss", "157.1", "133.0", "pindo_domand2_1", "not built", "", ""]
     assert [line[4] for line in lines[6:10]] == ["pindo_domao21_1", "pindo_domao21u_1"] * 2
-    assert lines[10] == ["sg13g2_a22oi_1", "tt", "94.2", "91.5", "pindo_domao22_1", "not built", "", ""]
-    assert lines[11] == ["sg13g2_a22oi_1", "ss", "140.6", "142.6", "pindo_domao22_1", "not built", "", ""]
+    assert lines[10] == ["sg13g2_a22oi_1", "tt", "113.7", "88.8", "pindo_domao22_1", "not built", "", ""]
+    assert lines[11] == ["sg13g2_a22oi_1", "ss", "171.6", "138.4", "pindo_domao22_1", "not built", "", ""]
     assert [line[5] for line in lines[6:]] == ["not built"] * 6
 
 
@@ -235,8 +238,9 @@ def test_table_prints_the_ao22_beside_the_inverting_kit_cell(tmp_path, capsys):
     cells = built_cells(tmp_path, "pindo_dombuf_1", "pindo_domao22_1")
     assert kit_table.main([str(report_with(tmp_path, AO22)), "--cells", str(cells)]) == 0
     output = capsys.readouterr().out.splitlines()
-    assert output[12].split() == ["sg13g2_a22oi_1", "tt", "94.2", "91.5", "pindo_domao22_1", "110.9", "141.3", "2.633"]
-    assert output[13].split() == ["sg13g2_a22oi_1", "ss", "140.6", "142.6", "pindo_domao22_1", "171.4", "219.0",
+    assert output[12].split() == ["sg13g2_a22oi_1", "tt", "113.7", "88.8", "pindo_domao22_1", "110.9", "141.3",
+                                  "2.633"]
+    assert output[13].split() == ["sg13g2_a22oi_1", "ss", "171.6", "138.4", "pindo_domao22_1", "171.4", "219.0",
                                   "1.673"]
     assert output[-2:] == ["", kit_table.KIT_NOTES["sg13g2_a22oi_1"]]
     assert "inverts" in output[-1]
@@ -349,18 +353,21 @@ def test_bilinear_on_a_plane():
     assert bilinear([0.0, 2.0, 3.0], [0.0, 1.0, 4.0], rows, 0.5, 0.25) == pytest.approx(1.0 + 1.0 + 0.75)
 
 
-def liberty_delays_ps():
+def liberty_delays_ps(cell="sg13g2_or2_1", output="X", inputs=("A", "B")):
+    """The kit's own rise and fall delays of the output at 40 ps and 10 fF,
+    each the largest over the inputs and their side states."""
     library = read_library(tech.stdcell_liberty(KIT_TYP).read_text())
     assert library.attributes["time_unit"] == "1ns"
     assert library.attributes["capacitive_load_unit"] == ["1", "pf"]
-    output = library.one("cell", "sg13g2_or2_1").one("pin", "X")
+    pin = library.one("cell", cell).one("pin", output)
     delays = {"rise": [], "fall": []}
-    for timing in output.find("timing"):
-        assert timing.attributes["related_pin"] in ("A", "B")
+    related = set()
+    for timing in pin.find("timing"):
+        related.add(timing.attributes["related_pin"])
         for edge in delays:
-            table = table_values(timing.one(f"cell_{edge}"), f"sg13g2_or2_1 cell_{edge}")
+            table = table_values(timing.one(f"cell_{edge}"), f"{cell} cell_{edge}")
             delays[edge].append(1000 * bilinear(*table, SLEW_NS, LOAD_PF))
-    assert [len(values) for values in delays.values()] == [2, 2]
+    assert related == set(inputs)
     return {edge: max(values) for edge, values in delays.items()}
 
 
@@ -385,3 +392,24 @@ def test_kit_or2_deck_agrees_with_the_kit_liberty(ngspice, tmp_path):
     assert not agrees(2 * deck["rise_ps"], liberty["rise"]), f"twice the rise delay would pass: {numbers}"
     assert not agrees(deck["fall_ps"] / 2, liberty["fall"]), f"half the fall delay would pass: {numbers}"
     assert (tmp_path / "run" / "kit_or2.log").is_file()
+
+
+def test_kit_a22oi_deck_agrees_with_the_kit_liberty(ngspice, tmp_path):
+    # The inverting cell's rise and fall delays lie within 3% of each other,
+    # too close to tell a swap apart.  An input edge matched to the wrong
+    # output edge lands a pulse width (2 ns) away and fails the tolerance.
+    for netlist in (A22OI_SPICE, DOMAO22):
+        if not netlist.is_file():
+            pytest.fail(f"{netlist} not found; run make build, which extracts it with signoff extract")
+    typical = replace(setting.own("tt", "sg13g2_a22oi_1", "kit_a22oi", REPOSITORY / "build"),
+                      folder=tmp_path / "run")
+    deck = plain.run_plain(KIT_A22OI, typical, [typical.netlist, DOMAO22], ["rise_ps", "fall_ps"])
+    liberty = liberty_delays_ps("sg13g2_a22oi_1", "Y", ("A1", "A2", "B1", "B2"))
+    numbers = (f"deck rise {deck['rise_ps']:.1f} ps and fall {deck['fall_ps']:.1f} ps, kit Liberty rise "
+               f"{liberty['rise']:.1f} ps and fall {liberty['fall']:.1f} ps, tolerance {TOLERANCE:.0%}")
+
+    assert agrees(deck["rise_ps"], liberty["rise"]), numbers
+    assert agrees(deck["fall_ps"], liberty["fall"]), numbers
+    assert not agrees(2 * deck["rise_ps"], liberty["rise"]), f"twice the rise delay would pass: {numbers}"
+    assert not agrees(deck["fall_ps"] / 2, liberty["fall"]), f"half the fall delay would pass: {numbers}"
+

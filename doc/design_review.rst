@@ -11,7 +11,8 @@ probes with devices sized by the plan's rules, unless a row says otherwise.
 N1 to N3 were found while drawing and benching the first cell, N4 to N6
 while adding pindo_domor2_1 and pindo_domand2_1, N7 and N8 in a review
 of those three cells with decks and a place-and-route run outside the
-project, N9 while drawing pindo_domao21u_1 and N10 in its sign-off. C1 to
+project, N9 while drawing pindo_domao21u_1, N10 in its sign-off and N11
+while benching pindo_domao22_1. C1 to
 C3 are the cases of a second review. "The thesis" is *Clock
 Logic Domino Circuits for High-Speed and Energy Efficient Microprocessor
 Pipelines*. The findings are listed in the table below.
@@ -139,7 +140,8 @@ Pipelines*. The findings are listed in the table below.
        1.734 GHz, pindo_domor2_1 2.486 and 1.574 GHz, pindo_domand2_1 2.469
        and 1.572 GHz at tt and ss (run CI-10 in *pindo library*, section
        6.2). pindo_domao21_1 2.283 and 1.449 GHz, pindo_domao21u_1 1.415
-       and 0.893 GHz (run CI-11). pindo_domao22_1 not built yet
+       and 0.893 GHz (run CI-11). pindo_domao22_1 2.633 and 1.674 GHz
+       (run CI-13)
    * - R10
      - medium
      - The CI budget counted each bench once, but signoff re-runs every bench
@@ -152,9 +154,9 @@ Pipelines*. The findings are listed in the table below.
        7 s for drc and 8 s for abutment (34 junctions in one array), so
        abutment is not a cost risk (section 9).
      - CI time split recorded in *pindo library*, section 7, with its run
-     - recorded for five cells with their benches and fault (run CI-11,
-       *pindo library*, section 7). The projection for release 1 passes
-       60 minutes once pindo_domao22_1, the upset bench and the block are
+     - recorded for the six release 1 cells with their benches and both
+       faults (run CI-13, *pindo library*, section 7). The projection for
+       release 1 passes 60 minutes once the upset bench and the block are
        added
    * - R11
      - high
@@ -165,7 +167,12 @@ Pipelines*. The findings are listed in the table below.
      - The binding row is droop of at most 50 mV at tt and ss. The margin
        over V_M is printed in the datasheet (section 7).
      - [[fault]] no_internal_precharge must fail the droop row
-     - not built yet
+     - pass. The cell as built droops by −2.3 mV (tt) and −0.2 mV (ss)
+       while CLK is high, and the fault, which removes MP3 and MP4 from the
+       recipe, gives 165.6 and 165.8 mV and is caught. The margin is 0.425
+       and 0.371 V over V_M (run CI-13, *pindo library*, sections 6.2 and
+       6.4). The margin row is signoff/pindo.toml's margin_domao22, at
+       least 0.30 V
    * - R12
      - medium
      - The sharing bench asked equations (2.5) and (2.6) of the thesis to
@@ -177,7 +184,11 @@ Pipelines*. The findings are listed in the table below.
        (section 5.3).
      - Sharing study output, and unit tests of the capacitance and equation
        code
-     - not built yet
+     - printed by ``make sharing`` (run CI-13, *pindo library*, section
+       6.4). C_Int 8.35 fF and C_Dyn 7.85 fF at tt, equation (2.6)
+       predicts 619 mV against −2.3 mV as built and 126 mV with n1 and n2
+       discharged. The small-signal test passes on pindo_domand2_1 and
+       pindo_domao22_1 and the hand calculation test passes
    * - N1
      - high
      - Found in the layout geometry of pindo_dombuf_1. The top bar of the
@@ -187,8 +198,8 @@ Pipelines*. The findings are listed in the table below.
      - The ring's pSD is drawn up to y = 1.76 um, where it merges with the
        PMOS band.
      - Kit DRC of every cell (signoff drc)
-     - the five built cells pass (run CI-11 in *pindo library*, section
-       8). pindo_domao22_1 not built yet.
+     - the six release 1 cells pass (run CI-13 in *pindo library*,
+       section 8)
    * - N2
      - high
      - Found with a probe deck (not part of CI) on the extracted
@@ -242,6 +253,8 @@ Pipelines*. The findings are listed in the table below.
        device type, nothing closer than 0.60 um), until the rule deck
        checks HR.S. Kit DRC and LVS of every cell.
      - fixed (run CI-10), and kept by the two carry-merge cells (run CI-11)
+       and pindo_domao22_1, whose stack-node PMOS stand in an island of
+       their own 1.79 um from the ``dyn`` islands (run CI-13)
    * - N5
      - low
      - Charge sharing in pindo_domand2_1: A rises while B stays low, with n1
@@ -251,9 +264,13 @@ Pipelines*. The findings are listed in the table below.
        far below the 0.30 V input noise level.
      - None needed. n1 is kept to one straight Metal2 wire and B and the foot
        sit next to the ring (*pindo library*, section 3.6).
-     - No spec row holds it. The droop bench of pindo_domao22_1 is the
-       place to add this pattern if a row is wanted.
-     - noted
+     - No spec row holds it. The droop bench of pindo_domao22_1 runs the
+       same pattern on every cell with a stack node, printed with no row
+       (``make droop``).
+     - printed (run CI-13, *pindo library*, section 6.4): pindo_domand2_1
+       93.4 and 100.4 mV, pindo_domao21_1 69.7 and 66.9 mV,
+       pindo_domao21u_1 13.7 and 12.0 mV while CLK is high (tt and ss),
+       every margin at least 0.39 V over V_M
    * - N6
      - medium
      - Found while writing a second-method test for pindo_domor2_1. The fmax
@@ -342,6 +359,29 @@ Pipelines*. The findings are listed in the table below.
        6% error that must fail)
      - open for signoff. The own re-check passes all 24 comparisons, the
        largest difference 1.2% (run CI-11)
+   * - N11
+     - low
+     - Found by the droop bench on the extracted pindo_domao22_1. With the
+       data falling with CLK, as in the fmax bench's falling case, CLK, A1
+       and B1 fall together at the end of the worst pattern's evaluate half
+       period. Their gates couple ``dyn`` down by 121 mV at tt and ss, with
+       the lowest point at CLK's 50% fall, while the precharge PMOS is only
+       starting to conduct. Measured over the whole half period, the cell
+       as built would print 121 mV against the 50 mV row, and the fault
+       without MP3 and MP4 166 mV, so the row could not tell them apart.
+     - The droop row judges charge sharing, which happens while CLK is
+       high: the window runs from CLK rising through VDD/2 to the start of
+       its fall. The dip on the edge is printed apart as
+       ``edge_droop_mv``, and the margin row takes the lower of the two
+       against V_M, so the edge still counts where X could switch. No
+       design change, because the dip comes as the cell enters precharge
+       and leaves 0.371 V of margin at ss. The rows are unchanged.
+     - tests/test_benches_droop.py: a dip 1 ps either side of the start of
+       the clock's fall and of its 50% point, the margin from the lower of
+       both windows in both orders, and the bench against a ``.meas`` deck
+       on the same stimulus
+     - printed (run CI-13): ``edge_droop_mv`` 121.1 mV at tt and ss,
+       margin 0.425 and 0.371 V
    * - C1
      - high
      - No signal can cross a guard ring. From the layout geometry, ring

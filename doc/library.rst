@@ -103,7 +103,7 @@ and precharges only while CLK and CLK2 are both low.
      - X = A1·A2 + B1·B2
      - CLK
      - sg13g2_a22oi_1
-     - not built yet
+     - drawn, characterised and benched, every check of its own passes (section 8)
 
 The carry-merge cells use the kit's pin names, so the Han-Carlson merge
 G = Gh + Ph·Gl maps to B1 = Gh, A1 = Ph and A2 = Gl. pindo_domao22_1 also
@@ -743,6 +743,125 @@ keeper and one of five for CLK2, and an n+ ring about 7.4 um wide against
 4.96 um here. A wider frame alone adds columns but no finger height, so it
 meets the same count.
 
+3.9 pindo_domao22_1
+~~~~~~~~~~~~~~~~~~~
+
+pindo_domao22_1 is 9.60 um wide (20 sites), against 2.88 um for
+sg13g2_a22oi_1. Its devices are listed in the table below, from
+cells/pindo_domao22_1/pindo_domao22_1.cdl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Drain, gate, source
+     - Place
+   * - MP0
+     - sg13_lv_pmos
+     - 0.76/0.13
+     - 2
+     - dyn, CLK, VDD
+     - n+ ring
+   * - MP1
+     - sg13_lv_pmos
+     - 0.30/0.13
+     - 1
+     - dyn, X, VDD
+     - n+ ring
+   * - MP3
+     - sg13_lv_pmos
+     - 0.50/0.13
+     - 1
+     - n1, CLK, VDD
+     - outside
+   * - MP4
+     - sg13_lv_pmos
+     - 0.50/0.13
+     - 1
+     - n2, CLK, VDD
+     - outside
+   * - MN0
+     - sg13_lv_nmos
+     - 1.40/0.13
+     - 2
+     - dyn, A1, n1
+     - p+ ring
+   * - MN1
+     - sg13_lv_nmos
+     - 1.40/0.13
+     - 2
+     - dyn, B1, n2
+     - p+ ring
+   * - MN2
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - n1, A2, foot
+     - outside
+   * - MN3
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - n2, B2, foot
+     - outside
+   * - MN4
+     - sg13_lv_nmos
+     - 1.92/0.13
+     - 2
+     - foot, CLK, VSS
+     - outside
+   * - MP2
+     - sg13_lv_pmos
+     - 2.20/0.13
+     - 2
+     - X, dyn, VDD
+     - outside
+   * - MN5
+     - sg13_lv_nmos
+     - 0.55/0.13
+     - 1
+     - X, dyn, VSS
+     - outside
+
+The stack is the AND2's twice over, A1 over A2 and B1 over B2 on one foot.
+A1 and B1 drain on ``dyn`` and share one island of five columns in the p+
+ring (``dyn``, n1, ``dyn``, n2, ``dyn``), with A1 contacted on the left and
+B1 on the right. A2, B2 and the foot form one island of seven columns outside
+the rings (foot, n2, foot, n1, foot, VSS, foot). MP3 and MP4 precharge n1 and
+n2 while CLK is low (*Clock Logic Domino Circuits for High-Speed and Energy
+Efficient Microprocessor Pipelines*, section 2.3.2). Their drains are n1 and
+n2, not ``dyn``, so they stand outside the rings in an island of their own
+(n2, VDD, n1) against the top of the template's PMOS band, right over the
+outside island's n2 and n1 columns. Each stack node then rises on one Metal1
+column from the NMOS to the PMOS, and the VDD column between them runs up to
+the rail. At 0.50 um they restore a stack node of about 4.2 fF (half of
+C_Int in section 6.4) inside the 250 ps precharge half period of the 2.0 GHz
+limit, which the droop bench confirms at tt and ss.
+
+The risers take the middle columns of B2 and A2, where the AND2 puts its gate
+pads. B2's pad therefore sits at the left end of the outside island, and A2's
+is lifted 0.18 um (Gat.b) above the corner of the CLK bar on to the column
+of the foot between A2 and the foot device. The CLK pad stays over the VSS
+column, as in the AND2. The gates of MP3 and MP4 join on a bar under their
+island, which runs right to a second pad under the CLK pin. Over the outside
+island the vertical Metal1 keeps its 0.51 um column pitch: the B2 pin, the
+n2 riser, the VDD column of MP3 and MP4 above the island, the n1 riser and
+the A2, CLK and A1 pins, with 0.25 um between neighbours.
+
+Inside the p+ ring the three Metal2 tracks of the AO21 are kept. ``dyn``
+joins its columns at y = 1.255 um, n1 leaves its column at 0.80 um for the
+outside island's n1 column, and n2 runs under it at 0.39 um, with its Via1
+at 0.505 um, to the outside n2 column. The n2 column lies left of n1's, so
+neither wire passes over the other's via. The foot strap outside lies at
+1.21 um with its Via1 across the columns, which keeps M2.b above n1's wire.
+A1's jumper crosses the top left corner of the p+ ring to its pin, and B1
+stands right of the ring as A1 does in the AO21. The islands on ``dyn`` keep
+HR.S with room: the NMOS island is 1.01 um and the PMOS island 1.79 um from
+the outside island.
+
 4 Build flow
 ------------
 
@@ -787,8 +906,10 @@ stand in signoff/pending.
 
 A recipe holds only the placement and wiring of its cell. It places devices
 on the contact columns of floorplan.Island and takes the guard rings, the
-precharge stage and the output inverter from pindo/layout/domino.py, so that
-no offset of a generated device is repeated in a recipe. Each device
+precharge stage, the output inverter, the two-branch stack of the AO21 and
+AO22, the input pin right of the rings and the CLK, keeper and ``dyn``
+jumpers from pindo/layout/domino.py, so that no offset of a generated device
+is repeated in a recipe. Each device
 reaches the recipe with its finger width and count from the CDL, so a
 re-size is made in the CDL alone, and the shared stages refuse a device
 with another finger count than they place. The generator's outline (column
@@ -1090,6 +1211,53 @@ project's own second simulation in ``make check`` (section 6.3, design
 review N10), and
 the item stays on the pending list with a reason that starts with "tool:".
 
+The figures of pindo_domao22_1 at the same slew are given in the table
+below, from the Liberty of run CI-13 (section 7), in which the five cells
+above came out unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (delays and transitions at 1 fF / 23.4 fF)
+     - domao22 tt
+     - domao22 ss
+   * - CLK rise to X rise, delay
+     - 83.7 / 135.6 ps
+     - 134.4 / 217.1 ps
+   * - CLK fall to X fall, delay
+     - 98.3 / 174.2 ps
+     - 153.9 / 279.6 ps
+   * - Data rise to X rise, slower input, delay
+     - B2: 77.5 / 130.1 ps
+     - B2: 124.6 / 208.3 ps
+   * - X rise transition (CLK arc)
+     - 22.7 / 67.3 ps
+     - 36.5 / 105.2 ps
+   * - X fall transition (CLK arc)
+     - 28.5 / 115.2 ps
+     - 46.3 / 191.6 ps
+   * - Internal energy, evaluate plus precharge, at 1 fF
+     - 35.9 fJ
+     - 29.2 fJ
+   * - Capacitance of the larger data input, rise / fall
+     - A1: 2.61 / 2.62 fF
+     - A1: 2.60 / 2.60 fF
+   * - Capacitance of CLK, rise / fall
+     - 5.95 / 5.80 fF
+     - 5.74 / 5.58 fF
+   * - Leakage, lowest / highest state
+     - 166.9 / 452.3 pW
+     - 915.9 / 1839.8 pW
+
+The lower inputs A2 and B2 are the slower data inputs, as A2 is in the AO21.
+The evaluate arc is slower than the AO21's (83.7 against 73.4 ps at 1 fF and
+tt), because ``dyn`` now discharges a precharged stack node as well. CLK
+carries 1.5 fF more than in the AO21, most of it the gates of MP3 and MP4.
+The precharge arc is faster (98.3 against 131.9 ps). It keeps the data high,
+so n1 and the foot precharge with ``dyn``, and in this cell MP3
+charges n1 directly, where the AO21's precharge PMOS charges n1 and the foot
+through A1 and A2.
+
 6 Benches
 ---------
 
@@ -1101,7 +1269,7 @@ that signoff extracts from the layout under test, so a planted layout fault
 reaches them. fmax and hold are Python commands (``python3 -m pindo.benches
 fmax CELL``) that signoff runs once for each corner as ``[[bench]]`` entries
 with the cell named. The kit cells are measured by plain decks
-(benches/kit_buf.sp, kit_or2.sp, kit_and2.sp and kit_a21o.sp), in which signoff puts the
+(benches/kit_buf.sp, kit_or2.sp, kit_and2.sp, kit_a21o.sp and kit_a22oi.sp), in which signoff puts the
 kit cell extracted from the kit's own layout. Every run uses one ngspice
 thread, Gear integration and its own folder. The benches are defined in the
 table below.
@@ -1160,6 +1328,34 @@ table below.
        its slower input. kit_a21o prints ``evaluate_ps`` and ``lead_ps``
        for pindo_domao21_1 and ``evaluate_unfooted_ps`` and
        ``lead_unfooted_ps`` for pindo_domao21u_1.
+   * - kit_a22oi
+     - sg13g2_a22oi_1 inverts, and the kit has no non-inverting AO22. Each
+       input pulses on its own kit instance with its partner high and the
+       other pair at one high and one low input, which leaves one PMOS of
+       that pair to pull Y up. These are the slowest arcs of the kit's
+       Liberty. pindo_domao22_1 is driven as in the other decks.
+     - 50% delays of Y rising (input falling) and Y falling (input rising),
+       each the slowest input, printed as they are. There is no lead row,
+       because an inverting cell's delays do not compare with an evaluate
+       delay. ``evaluate_ps`` is the slowest input of pindo_domao22_1.
+   * - droop
+     - The worst charge-sharing pattern of the pindo specification, section
+       5.3, at the cell's rated clock (2.0 GHz at tt and 1.0 GHz at ss for a
+       footed cell, 1.0 and 0.5 GHz with CLK2 a quarter period late for the
+       unfooted cell), 10 fF on X, data driven as in the fmax bench's
+       falling case. The stack nodes (n1, n2, ...) and their upper and lower
+       inputs are read from the CDL. Cycle 1 evaluates with every lower
+       input high and the rest low, which discharges the stack nodes, a
+       precharge follows, and cycle 2 evaluates with every upper input high.
+       V_M comes from a DC sweep of ``dyn`` on the extracted cell in 1 mV
+       steps, with the clocks high and the data low, at the point where X
+       equals ``dyn``.
+     - ``droop_mv``: VDD less the lowest ``dyn`` of cycle 2 from CLK rising
+       through VDD/2 to the start of its fall. ``edge_droop_mv``: the same
+       on to CLK's 50% point, while the clock and the data fall together
+       and couple into ``dyn`` (design review, N11). ``margin_v``: the lower
+       of the two less V_M. ``vm_v``, ``dyn_min_v`` and ``x_peak_mv`` (the
+       highest X in cycle 2) are printed as well.
 
 The taper study (``python3 -m pindo.benches.taper pindo_domao21_1
 --corner tt``) is run by ``make check`` at tt and ss and judges nothing. In
@@ -1174,11 +1370,35 @@ and 40 ps slews it prints the evaluate delay from CLK rising with A1 and A2
 high and from A2 rising last with CLK and A1 high, the precharge delay with
 A1 and A2 still high, and the untapered less the tapered delay of each.
 
+signoff runs the droop bench on pindo_domao22_1, whose rows it holds.
+``make droop`` runs the same bench at tt and ss on pindo_domand2_1,
+pindo_domao21_1 and pindo_domao21u_1, and prints them with no row (design
+review, N5). ``make switch-point`` prints V_M of every cell from the same DC
+sweep.
+
+The sharing study (``python3 -m pindo.benches.sharing pindo_domao22_1
+--corner tt``, ``make sharing`` at tt and ss) judges nothing. It measures
+C_Int (n1 and n2 together) and C_Dyn on the extracted cell as charge over
+swing: a source drives the node through its swing in a 1 ns ramp, the
+charge it delivers is integrated, and every other port and stack node is
+held at a stated level. C_Int swings from 0 V to VDD − Vtn with the clock
+high, every input low and ``dyn`` at VDD, and C_Dyn from VDD down to
+VDD − Vtn with n1 and n2 at 0 V. X is held at VDD, so the keeper is off.
+Vtn is VDD less the level of n1 when 100 nA per square is drawn from it at
+an operating point, with the upper inputs, the clock and ``dyn`` at VDD. The study puts C_Int and C_Dyn into equations
+(2.5) and (2.6) of *Clock Logic Domino Circuits for High-Speed and Energy
+Efficient Microprocessor Pipelines* and prints them beside the droop
+bench's figure for the cell as built and for a run of cycle 2 alone with n1
+and n2 started at 0 V by an initial condition. The equations have no keeper
+term, so no agreement is asked (design review, R12).
+
 The hold bench at fh is the project's own run in ``make check``. It is
 judged by the same hold rows of signoff/pindo.limits.toml that signoff
 holds at tt and ss (design review, R8). signoff takes the figures of the project's commands
 as printed, so each kind is compared once with a second method in
-tests/test_benches_second_method.py and tests/test_kit_table.py.
+tests/test_benches_second_method.py and tests/test_kit_table.py, and the
+droop, V_M, C_Int and C_Dyn figures in tests/test_benches_droop.py and
+tests/test_benches_sharing.py (section 6.4).
 
 6.2 Results
 ~~~~~~~~~~~
@@ -1307,9 +1527,48 @@ n+ ring holds under the raised NWell edge. The unfooted cell passes its rows
 with 41% (tt) and 79% (ss) to spare. In every search of both cells the
 precharge window failed first, at X falling to 10% of VDD.
 
+The fmax figures of pindo_domao22_1 in run CI-13 are given in the table
+below, in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Limit
+     - Falling, A1 and A2
+     - Falling, B1 and B2
+     - Held, A1 and A2
+     - Held, B1 and B2
+     - fmax
+   * - pindo_domao22_1
+     - tt
+     - ≥ 2.0
+     - 2.696
+     - 2.684
+     - 2.645
+     - 2.633
+     - 2.633
+   * - pindo_domao22_1
+     - ss
+     - ≥ 1.0
+     - 1.698
+     - 1.690
+     - 1.681
+     - 1.674
+     - 1.674
+
+pindo_domao22_1 is the fastest of the multi-input footed cells, although its
+``dyn`` carries three drain columns as in the AO21. In the held case the
+AO21 and the AND2 precharge the stack nodes and the foot through the input
+devices that are still on, while MP3 and MP4 charge n1 and n2 here
+directly, so the held case costs 2% instead of 7 to 14%. The precharge
+window failed first in every search.
+
 The hold figures of runs CI-10 and CI-11 are given in the table
 below, in % of VDD, with the fh column from the project's own bench in the
-same run. The rows of the two carry-merge cells are from CI-11. The unfooted
+same run. The rows of the two carry-merge cells are from CI-11, and those of
+pindo_domao22_1 from CI-13. The unfooted
 cell's hold_high row also takes a part in its own hold state, in which CLK
 and the data fall while CLK2 stays high, and that part sets the row at ss.
 Every row passes.
@@ -1347,6 +1606,11 @@ Every row passes.
      - 0.43
      - 0.70
      - 0.46
+   * - hold_low_domao22
+     - ≤ 10
+     - 0.11
+     - 0.20
+     - 0.09
    * - hold_high_dombuf
      - ≥ 90
      - 99.67
@@ -1372,6 +1636,11 @@ Every row passes.
      - 99.79
      - 99.69
      - 99.84
+   * - hold_high_domao22
+     - ≥ 90
+     - 99.65
+     - 99.51
+     - 99.72
 
 The hold_low figure at ss is the coupling of the rising CLK edge onto X, at
 its peak 2 ps after CLK crosses VDD/2. In a probe of pindo_dombuf_1 at ss
@@ -1396,6 +1665,12 @@ stretch row evaluate_lead_domao21u, which has no limit), because its 0.80 um
 B1 and A1 devices discharge ``dyn`` more slowly. Its precharge delay is the
 shortest of the library. The unfooted cell's figures count from CLK2 falling
 for precharge and from CLK and the data rising for evaluate.
+The rows of sg13g2_a22oi_1 are from CI-13. The kit cell inverts, because
+the kit has no non-inverting AO22, so its Rise column is Y rising as an
+input falls and its Fall column Y falling as an input rises, each the
+slowest arc of the kit's own Liberty. pindo_domao22_1 evaluates in 110.9 ps
+(tt) and 171.4 ps (ss), within 3 ps of the kit cell's slower edge, with no
+lead row.
 
 .. list-table::
    :header-rows: 1
@@ -1488,6 +1763,22 @@ for precharge and from CLK and the data rising for evaluate.
      - 183.6
      - 199.2
      - 0.893 GHz
+   * - sg13g2_a22oi_1
+     - tt
+     - 113.7
+     - 88.8
+     - pindo_domao22_1
+     - 110.9
+     - 141.3
+     - 2.633 GHz
+   * - sg13g2_a22oi_1
+     - ss
+     - 171.6
+     - 138.4
+     - pindo_domao22_1
+     - 171.4
+     - 219.0
+     - 1.674 GHz
 
 The taper study of run CI-11 is given in the table below, in ps, with the
 untapered less the tapered delay in the last column of each corner. The
@@ -1532,6 +1823,12 @@ The keeper-gate-cut fault (tests/faults/keeper_gate_cut.patch) removes the
 Metal2 jumper from the keeper's gate pad of pindo_dombuf_1 to X, so the gate
 floats. signoff's faults check rebuilt the layout from the patched recipe and
 measured hold_low_dombuf at 100% of VDD at tt and ss, so the fault is caught.
+
+The no-internal-precharge fault (tests/faults/no_internal_precharge.patch)
+removes MP3 and MP4 from the recipe of pindo_domao22_1 and nothing else.
+signoff's faults check rebuilt and extracted the patched cell and measured
+droop_domao22 at 165.6 mV (tt) and 165.8 mV (ss) against the 50 mV row, so
+the fault is caught (design review, R11).
 
 6.3 Precharge arcs of pindo_domao21u_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1652,6 +1949,155 @@ the characteriser does, both delays at the grid corner fell by 4.8 ps at tt
 and 6.3 ps at ss, and the CLK2 table entry at tt was then 3.9% above the
 simulation. At the screen point the change was 1.4 ps or less. The check
 keeps the B1 pulse because it gives the slower delay.
+
+6.4 Charge sharing and switch point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The droop figures of run CI-13 are given in the table below, in mV and V,
+for every cell with a stack node. Only pindo_domao22_1 has rows: droop of at
+most 50 mV and a margin of at least 0.30 V, at tt and ss. The other cells
+are printed by ``make droop`` and judged by nothing (design review, N5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Clock
+     - droop_mv (CLK high)
+     - edge_droop_mv
+     - margin_v
+     - x_peak_mv
+   * - pindo_domand2_1
+     - tt
+     - 2.0 GHz
+     - 93.4
+     - 93.4
+     - 0.453
+     - 1.6
+   * - pindo_domand2_1
+     - ss
+     - 1.0 GHz
+     - 100.4
+     - 100.4
+     - 0.392
+     - 1.9
+   * - pindo_domao21_1
+     - tt
+     - 2.0 GHz
+     - 69.7
+     - 75.1
+     - 0.471
+     - 1.5
+   * - pindo_domao21_1
+     - ss
+     - 1.0 GHz
+     - 66.9
+     - 72.8
+     - 0.419
+     - 2.9
+   * - pindo_domao21u_1
+     - tt
+     - 1.0 GHz
+     - 13.7
+     - 59.9
+     - 0.487
+     - 4.7
+   * - pindo_domao21u_1
+     - ss
+     - 0.5 GHz
+     - 12.0
+     - 60.2
+     - 0.432
+     - 6.3
+   * - pindo_domao22_1 (rows)
+     - tt
+     - 2.0 GHz
+     - −2.3
+     - 121.1
+     - 0.425
+     - 5.0
+   * - pindo_domao22_1 (rows)
+     - ss
+     - 1.0 GHz
+     - −0.2
+     - 121.1
+     - 0.371
+     - 7.1
+
+With MP3 and MP4, n1 and n2 start cycle 2 at VDD, and ``dyn`` never falls
+below VDD while CLK is high. The rising upper inputs even lift it by up to
+2.3 mV, which signoff is told to take as printed (``as_printed``). Without
+them the same bench gives 165.6 and 165.8 mV (section 6.2, the fault). The
+lowest ``dyn`` of pindo_domao22_1 comes at the end of the window instead,
+as CLK, A1 and B1 fall together through their 40 ps edges: the falling
+gates couple ``dyn`` down by 121 mV while the precharge PMOS is only
+starting to conduct.
+This is not charge sharing, it happens as the cell enters precharge, and
+the margin row holds it at 0.37 V over V_M at ss (design review, N11). In
+the AND2 the lowest ``dyn`` is the sharing dip itself, 93 and 100 mV, close
+to the 104 and 103 mV of the N5 probe. The unfooted cell droops least while
+its clock is high, and its lowest ``dyn`` also comes on the clock's edge.
+
+V_M of every cell is given in the table below, from ``make switch-point``
+in run CI-13. Every cell has the same 2.20/0.55 um output inverter, so the
+figure is the same to 1 mV. V_M lies above VDD/2, as the 4:1 skew sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - V_M tt
+     - V_M ss
+   * - pindo_dombuf_1, pindo_domor2_1, pindo_domand2_1, pindo_domao21_1,
+       pindo_domao21u_1, pindo_domao22_1
+     - 0.654 V (VDD 1.20 V)
+     - 0.588 V (VDD 1.08 V)
+
+The sharing study of pindo_domao22_1 in run CI-13 is given in the table
+below. C_Int is n1 and n2 together, so each stack node is about 4.2 fF, of
+which the Metal1 riser to MP3 or MP4 is part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - C_Int
+     - 8.35 fF
+     - 8.54 fF
+   * - C_Dyn
+     - 7.85 fF
+     - 7.86 fF
+   * - Vtn
+     - 0.486 V
+     - 0.468 V
+   * - Equation (2.5), ``dyn`` and droop
+     - 0.441 V, 759 mV
+     - 0.416 V, 664 mV
+   * - Equation (2.6), ``dyn`` and droop
+     - 0.582 V, 619 mV
+     - 0.518 V, 562 mV
+   * - Simulated as built, droop with CLK high and with the edge
+     - −2.3 mV, 121.1 mV
+     - −0.2 mV, 121.1 mV
+   * - Simulated with n1 and n2 started at 0 V, the same
+     - 125.9 mV, 133.3 mV
+     - 110.5 mV, 127.1 mV
+
+C_Int is as large as C_Dyn, so equation (2.5) falls outside its own
+condition (a drop below Vtn) and equation (2.6) is the one that applies.
+Both predict a ``dyn`` below V_M, and the simulated run with n1 and n2
+discharged droops by a fifth of that. The equations leave out the keeper,
+which is on while X is low, and the rise of A1 and B1 over 40 ps, during
+which the keeper and the coupling of the rising gates work against the
+drop. No agreement is asked (design review, R12). C_Int and
+C_Dyn by charge are checked against small-signal capacitance at the same
+bias within 25% in tests/test_benches_sharing.py, on pindo_domand2_1 and
+pindo_domao22_1 at tt. A probe with that test's code (not part of CI) found
+them within 0.03% on both cells. The equations are checked against a hand
+calculation in the same file.
 
 7 Run budget
 ------------

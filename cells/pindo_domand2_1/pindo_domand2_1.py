@@ -86,4 +86,5 @@ def build(cell, devices):
     cell.pin("B", b - pin_half, pin_bottom, b + pin_half, fp.pin_top_below(precharge.clock_pad[1]))
     domino.right_pin(cell, frame, "A", pad_a)
     domino.output_pin(cell, inverter, precharge)
+    domino.keeper_jumper(cell, inverter, precharge)
     domino.clock_jumper(cell, clk, precharge)

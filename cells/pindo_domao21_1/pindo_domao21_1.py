@@ -96,6 +96,7 @@ def build(cell, devices):
     cell.pin("B1", b1 - pin_half, pin_bottom, b1 + pin_half, pin_low_top)
     domino.right_pin(cell, frame, "A1", dyn_track)
     domino.output_pin(cell, inverter, precharge)
+    domino.keeper_jumper(cell, inverter, precharge)
 
     domino.clock_jumper(cell, clk, precharge)
     # B1 crosses the ring's upper left corner from its pad to the pin

@@ -127,6 +127,7 @@ def build(cell, devices):
     cell.pin("A1", a1 - pin_half, pin_bottom, a1 + pin_half, fp.pin_top_below(precharge.clock_pad[1]))
     domino.right_pin(cell, frame, "B1", dyn_track)
     domino.output_pin(cell, inverter, precharge)
+    domino.keeper_jumper(cell, inverter, precharge)
 
     domino.clock_jumper(cell, clk, precharge)
     # A1 crosses the ring's upper left corner from its pad to the pin

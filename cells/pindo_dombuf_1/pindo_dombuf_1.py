@@ -63,6 +63,7 @@ def build(cell, devices):
     cell.pin("CLK", CLK_PIN[0], 0.40, CLK_PIN[1], 3.38)
     domino.right_pin(cell, frame, "A", pad_a)
     domino.output_pin(cell, inverter, precharge)
+    domino.keeper_jumper(cell, inverter, precharge)
 
     clk = sum(CLK_PIN) / 2
     cell.via1(clk, PAD_CLK_N)

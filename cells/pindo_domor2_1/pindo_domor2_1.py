@@ -91,6 +91,7 @@ def build(cell, devices):
     cell.pin("A", a_pin[0], a_pin_bottom, a_pin[1], fp.pin_top_below(precharge.clock_pad[1]))
     domino.right_pin(cell, frame, "B", pad_y)
     domino.output_pin(cell, inverter, precharge)
+    domino.keeper_jumper(cell, inverter, precharge)
 
     a = sum(a_pin) / 2
     domino.clock_jumper(cell, clk, precharge)

@@ -378,11 +378,14 @@ def clock_jumper(cell, x, precharge):
 
 
 def output_pin(cell, inverter, precharge):
-    """X on the inverter's middle column, up to the keeper's pad, and the
-    jumper that drives the keeper's gate."""
-    keeper_pad = precharge.keeper_pad
+    """X on the inverter's middle column, up to the keeper's pad."""
     cell.pin("X", inverter.x - COLUMN_M1 / 2, inverter.nmos_y - 0.14, inverter.x + COLUMN_M1 / 2,
-             keeper_pad[1] + fp.VIA_M1_END)
+             precharge.keeper_pad[1] + fp.VIA_M1_END)
+
+
+def keeper_jumper(cell, inverter, precharge):
+    """Metal2 from the top of the X pin to the keeper's gate pad."""
+    keeper_pad = precharge.keeper_pad
     cell.via1(inverter.x, keeper_pad[1])
     cell.m2_path([keeper_pad, (inverter.x, keeper_pad[1])])
 

@@ -1044,7 +1044,7 @@ grid. An arc with both edges gives ``(rise, fall)``, and an arc with one edge
 (a data arc, or a precharge arc of pindo_domao21u_1) gives one number.
 
 The figures of the three cells at an input slew of 18.6 ps are given in the
-table below, from the Liberty of run CI-10, which run CI-11 (section 7)
+table below, from the Liberty of run CI-10, which runs CI-11 and CI-13
 wrote again unchanged. Capacitances and leakage do not depend on the load.
 
 .. list-table::
@@ -1132,8 +1132,8 @@ tt), so B is now the OR2's larger data input. The shared ``dyn`` island moved
 no other figure of the table by more than 1%.
 
 The figures of the two carry-merge cells at the same slew are given in the
-table below, from the Liberty of run CI-11 (section 7), in which the three
-cells above came out unchanged.
+table below, from the Liberty of run CI-11, in which the three cells above
+came out unchanged. Run CI-13 wrote it again unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -1407,7 +1407,7 @@ The fmax figures of the three cells are given in the table below, in GHz.
 Run CI-7 had the falling case only, on the cells drawn before the shared
 ``dyn`` island and the shortened pins of section 3.2. Run CI-10 has both
 cases on the cells as now drawn, and its fmax is the lower of the two. Run
-CI-11 (section 7) gave the same figures. The held case sets fmax in every cell and corner, 6 to 7% below the
+CI-11 and CI-13 gave the same figures. The held case sets fmax in every cell and corner, 6 to 7% below the
 falling case in the buffer, 10% in the OR2 and 14% in the AND2, and every
 cell stays above its row (design review, N7). The falling case moved by
 less than 0.2% with the redraw. In every search the precharge window failed
@@ -1649,7 +1649,8 @@ its peak 2 ps after CLK crosses VDD/2. In a probe of pindo_dombuf_1 at ss
 counted against the row, which errs on the safe side.
 
 The kit table is printed by ``make check`` from build/signoff/pindo/report.json.
-Its figures in run CI-11 (the same as in CI-10 for the three older cells)
+Its figures in run CI-11 (the same as in CI-10 for the three older cells,
+and again in CI-13)
 are given in the table below, in ps at 10 fF and 40 ps slews. The Evaluate and Precharge columns are the longest 50% delays
 of the fmax bench over both cases, so the held case now sets the precharge
 delay, 12 to 42 ps longer than in run CI-7. Every built pindo cell
@@ -2104,11 +2105,11 @@ calculation in the same file.
 
 CI must finish within 60 minutes on a two-core machine. The split planned in
 section 9 of the pindo specification and the measured one are given in the
-table below. The measured column is run CI-11: ``bash .ci/run`` on a fresh
-clone of commit f6773af with an empty HOME and a copy of the shared lock
+table below. The measured column is run CI-13: ``bash .ci/run`` on a fresh
+clone of commit c2b61f6 with an empty HOME and a copy of the shared lock
 beside it, held to two cores of the build machine by ``taskset -c 0,1``. It
-exited 0 after 2257 s (37.6 minutes). It built, characterised and benched
-five cells, so the rows for parts not built yet are empty.
+exited 0 after 3236 s (53.9 minutes). It built, characterised and benched
+the six release 1 cells, so the rows for parts not built yet are empty.
 
 .. list-table::
    :header-rows: 1
@@ -2116,27 +2117,27 @@ five cells, so the rows for parts not built yet are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-11
+     - Measured in CI-13
    * - Python dependencies, generation, rule deck
      - 6 cells
      - 2
-     - 27 s for 5 cells: the 1689 s build step less characterisation. No rule deck yet
+     - 30 s for 6 cells: the 2526 s build step less characterisation. No rule deck yet
    * - Characterise
      - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per arc and corner
      - 20
-     - 1662 s for 5 cells (21 arcs × 2 corners)
+     - 2496 s for 6 cells (27 arcs × 2 corners)
    * - Block place and route
      - about 150 instances
      - 5
      - not built yet
    * - pytest and own benches at ff and fh
-     - 1150 tests, hold at fh on 5 cells, taper study, precharge arcs of pindo_domao21u_1
+     - 1280 tests, hold at fh on 6 cells, taper study, droop on 3 cells, switch point of 6 cells, sharing study, precharge arcs of pindo_domao21u_1
      - 3
-     - 157 s for pytest and 36 s for the precharge arcs, the others not timed on their own
+     - 210 s for pytest, 31 s for the precharge arcs and about 20 s for the droop, switch-point and sharing runs, the others not timed on their own
    * - signoff's own checks and the project benches inside it
-     - drawn and models checks, 14 benches at 2 corners on 5 cells
+     - drawn and models checks, 17 benches at 2 corners on 6 cells
      - 9
-     - about 370 s for the whole ``signoff run``, the fh benches and the taper study (the 566 s ``make check`` step less pytest and the precharge arcs)
+     - about 450 s for the whole ``signoff run``, the fh benches and the taper study (the 708 s ``make check`` step less pytest, the precharge arcs and the droop, switch-point and sharing runs)
    * - Upset bench
      - about 1,840 transients
      - 14
@@ -2148,7 +2149,7 @@ five cells, so the rows for parts not built yet are empty.
    * - Faults
      - 3
      - 1
-     - 10 s for keeper_gate_cut
+     - 12 s for keeper_gate_cut and no_internal_precharge
    * - Margin
      -
      - 3
@@ -2156,9 +2157,9 @@ five cells, so the rows for parts not built yet are empty.
    * - Total
      -
      - 60
-     - 2257 s
+     - 3236 s
 
-The characterisation time of each cell in CI-11 is listed in the table
+The characterisation time of each cell in CI-13 is listed in the table
 below, with the layout step as the build prints it (Magic's devices and
 klayout.db's placement).
 
@@ -2172,46 +2173,51 @@ klayout.db's placement).
      - Characterisation at ss
    * - pindo_dombuf_1
      - 3
-     - 1.5 s
-     - 96.6 s
-     - 102.4 s
+     - 0.5 s
+     - 111.4 s
+     - 106.7 s
    * - pindo_domor2_1
      - 4
-     - 0.9 s
-     - 144.2 s
-     - 157.9 s
+     - 0.6 s
+     - 159.9 s
+     - 164.0 s
    * - pindo_domand2_1
      - 4
-     - 0.9 s
-     - 136.0 s
-     - 139.1 s
+     - 0.6 s
+     - 169.6 s
+     - 130.6 s
    * - pindo_domao21_1
      - 5
-     - 1.0 s
-     - 189.8 s
-     - 200.5 s
+     - 0.6 s
+     - 269.6 s
+     - 221.1 s
    * - pindo_domao21u_1
      - 5
      - 0.9 s
-     - 261.0 s
-     - 234.1 s
+     - 281.0 s
+     - 238.4 s
+   * - pindo_domao22_1
+     - 6
+     - 1.0 s
+     - 322.9 s
+     - 321.1 s
 
 Characterisation dominates the run. Each arc is one ngspice process of 49
 grid points, two run at a time, and a cell with more than one candidate
 side state first runs each candidate at one grid point to pick the slowest.
-CI-11 spent 39.6 s an arc on two cores, close to the 40 s of CI-10 and above
-the 29 s of CI-7. The unfooted cell costs the most, with 21 one-point
-screens before its five grids, because its data arcs try every evaluating
-clock state. pindo_domao22_1 adds 6 arcs at each corner, about 8 minutes at
-this rate, which brings characterisation to about 36 minutes against the 20
-planned. With the rest of the steps at their planned times (upset bench 14,
-block 8 minutes) release 1 would then need about 70 minutes. The measured
-sum is 37.6 minutes today. Once a run passes 60 minutes, the
-characterisation grid (5 × 5 instead of 7 × 7 roughly halves it) or the
-upset resolution is coarsened, never a check, a window or a limit, and the
-change is written in this section.
+CI-13 spent 46.2 s an arc on two cores, against 39.6 s in CI-11 and 44 s in
+CI-12, the run before it on the same tree (a fault patch failed to apply
+there, section 8). The figures and the Liberty were the same in both runs,
+so the rate varies with the load on the machine by about 10%.
+pindo_domao22_1 costs the most, with four data inputs whose side states are
+screened first. Characterisation now takes 41.6 minutes against the 20
+planned, and the whole run 53.9 minutes. The upset bench is planned at 14
+minutes and the block at 8, so the issue that adds the upset bench must
+coarsen the characterisation grid (5 × 5 instead of 7 × 7 roughly halves
+it) or the upset resolution, never a check, a window or a limit, and write
+the change in this section.
 
-signoff ran its checks side by side in CI-11. The times it reported for each
+signoff ran its checks side by side in CI-13. The times it reported for each
 check are listed in the table below.
 
 .. list-table::
@@ -2221,25 +2227,25 @@ check are listed in the table below.
      - Seconds
      - Work
    * - drc
-     - 45
-     - kit deck on the five cells
+     - 21
+     - kit deck on the six cells
    * - abutment
-     - 59
-     - side-by-side junctions of the five cells with each other and three kit cells, every pair and flip
+     - 73
+     - side-by-side junctions of the six cells with each other and three kit cells, every pair and flip
    * - logic
-     - 117
-     - 21 items at tt and ss, pindo_domao21u_1 on a sample of its vectors with its ``legal`` expression
+     - 148
+     - 25 items at tt and ss, pindo_domao21u_1 on a sample of its vectors with its ``legal`` expression
    * - arcs
-     - 268
-     - 158 items: table entries, capacitances and leakage states at tt and ss
+     - 344
+     - 202 items: table entries, capacitances and leakage states at tt and ss
    * - spec
-     - 328
-     - fmax and hold on five cells and the four kit decks at tt and ss
+     - 393
+     - fmax, hold and droop on six cells and the five kit decks at tt and ss
    * - faults
-     - 10
-     - keeper_gate_cut: layout rebuilt from the patched recipe, extracted, hold_low at tt and ss
+     - 12
+     - keeper_gate_cut and no_internal_precharge: layout rebuilt from the patched recipe, extracted, the failing row at tt and ss
    * - lvs, pex, lef, original, rebuilt, liberty, lock
-     - 4 or less each
+     - 3 or less each
      -
    * - routed
      - 0
@@ -2250,9 +2256,9 @@ The checks overlap, so their seconds add up to more than the whole run.
 8 Sign-off state
 ----------------
 
-In run CI-11 signoff ended with SIGNOFF OPEN. lock, drc, abutment, lvs, pex,
-lef, original, rebuilt, logic, liberty, arcs and faults passed for the five
-built cells, and their twenty binding spec rows passed at tt and ss. Every
+In run CI-13 signoff ended with SIGNOFF OPEN. lock, drc, abutment, lvs, pex,
+lef, original, rebuilt, logic, liberty, arcs and faults passed for the six
+release 1 cells, and their 26 binding spec rows passed at tt and ss. Every
 other item that failed is on the pending list (signoff/pending). The open
 checks are listed in the table below.
 
@@ -2260,12 +2266,11 @@ checks are listed in the table below.
    :header-rows: 1
 
    * - Check
-     - State in CI-11
+     - State in CI-13
      - Reason
    * - spec
-     - open, 20 of 46 rows pass
-     - pindo_domao22_1, the upset and droop benches, the rule deck and the
-       block are not built yet
+     - open, 26 of 47 rows pass
+     - the upset bench, the rule deck and the block are not built yet
    * - routed
      - open
      - block pindo_hc8 not built yet
@@ -2276,5 +2281,11 @@ checks are listed in the table below.
 The arcs check passes pindo_domao21u_1 without simulating its two precharge
 arcs or the energy of X, because no input sequence that its precharge rule
 allows shows them (section 5). The project's own re-check of those tables
-passed in CI-11, and the item stays on the pending list with a reason that
+passed in CI-13, and the item stays on the pending list with a reason that
 starts with "tool:" (design review, N10).
+
+Run CI-12, on commit 9a9a062 with the same figures, ended with exit 2,
+because the keeper_gate_cut patch no longer applied to the refactored
+recipe of pindo_dombuf_1 and signoff's faults check failed. The keeper
+jumper was given its own helper, so the patch removes that one line again,
+and CI-13 passed both faults.

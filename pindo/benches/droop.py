@@ -8,10 +8,10 @@ from pathlib import Path
 
 from pindo.benches.fmax import (LOAD_F, MAX_STEP, SLEW_S, TIME_STEP, check_legal, clock_edges, clock_waves,
                                 clocking, high_pins, ramp_s, visited_states)
+from pindo.benches.schematic import read_cell_cdl
 from pindo.benches.setting import BenchError
 from pindo.benches.switch_point import held_levels, switch_point
 from pindo.benches.waves import WRDATA_SETUP, extreme, read_waves, value_at, wrdata_command
-from pindo.cdl import CdlError, read_cdl
 from pindo.characterise.deck import number, pwl
 from pindo.characterise.ngspice import run_deck
 from pindo.definition import truth
@@ -52,8 +52,9 @@ class Pattern:
         return tuple(pin for node in self.nodes for pin in node.lower)
 
 
-def schematic_path(definition):
-    return Path(definition.path).parent / f"{definition.name}.cdl"
+def read_subckt(definition):
+    """The cell's CDL, beside its definition."""
+    return read_cell_cdl(Path(definition.path).parent / f"{definition.name}.cdl", definition.name)
 
 
 def devices_between(subckt, one, other):
@@ -86,13 +87,7 @@ def stack_nodes(subckt):
 
 
 def read_stack_nodes(definition):
-    try:
-        subckt = read_cdl(schematic_path(definition))
-    except CdlError as error:
-        raise BenchError(str(error)) from None
-    if subckt.name != definition.name:
-        raise BenchError(f"{schematic_path(definition)} holds {subckt.name}, not {definition.name}")
-    return stack_nodes(subckt)
+    return stack_nodes(read_subckt(definition))
 
 
 def pattern_of(definition, nodes):

@@ -32,14 +32,19 @@ def cdl_path(cells, cell):
     return Path(cells) / cell / f"{cell}.cdl"
 
 
-def read_schematic(cells, cell):
+def read_cell_cdl(path, cell):
+    """The subcircuit of a CDL file, which must be the named cell's."""
     try:
-        subckt = read_cdl(cdl_path(cells, cell))
+        subckt = read_cdl(path)
     except CdlError as error:
         raise BenchError(str(error)) from None
     if subckt.name != cell:
-        raise BenchError(f"{cdl_path(cells, cell)} holds {subckt.name}, not {cell}")
+        raise BenchError(f"{path} holds {subckt.name}, not {cell}")
     return subckt
+
+
+def read_schematic(cells, cell):
+    return read_cell_cdl(cdl_path(cells, cell), cell)
 
 
 def standin_text(cells, cell, command):

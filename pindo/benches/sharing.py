@@ -13,7 +13,6 @@ from pindo.benches.hold import one_crossing
 from pindo.benches.plain import measured
 from pindo.benches.setting import BenchError, own, study_parser
 from pindo.benches.waves import read_waves
-from pindo.cdl import CdlError, read_cdl
 from pindo.characterise.deck import level, number, pwl
 from pindo.characterise.ngspice import SimulationError, run_deck
 from pindo.definition import DefinitionError, read_definition
@@ -259,16 +258,9 @@ class Sharing:
         return equation_26(self.vdd, self.c_int, self.c_dyn)
 
 
-def read_subckt(definition):
-    try:
-        return read_cdl(droop.schematic_path(definition))
-    except CdlError as error:
-        raise BenchError(str(error)) from None
-
-
 def run(definition, setting):
     ghz = droop.rated_ghz(definition, setting.corner)
-    subckt = read_subckt(definition)
+    subckt = droop.read_subckt(definition)
     nodes = droop.stack_nodes(subckt)
     pattern = droop.pattern_of(definition, nodes)
     folder, vdd = setting.folder, setting.vdd

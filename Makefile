@@ -23,8 +23,8 @@ CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/definit
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views check test own-benches taper droop switch-point sharing precharge-arcs signoff \
-        kit-table clean
+.PHONY: all packages build views check test own-benches taper droop switch-point sharing precharge-arcs \
+        step-study signoff kit-table clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -33,10 +33,19 @@ all: views
 build: $(GDS) $(LEF) $(LIBERTY) $(VERILOG) $(KIT_EXTRACTED)
 
 # ---------------------------------------------------------------------------
+# Python packages
+# ---------------------------------------------------------------------------
+
+# pip installs only what requirements.txt names and is missing, so a fresh
+# machine needs no step before make
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+# ---------------------------------------------------------------------------
 # layout, one run folder per cell
 # ---------------------------------------------------------------------------
 
-$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.py pindo/layout/*.py pindo/tech.py pindo/cdl.py
+$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.py pindo/layout/*.py pindo/tech.py pindo/cdl.py | packages
 	$(PYTHON) -m pindo.layout.build $* --build $(BUILD)
 
 # ---------------------------------------------------------------------------
@@ -83,7 +92,7 @@ views: build
 # checks
 # ---------------------------------------------------------------------------
 
-test:
+test: | packages
 	$(PYTHON) -m pytest -q tests
 
 # hold at the fast-hot corner, which signoff does not hold (design review, R8)
@@ -134,13 +143,21 @@ precharge-arcs: $(BUILD)/extracted/pindo_domao21u_1.spice
 	done; \
 	exit $$status
 
+# One arc of each kind of the cell whose tables moved most with the step, in
+# the comparison of all six cells recorded in doc/library.rst
+STUDY_CELL := pindo_domao22_1
+STUDY_ARCS := CLK_rise_X_rise,CLK_fall_X_fall,B2_rise_X_rise
+
+step-study: $(BUILD)/char/ss/$(STUDY_CELL).json $(BUILD)/extracted/$(STUDY_CELL).spice
+	$(PYTHON) -m pindo.characterise.step_study $(STUDY_CELL) --corner ss --arcs $(STUDY_ARCS) --build $(BUILD)
+
 signoff: build
 	signoff run signoff/pindo.toml
 
 kit-table:
 	$(PYTHON) -m pindo.benches.kit_table $(BUILD)/signoff/pindo/report.json
 
-check: build test own-benches taper droop switch-point sharing precharge-arcs signoff kit-table
+check: build test own-benches taper droop switch-point sharing precharge-arcs step-study signoff kit-table
 
 clean:
 	rm -rf $(BUILD)

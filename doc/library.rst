@@ -967,8 +967,12 @@ the build. The other figures are defined as follows.
 * Internal energy is the energy drawn from VDD from the start of the input
   edge until the output has settled (2 ns plus 20 ns per pF after the ramp).
   The leakage over that window is taken off, using the mean of the operating
-  point leakage of the states before and after the edge, and so is
-  C·VDD² of the load where X rises.
+  point leakage of the states before and after the edge. Where X rises, the
+  charge that the load drew times VDD is taken off as well. The load sits
+  behind its own 0 V source, whose current gives that charge from the same
+  time points as the supply's, so the load's C·VDD² (432 fJ at 300 fF and
+  tt, against about 25 fJ of internal energy) never carries the error of a
+  coarse step into the difference (design review, D3).
 * Input capacitance is the charge over swing of an 18.6 ps edge, rising and
   falling, with every other input and clock low, so that X holds low.
   B1 of pindo_domao21u_1 is the exception, described below.

@@ -29,7 +29,7 @@ UNFOOTED_STUCK     = CASES / "domao21u_stuck.spice"
 
 LEGAL      = "CLK | CLK2 | !(B1 | A1 & A2)"
 
-MEASURES   = ("tin", "tout", "tfirst", "tsecond", "charge", "vend")
+MEASURES   = ("tin", "tout", "tfirst", "tsecond", "charge", "qload", "vend")
 
 # ---------------------------------------------------------------------------
 # helpers
@@ -547,25 +547,28 @@ RISING_ROW = {
     "tfirst":  1.16e-9,
     "tsecond": 1.26e-9,
     "charge":  -1.0e-13,
+    "qload":   5.9e-14,
     "vend":    1.2,
 }
 
-FALLING_ROW = {**RISING_ROW, "tout": 1.30e-9, "tfirst": 1.22e-9, "tsecond": 1.42e-9, "vend": 0.0}
+FALLING_ROW = {**RISING_ROW, "tout": 1.30e-9, "tfirst": 1.22e-9, "tsecond": 1.42e-9, "qload": -6.0e-14,
+               "vend": 0.0}
 
 
 def test_rising_figures_by_hand():
     figures = sweep.arc_figures(RISE_ARC, POINT, RISING_ROW, VDD, LEAKAGE, "case")
 
-    # supply 0.12 pJ, leakage 2 uW over 3.1 ns, load 0.05 pF at 1.2 V squared
+    # supply 0.12 pJ, leakage 2 uW over 3.1 ns, the load's 59 fC at 1.2 V
+    # (C·VDD² would be 0.072 pJ, so a formula in place of the charge shows)
     assert figures["delay"] == pytest.approx(0.15)
     assert figures["transition"] == pytest.approx(0.10)
-    assert figures["energy"] == pytest.approx(0.12 - 0.0062 - 0.072)
+    assert figures["energy"] == pytest.approx(0.12 - 0.0062 - 0.0708)
 
 
 def test_falling_figures_by_hand():
     figures = sweep.arc_figures(FALL_ARC, POINT, FALLING_ROW, VDD, LEAKAGE, "case")
 
-    # no load term where X falls
+    # no load term where X falls, whatever the load's charge
     assert figures["delay"] == pytest.approx(0.25)
     assert figures["transition"] == pytest.approx(0.20)
     assert figures["energy"] == pytest.approx(0.12 - 0.0062)
@@ -596,6 +599,90 @@ def test_output_off_its_rail_fails(arc, row):
 def test_non_positive_transition_fails(arc, row):
     with pytest.raises(SimulationError, match="is not positive"):
         sweep.arc_figures(arc, POINT, row, VDD, LEAKAGE, "case")
+
+
+# ---------------------------------------------------------------------------
+# maximum step of a grid point
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("load_pf, step_ps", [
+    (0.0,    1.0),                      # unloaded, the capacitance deck
+    (0.001,  1.0),                      # (10 + 1.9) / 12 = 0.99 ps, held at 1 ps
+    (0.00106, 1.00117),                 # (10 + 2.014) / 12, just past the floor
+    (0.0234, (10 + 44.46) / 12),
+    (0.108,  (10 + 205.2) / 12),
+    (0.3,    (10 + 570) / 12),
+])
+def test_max_step_by_hand(load_pf, step_ps):
+    assert deck.max_step(deck.Point(0.0186, load_pf)) * 1e12 == pytest.approx(step_ps, rel=1e-4)
+
+
+@pytest.mark.parametrize("slew_ns", [0.0186, 2.5074])
+def test_max_step_ignores_the_input_ramp(slew_ns):
+    assert deck.max_step(deck.Point(slew_ns, 0.0234)) == deck.max_step(deck.Point(0.0186, 0.0234))
+
+
+def test_arc_deck_tightens_the_charge_tolerance():
+    assert ".option chgtol=1e-17" in grid_deck().splitlines()
+
+
+def grid_deck(steps=None):
+    definition = read_definition(DOMBUF)
+    arc = by_name(footed_arcs(definition))["CLK_rise_X_rise"]
+    points = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.0234), deck.Point(2.5074, 0.3)]
+    return deck.arc_deck(definition, arc, dict(arc.candidates[0]), corner("tt"), SCHEMATIC, points, steps)
+
+
+def test_arc_deck_steps_each_point():
+    lines = grid_deck().splitlines()
+    assert "compose steps values 1e-12 4.53833e-12 4.83333e-11 0" in lines
+    assert "    tran $&hmax $&tstop 0 $&hmax" in lines
+
+
+def test_arc_deck_takes_a_fixed_step():
+    lines = grid_deck([1e-12] * 3).splitlines()
+    assert "compose steps values 1e-12 1e-12 1e-12 0" in lines
+
+
+@pytest.mark.parametrize("steps", [[1e-12] * 2, [1e-12] * 4, [1e-12, 0.0, 1e-12], [1e-12, -1e-12, 1e-12]])
+def test_arc_deck_refuses_bad_steps(steps):
+    with pytest.raises(ArcError, match="steps for 3 points"):
+        grid_deck(steps)
+
+
+def test_load_charge_is_measured_on_its_own_source():
+    lines = grid_deck().splitlines()
+    assert "VLOAD X load 0" in lines
+    assert "CLOAD load 0 {cload}" in lines
+    assert "    meas tran qload integ i(VLOAD) from=$&tstart to=$&tstop" in lines
+
+
+def test_capacitance_deck_runs_at_the_fastest_step():
+    text = deck.capacitance_deck(read_definition(DOMBUF), "A", corner("tt"), SCHEMATIC)
+    assert any(line.startswith("tran 1e-12 ") and line.endswith(" 0 1e-12") for line in text.splitlines())
+
+
+# ---------------------------------------------------------------------------
+# output edges against the edge that the step assumed
+# ---------------------------------------------------------------------------
+
+EDGE_POINTS = [deck.Point(0.0186, 0.001), deck.Point(0.0186, 0.3)]
+
+
+def edges(*transitions_ps):
+    return [{"transition": value * 1e-3} for value in transitions_ps]
+
+
+def test_edges_at_or_above_the_assumed_edge_pass():
+    # 11.9 ps at 1 fF and 580 ps at 300 fF
+    sweep.check_edges(edges(11.9, 580.0), EDGE_POINTS, "case")
+    sweep.check_edges(edges(14.0, 627.4), EDGE_POINTS, "case")
+
+
+@pytest.mark.parametrize("transitions, index", [((11.8, 627.4), 0), ((14.0, 579.9), 1)])
+def test_edge_faster_than_its_step_assumes_fails(transitions, index):
+    with pytest.raises(SimulationError, match=f"case point {index}: output edge .* faster than"):
+        sweep.check_edges(edges(*transitions), EDGE_POINTS, "case")
 
 
 # ---------------------------------------------------------------------------
@@ -695,13 +782,15 @@ def stand_in_sweep(monkeypatch, delay_of):
     side states that reach a deck."""
     simulated = []
 
-    def run_arc(definition, arc, side, chosen, netlist, points, folder):
+    def run_arc(definition, arc, side, chosen, netlist, points, folder, steps=None):
         side = dict(side)
         simulated.append((arc, side))
         delay = delay_of(arc, side)
         end = 1.2 if arc.output_edge == "rise" else 0.0
+        # a 1 ns edge is slower than the step rule assumes at any load
         return [{"tin": 1e-9, "tout": 1e-9 + delay, "tfirst": 1e-9 + 0.5 * delay,
-                 "tsecond": 1e-9 + 1.5 * delay, "charge": -1e-13, "vend": end} for _ in points]
+                 "tsecond": 2e-9 + 0.5 * delay, "charge": -1e-13, "qload": 0.0, "vend": end}
+                for _ in points]
 
     def run_leakage(definition, chosen, netlist, folder):
         return [{"levels": levels, "output": output, "power": 100.0}
@@ -819,6 +908,20 @@ def test_single_point_deck_runs(ngspice, tmp_path):
     assert set(rows[0]) == set(MEASURES)
     assert 0 < rows[0]["tout"] - rows[0]["tin"] < 1e-9
     assert rows[0]["vend"] == pytest.approx(1.2, abs=0.06)
+
+
+def test_load_charge_is_c_vdd(ngspice, tmp_path):
+    # Second method for the direct internal energy: at 1 ps the load's
+    # charge is C·VDD, so the old energy (supply less C·VDD²) agrees.
+    definition, arc = arc_of("CLK_rise_X_rise")
+    point = deck.Point(0.0186, 0.0648)
+    row = sweep.run_arc(definition, arc, arc.candidates[0], corner("tt"), SCHEMATIC, [point],
+                        tmp_path / "run", [1e-12])[0]
+    assert row["qload"] == pytest.approx(point.load * 1.2, rel=1e-3)
+    energy = sweep.arc_figures(arc, point, row, 1.2, (80.0, 100.0), "case")["energy"]
+    formula = -row["charge"] * 1.2 - 90e-12 * (deck.arc_stop(arc, point) - deck.arc_start(arc, point)) \
+        - point.load * 1.2 ** 2
+    assert energy * 1e-12 == pytest.approx(formula, rel=0.01)
 
 
 def test_schematic_arc_gives_figures(ngspice, tmp_path):

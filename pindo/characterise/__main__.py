@@ -22,6 +22,8 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--fixed-step-ps", type=float, default=None,
+                        help="one maximum step for every grid point, in place of each point's own")
     arguments = parser.parse_args(argv)
 
     build = Path(arguments.build)
@@ -33,8 +35,9 @@ def main(argv=None):
         workers = worker_count() if arguments.workers is None else arguments.workers
         if workers < 1:
             raise ValueError("--workers must be at least 1")
+        fixed_step = None if arguments.fixed_step_ps is None else arguments.fixed_step_ps * 1e-12
         result = characterise(definition, chosen, build / "extracted" / f"{arguments.cell}.spice",
-                              build / "char" / chosen.name / arguments.cell, workers)
+                              build / "char" / chosen.name / arguments.cell, workers, fixed_step)
         out = write_result(result, build / "char" / chosen.name / f"{arguments.cell}.json")
     except (CornerError, DefinitionError, ArcError, SimulationError, KitError, ValueError, OSError) as error:
         print(f"error: {arguments.cell}: {error}", file=sys.stderr)

@@ -21,12 +21,29 @@ SETTLE_PER_PF   = 20e-9
 PULSE_AT        = SETUP_AT + SETUP_EDGE    # input pulse that evaluates an unfooted cell
 HOLD_GAP        = 0.1e-9    # X held high after the pulse, before the measured edge
 QUIET_WINDOW    = 0.2e-9    # settled output checked this long before the stop
-TIME_STEP       = 2e-12
-MAX_STEP        = 1e-12     # converged delays; also keeps ngspice off a breakpoint it cannot reach
 
 CAP_WINDOW      = 1.0e-9
 
 SUPPLY          = "VVDD"
+LOAD_SOURCE     = "VLOAD"
+
+# ---------------------------------------------------------------------------
+# maximum time step of a grid point
+# ---------------------------------------------------------------------------
+
+# Fastest 20 to 80% output edge that a load allows, a lower bound of every
+# rising and falling transition of the six cells at tt and ss in the 1 ps
+# Liberty of run CI-13 (14.0 ps at 1 fF, 627 ps at 300 fF, both rising at tt).
+EDGE_BASE       = 10e-12
+EDGE_OHMS       = 1.9e3
+
+STEPS_PER_EDGE  = 12
+MIN_STEP        = 1e-12
+
+# ngspice's default chgtol (10 fC) is about the whole charge of dyn, so its
+# truncation-error control never shortened a step on the inner nodes. With
+# 0.01 fC it resolves their fast edges under a long maximum step.
+STEP_CHARGE     = 1e-17
 
 # Trapezoidal integration stalls on some ramp corners with the PSP models
 # (timestep too small), so every deck and signoff's [spice] use Gear.
@@ -46,6 +63,17 @@ class Point:
     @property
     def load(self):
         return self.load_pf * 1e-12
+
+
+def fastest_edge(point):
+    return EDGE_BASE + EDGE_OHMS * point.load
+
+
+def max_step(point):
+    """Maximum step of a grid point: a twelfth of the fastest output edge
+    that its load allows, so 1 ps at the smallest load. A slow input ramp
+    alone sets no step, because a light load still switches fast under it."""
+    return max(MIN_STEP, fastest_edge(point) / STEPS_PER_EDGE)
 
 
 def settle_time(load_pf):
@@ -202,11 +230,12 @@ def measure_lines(arc, vdd):
         f"    meas tran tfirst when v({arc.output})={number(first)} {out_sense}=1 {td}",
         f"    meas tran tsecond when v({arc.output})={number(second)} {out_sense}=1 {td}",
         f"    meas tran charge integ i({SUPPLY}) from=$&tstart to=$&tstop",
+        f"    meas tran qload integ i({LOAD_SOURCE}) from=$&tstart to=$&tstop",
         f"    meas tran vend find v({arc.output}) at=$&tlast",
     ]
 
 
-MEASURES = ("tin", "tout", "tfirst", "tsecond", "charge", "vend")
+MEASURES = ("tin", "tout", "tfirst", "tsecond", "charge", "qload", "vend")
 
 
 def sweep_values(values):
@@ -215,19 +244,28 @@ def sweep_values(values):
     return " ".join(number(value) for value in [*values, 0.0])
 
 
-def arc_deck(definition, arc, side, corner, netlist, points):
+def arc_deck(definition, arc, side, corner, netlist, points, steps=None):
+    """One deck for the points of an arc. steps holds a maximum step for
+    each point, by default max_step of the point."""
+    steps = [max_step(point) for point in points] if steps is None else list(steps)
+    if len(steps) != len(points) or any(not step > 0 for step in steps):
+        raise ArcError(f"{definition.name} {arc.name}: {len(steps)} steps for {len(points)} points")
     starts = sweep_values(arc_start(arc, point) for point in points)
     ramps = sweep_values(point.ramp for point in points)
     loads = sweep_values(point.load for point in points)
     stops = sweep_values(arc_stop(arc, point) for point in points)
+    step_values = sweep_values(steps)
     check_stages(definition, arc, side)
     side_text = " ".join(f"{pin}={bit}" for pin, bit in sorted(side.items())) or "none"
     title = f"{definition.name} {arc.name} at {corner.name}, side {side_text}"
     lines = header(title, corner, netlist)
+    lines += [f".option chgtol={number(STEP_CHARGE)}"]
     first = points[0]
     lines += [f".param start={number(arc_start(arc, first))} ramp={number(first.ramp)} cload={number(first.load)}"]
     lines += source_lines(definition, arc, side)
-    lines += [f"CLOAD {arc.output} 0 {{cload}}"]
+    # the load's own 0 V source gives its charge, so that the internal energy
+    # never carries the step error of C·VDD² (design review, D3)
+    lines += [f"{LOAD_SOURCE} {arc.output} load 0", "CLOAD load 0 {cload}"]
     lines += instance(definition)
     lines += [
         ".control",
@@ -236,18 +274,20 @@ def arc_deck(definition, arc, side, corner, netlist, points):
         f"compose loads values {loads}",
         f"compose starts values {starts}",
         f"compose stops values {stops}",
+        f"compose steps values {step_values}",
         "let k = 0",
         f"while k < {len(points)}",
         "    let tstart = starts[k]",
         "    let ramp = ramps[k]",
         "    let cload = loads[k]",
         "    let tstop = stops[k]",
+        "    let hmax = steps[k]",
         f"    let tlast = tstop - {number(QUIET_WINDOW)}",
         "    alterparam start = $&tstart",
         "    alterparam ramp = $&ramp",
         "    alterparam cload = $&cload",
         "    reset",
-        f"    tran {number(TIME_STEP)} $&tstop 0 {number(MAX_STEP)}",
+        "    tran $&hmax $&tstop 0 $&hmax",
     ]
     lines += measure_lines(arc, corner.vdd)
     lines += ["    echo point $&k " + " ".join(f"$&{name}" for name in MEASURES)]
@@ -300,10 +340,12 @@ def capacitance_deck(definition, pin, corner, netlist):
         lines.append(f"V{other} {other} 0 {wave}")
     lines += instance(definition)
     stop = fall_at + ramp + CAP_WINDOW
+    # X swings unloaded here, the fastest edge of any deck
+    step = max_step(Point(tech.GRID_SLEWS_NS[0], 0.0))
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran {number(TIME_STEP)} {number(stop)}",
+        f"tran {number(step)} {number(stop)} 0 {number(step)}",
         f"meas tran qrise integ i(V{pin}) from={number(rise_at)} to={number(rise_at + ramp + CAP_WINDOW)}",
         f"meas tran qfall integ i(V{pin}) from={number(fall_at)} to={number(stop)}",
         f"meas tran xhigh max v({definition.output}) from=0 to={number(stop)}",

@@ -34,7 +34,7 @@ def arc_figures(arc, point, row, vdd, leakage_pw, where):
     """Delay and transition in ns, internal energy in pJ. The supply's
     energy loses the leakage over the window (the mean of the states before
     and after the edge, from their operating points) and, where X rises,
-    the load's C·VDD², which the supply delivers whatever the cell."""
+    the charge that the load drew times VDD, its C·VDD² as simulated."""
     rising = arc.output_edge == "rise"
     target = vdd if rising else 0.0
     if abs(row["vend"] - target) > SETTLED_SHARE * vdd:
@@ -46,7 +46,7 @@ def arc_figures(arc, point, row, vdd, leakage_pw, where):
     window = deck.arc_stop(arc, point) - deck.arc_start(arc, point)
     supply = -row["charge"] * vdd
     leakage = 0.5 * (leakage_pw[0] + leakage_pw[1]) * 1e-12 * window
-    load = point.load * vdd * vdd if rising else 0.0
+    load = row["qload"] * vdd if rising else 0.0
     return {
         "delay": (row["tout"] - row["tin"]) * 1e9,
         "transition": transition * 1e9,
@@ -54,8 +54,18 @@ def arc_figures(arc, point, row, vdd, leakage_pw, where):
     }
 
 
-def run_arc(definition, arc, side, corner, netlist, points, folder):
-    text = deck.arc_deck(definition, arc, dict(side), corner, netlist, points)
+def check_edges(figures, points, where):
+    """Every output edge must be no faster than the edge that its step was
+    chosen for, or else the step rule does not hold for this cell."""
+    for index, (figure, point) in enumerate(zip(figures, points)):
+        edge = deck.fastest_edge(point) * 1e9
+        if figure["transition"] < edge:
+            raise SimulationError(f"{where} point {index}: output edge {figure['transition'] * 1e3:.2f} ps "
+                                  f"is faster than the {edge * 1e3:.2f} ps that its step assumes")
+
+
+def run_arc(definition, arc, side, corner, netlist, points, folder, steps=None):
+    text = deck.arc_deck(definition, arc, dict(side), corner, netlist, points, steps)
     output = run_deck(text, folder)
     return printed_rows(output, "point", deck.MEASURES, len(points), f"{definition.name} {arc.name}")
 
@@ -102,7 +112,10 @@ def run_leakage(definition, corner, netlist, folder):
 # whole cell
 # ---------------------------------------------------------------------------
 
-def characterise(definition, corner, netlist, run_dir, workers=None):
+def characterise(definition, corner, netlist, run_dir, workers=None, fixed_step=None):
+    """Every table of the cell at one corner. Each grid point runs at its
+    own maximum step (deck.max_step) unless fixed_step, in seconds, is
+    given for every point, as the step study's reference does."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise SimulationError(f"extracted netlist {netlist} not found")
@@ -113,6 +126,10 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
     arcs = cell_arcs(definition)
     points = grid_points()
     screen = [deck.Point(tech.GRID_SLEWS_NS[SCREEN_POINT[0]], tech.GRID_LOADS_PF[SCREEN_POINT[1]])]
+    if fixed_step is not None and not fixed_step > 0:
+        raise ValueError(f"fixed step {fixed_step!r} is not a positive time")
+    grid_steps = None if fixed_step is None else [fixed_step] * len(points)
+    screen_steps = None if fixed_step is None else [fixed_step]
     started = time.monotonic()
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -126,7 +143,7 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
             for index, side in enumerate(arc.candidates):
                 folder = run_dir / f"{arc.name}.screen{index}"
                 jobs[(arc.name, index)] = pool.submit(run_arc, definition, arc, side, corner,
-                                                      netlist, screen, folder)
+                                                      netlist, screen, folder, screen_steps)
         for arc in arcs:
             if arc.name in sides:
                 continue
@@ -140,7 +157,7 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
         timed = {}
         for arc in arcs:
             timed[arc.name] = pool.submit(timed_call, run_arc, definition, arc, sides[arc.name],
-                                          corner, netlist, points, run_dir / arc.name)
+                                          corner, netlist, points, run_dir / arc.name, grid_steps)
         capacitance = {pin: pool.submit(run_capacitance, definition, pin, corner, netlist,
                                         run_dir / f"capacitance_{pin}")
                        for pin in definition.inputs + definition.clocks}
@@ -155,6 +172,8 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
             figures = [arc_figures(arc, point, row, corner.vdd, powers,
                                    f"{definition.name} {arc.name} point {index}")
                        for index, (point, row) in enumerate(zip(points, rows))]
+            if fixed_step is None:
+                check_edges(figures, points, f"{definition.name} {arc.name}")
             entry = {
                 "kind": arc.kind,
                 "pin": arc.pin,
@@ -174,6 +193,7 @@ def characterise(definition, corner, netlist, run_dir, workers=None):
             "vdd": corner.vdd,
             "temp": corner.temp,
             "netlist": str(netlist),
+            "step": "per point" if fixed_step is None else f"fixed {fixed_step * 1e12:g} ps",
             "slews": list(tech.GRID_SLEWS_NS),
             "loads": list(tech.GRID_LOADS_PF),
             "arcs": arc_tables,

@@ -9,7 +9,7 @@ The build needs the tools in the table below. The versions are those installed o
 | Tool                  | Version              | Use                                                 |
 |-----------------------|----------------------|-----------------------------------------------------|
 | Python                | 3.11                 | generator, characterisation and tests               |
-| klayout, pytest       | see requirements.txt | Python packages (`pip install -r requirements.txt`) |
+| klayout, pytest       | see requirements.txt | Python packages, installed by `make` where missing  |
 | Magic                 | 8.3                  | device generation in batch                          |
 | ngspice               | 45                   | characterisation and benches                        |
 | KLayout               | 0.30                 | the kit's DRC deck                                  |
@@ -27,8 +27,12 @@ The project needs the `signoff` command installed on the machine. Its last line 
 make          # build the library from source into build/ and refresh the committed views
 make check    # tests, the own hold bench at fh, the taper study, the droop of the stacked cells,
               # the switch point of every cell, the charge-sharing study of pindo_domao22_1,
-              # the precharge arcs of pindo_domao21u_1, signoff run signoff/pindo.toml, then the kit table
+              # the precharge arcs of pindo_domao21u_1, the step study, signoff run signoff/pindo.toml,
+              # then the kit table
 ```
+
+`make` installs the Python packages that requirements.txt names with pip where they are missing, so a fresh
+machine with the tools above needs no other step.
 
 CI runs `bash .ci/run`.
 

@@ -145,8 +145,8 @@ precharge-arcs: $(BUILD)/extracted/pindo_domao21u_1.spice
 
 # One arc of each kind of the cell whose tables moved most with the step, in
 # the comparison of all six cells recorded in doc/library.rst
-STUDY_CELL := pindo_domao22_1
-STUDY_ARCS := CLK_rise_X_rise,CLK_fall_X_fall,B2_rise_X_rise
+STUDY_CELL := pindo_domao21_1
+STUDY_ARCS := CLK_rise_X_rise,CLK_fall_X_fall,B1_rise_X_rise
 
 step-study: $(BUILD)/char/ss/$(STUDY_CELL).json $(BUILD)/extracted/$(STUDY_CELL).spice
 	$(PYTHON) -m pindo.characterise.step_study $(STUDY_CELL) --corner ss --arcs $(STUDY_ARCS) --build $(BUILD)

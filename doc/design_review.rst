@@ -13,7 +13,8 @@ while adding pindo_domor2_1 and pindo_domand2_1, N7 and N8 in a review
 of those three cells with decks and a place-and-route run outside the
 project, N9 while drawing pindo_domao21u_1, N10 in its sign-off and N11
 while benching pindo_domao22_1. C1 to
-C3 are the cases of a second review. "The thesis" is *Clock
+C3 are the cases of a second review. B1 and D3 come from a review of the six
+release 1 cells and of the repairs filed after it, which measured run CI-13. "The thesis" is *Clock
 Logic Domino Circuits for High-Speed and Energy Efficient Microprocessor
 Pipelines*. The findings are listed in the table below.
 
@@ -421,3 +422,40 @@ Pipelines*. The findings are listed in the table below.
        10 fC and 34 mV at 12 fC at ss, and a latched upset at 15 fC. The
        drawn cell shows no partial pulse near the limit, and the rule is
        kept for every cell.
+   * - B1
+     - high
+     - Run CI-13 took 3236 s on two cores, and characterisation took 2496 s
+       of it (46 s an arc and corner), twice its planned share, because
+       every transient ran at a 1 ps maximum step through its whole settle
+       window (up to 8 ns at 300 fF). The upset bench and the block could
+       not be added inside 60 minutes.
+     - Each grid point runs at a maximum step of a twelfth of the fastest
+       output edge that its load allows (1 ps at 1 fF, 48 ps at 300 fF),
+       and ngspice's ``chgtol`` is set to 0.01 fC so that its error control
+       resolves the inner nodes below that step. A run stops when an output
+       edge is faster than its step assumed. The grid stays 7 × 7, and no
+       check, window, tolerance or limit changed.
+     - ``make step-study`` (three arcs of pindo_domao21_1 at ss against
+       1 ps), tests/test_step_study.py, and the comparison of all six cells
+       in run STEP-1 (*pindo library*, section 5)
+     - fixed. In run STEP-1 the six cells took 303.8 s at the per-point
+       steps against 1510.9 s at 1 ps, 20.1%, with every delay within
+       0.25%, transition within 0.72% and energy within 0.97% of the 1 ps
+       tables
+   * - D3
+     - medium
+     - At 300 fF the load's C·VDD² is 432 fJ against 24.9 fJ of internal
+       energy in a rising arc of pindo_domor2_1, so an energy taken as the
+       supply's less the load's formula must be right within 0.11% to meet
+       a 2% bound, which no coarse step gives.
+     - The load sits behind its own 0 V source, and the internal energy is
+       the supply's charge less the load's, both integrated over the same
+       time points, times VDD. The load's charge never enters the step
+       error.
+     - tests/test_characterise.py: the energy of a rising and a falling row
+       by hand, and at 1 ps on the schematic stand-in the load's charge
+       against C·VDD and the energy against the formula; the step study's
+       energy tables, 300 fF column included
+     - fixed. The largest energy difference against 1 ps in run STEP-1 is
+       0.97%, in a precharge arc. At 300 fF it is 0.82%, and 0.41% in the
+       rising arcs, whose load draws its charge from VDD

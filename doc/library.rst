@@ -1036,11 +1036,165 @@ A1 and A2 low. The Liberty function is ``(CLK | CLK2) & (B1 | A1 & A2)``,
 the evaluate condition (the precharge expression negated) and the logic
 function, and both clock pins carry ``clock : true``.
 
-All decks use Gear integration with a 1 ps maximum step, and signoff's
-``[spice]`` options give it the same method. Trapezoidal integration stopped
-with "timestep too small" at the end of a 4.18 ns falling clock ramp of the
-precharge arc. A 10 ps maximum step moved the fastest evaluate delay from
-69.8 ps (converged) to 67.3 ps, more than the 2 ps that signoff allows.
+All decks use Gear integration, and signoff's ``[spice]`` options give it
+the same method. Trapezoidal integration stopped with "timestep too small"
+at the end of a 4.18 ns falling clock ramp of the precharge arc.
+
+Each grid point of an arc deck runs at its own maximum time step, a twelfth
+of the fastest 20 to 80% output edge that its load allows and never less
+than 1 ps. That edge is taken as 10 ps + 1.9 kΩ · C_load, which lies below
+every transition of the six cells at tt and ss in the 1 ps Liberty of run
+CI-13 (the fastest is X rising at tt, 14.0 ps at 1 fF and 627 ps at
+300 fF). The step is therefore 1 ps at 1 fF, 4.5 ps at 23.4 fF and 48 ps
+at 300 fF. The input ramp sets no step, because a light load still switches
+fast under the slowest ramp. Every run checks that each output edge is no
+faster than the edge that its step was chosen for, and stops the build
+otherwise, so a redrawn cell cannot pass on a step that is too coarse for
+it. The capacitance deck runs at 1 ps, the rule's value for an unloaded X,
+and the leakage deck is an operating point.
+
+Below the maximum step, ngspice's truncation-error control sets the step.
+Its default charge tolerance (``chgtol``, 10 fC) is about the whole charge
+of ``dyn``, so it never shortened a step on the inner nodes. A first trial
+of the rule with that default missed the 1 ps tables by up to 0.94% in
+delay and 3.2% in energy at fast input ramps and heavy loads, where ``dyn``
+switches in a few tens of picoseconds and was crossed in two or three long
+steps. With the default, a fixed 10 ps step had also moved the fastest
+evaluate delay from 69.8 to 67.3 ps. The arc decks therefore set
+``chgtol`` to 0.01 fC, and the error control then resolves those edges
+under the long maximum step.
+
+``make step-study`` holds the rule to a fixed 1 ps step in CI. It simulates
+the evaluate arc, the precharge arc and the B1 data arc of pindo_domao21_1
+at ss on the whole grid at 1 ps, with the side states and leakage of the
+characterisation, and compares the three tables of each arc with the
+characterised ones. It fails when a delay or transition entry differs by
+more than 1% or 0.5 ps, whichever is larger, or an energy entry by more
+than 2%. pindo_domao21_1 and these arcs are the ones whose tables differed
+most in the comparison of all six cells below, and its B1 arc the one with
+the largest share of its bound.
+
+Run STEP-1 characterised the six cells at tt and ss twice on commit
+90b0d1b, side by side on the build machine, once at the per-point steps and
+once at a fixed 1 ps (``--fixed-step-ps 1``), each on two cores of its own
+(``taskset``). The largest difference between the two of each kind of table
+over every arc of a cell, as a share of the 1 ps value, and the
+characteriser's time for each run are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Delay
+     - Transition
+     - Energy
+     - Per-point steps
+     - Fixed 1 ps
+   * - pindo_dombuf_1
+     - tt
+     - −0.24%
+     - +0.63%
+     - −0.59%
+     - 11.7 s
+     - 57.2 s
+   * - pindo_domor2_1
+     - tt
+     - −0.22%
+     - +0.69%
+     - −0.55%
+     - 16.7 s
+     - 91.2 s
+   * - pindo_domand2_1
+     - tt
+     - +0.25%
+     - +0.66%
+     - −0.66%
+     - 16.5 s
+     - 95.7 s
+   * - pindo_domao21_1
+     - tt
+     - +0.24%
+     - +0.72%
+     - −0.67%
+     - 28.6 s
+     - 135.2 s
+   * - pindo_domao21u_1
+     - tt
+     - −0.24%
+     - +0.71%
+     - −0.79%
+     - 30.7 s
+     - 160.8 s
+   * - pindo_domao22_1
+     - tt
+     - −0.20%
+     - +0.70%
+     - −0.83%
+     - 39.6 s
+     - 217.6 s
+   * - pindo_dombuf_1
+     - ss
+     - −0.24%
+     - +0.29%
+     - −0.58%
+     - 12.2 s
+     - 56.9 s
+   * - pindo_domor2_1
+     - ss
+     - −0.23%
+     - +0.28%
+     - −0.54%
+     - 17.3 s
+     - 89.5 s
+   * - pindo_domand2_1
+     - ss
+     - −0.22%
+     - +0.27%
+     - −0.73%
+     - 20.7 s
+     - 93.6 s
+   * - pindo_domao21_1
+     - ss
+     - −0.23%
+     - +0.30%
+     - −0.79%
+     - 32.7 s
+     - 135.1 s
+   * - pindo_domao21u_1
+     - ss
+     - −0.23%
+     - +0.28%
+     - −0.97%
+     - 31.1 s
+     - 164.6 s
+   * - pindo_domao22_1
+     - ss
+     - −0.20%
+     - +0.29%
+     - −0.67%
+     - 46.0 s
+     - 213.6 s
+   * - All
+     -
+     -
+     -
+     -
+     - 303.8 s
+     - 1510.9 s
+
+The per-point steps took 20.1% of the 1 ps time (4.97 times faster), and
+every entry stayed within the study's bounds. The largest transition
+differences sit at the slowest input ramps and 64.8 to 108 fF, the largest
+energy differences in the precharge arcs. At tt the screen picked another
+side state of the same delay at the two step settings for the evaluate arcs
+of pindo_domor2_1 and pindo_domao22_1, so those two arcs were compared by
+the study's own 1 ps run at the per-point side state (+0.61% and +0.56% in
+transition, within 0.51% elsewhere). The flip shows how close the screened
+side states are. At 23.4 fF and the fastest ramp, the evaluate delay of
+pindo_domao22_1 at tt is 135.3 ps at 1 ps for the side state that the
+screen keeps and 135.6 ps for the other, because the screen compares side
+states at one grid point only.
 
 The Verilog ``specify`` delays are read from the tt Liberty at the first slew
 index (18.6 ps) and at the load index nearest 10 fF, which is 1 fF in this

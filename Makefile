@@ -19,7 +19,8 @@ KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY   := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBNAME_$(corner)).lib)
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-CHARACTERISER := $(wildcard pindo/characterise/*.py) pindo/tech.py pindo/definition.py
+CHARACTERISER := $(filter-out pindo/characterise/step_study.py,$(wildcard pindo/characterise/*.py)) \
+                 pindo/tech.py pindo/definition.py
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -36,10 +37,15 @@ build: $(GDS) $(LEF) $(LIBERTY) $(VERILOG) $(KIT_EXTRACTED)
 # Python packages
 # ---------------------------------------------------------------------------
 
-# pip installs only what requirements.txt names and is missing, so a fresh
-# machine needs no step before make
+# pip runs only where a package pinned in requirements.txt is missing or at
+# another version, so a fresh machine needs no step before make
+PINNED := import importlib.metadata as meta; \
+          [meta.version(name) == version or exit(1) \
+           for name, version in (line.strip().split("==") for line in open("requirements.txt") if line.strip())]
+
 packages:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@$(PYTHON) -c '$(PINNED)' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ---------------------------------------------------------------------------
 # layout, one run folder per cell

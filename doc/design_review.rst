@@ -156,9 +156,8 @@ Pipelines*. The findings are listed in the table below.
        abutment is not a cost risk (section 9).
      - CI time split recorded in *pindo library*, section 7, with its run
      - recorded for the six release 1 cells with their benches and both
-       faults (run CI-13, *pindo library*, section 7). The projection for
-       release 1 passes 60 minutes once the upset bench and the block are
-       added
+       faults (run CI-14, *pindo library*, section 7). CI-14 took 891 s on
+       two cores, and every measured step is inside its planned share
    * - R11
      - high
      - With the internal precharge removed, the worst droop of
@@ -441,7 +440,9 @@ Pipelines*. The findings are listed in the table below.
      - fixed. In run STEP-1 the six cells took 303.8 s at the per-point
        steps against 1510.9 s at 1 ps, 20.1%, with every delay within
        0.25%, transition within 0.72% and energy within 0.97% of the 1 ps
-       tables
+       tables. Run CI-14 characterised them in 302 s and ran the study in
+       85 s on two cores, against 10 and 4 planned minutes (*pindo library*,
+       section 7)
    * - D3
      - medium
      - At 300 fF the load's C·VDD² is 432 fJ against 24.9 fJ of internal

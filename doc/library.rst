@@ -867,9 +867,12 @@ the outside island.
 
 ``make`` builds every cell from source into build/ and refreshes the committed
 views (LEF, Verilog and the two Liberty files in lib/, datasheets once they
-are written).
+are written). It first installs with pip any package that requirements.txt
+pins and the machine lacks, so a fresh machine with the tools of the README
+needs no other step.
 ``make check`` builds into build/ without touching the committed views, runs
-pytest on the project's own code and the own hold bench at fh, then
+pytest on the project's own code, the own hold bench at fh and the step study
+of section 5, then
 ``signoff run signoff/pindo.toml``, whose last line is the verdict, and
 last prints the kit table (section 6). signoff's rebuilt check compares the
 committed views with the fresh ones. The steps of a cell build are given in
@@ -1202,8 +1205,10 @@ grid. An arc with both edges gives ``(rise, fall)``, and an arc with one edge
 (a data arc, or a precharge arc of pindo_domao21u_1) gives one number.
 
 The figures of the three cells at an input slew of 18.6 ps are given in the
-table below, from the Liberty of run CI-10, which runs CI-11 and CI-13
-wrote again unchanged. Capacitances and leakage do not depend on the load.
+table below, from the Liberty of run CI-14, characterised at the per-point
+steps described above. Against the 1 ps Liberty of runs CI-10 to CI-13, no
+delay or transition in the three tables below moved by more than 0.6 ps and
+no capacitance by more than 0.01 fF, except where a side state changed. Capacitances and leakage do not depend on the load.
 
 .. list-table::
    :header-rows: 1
@@ -1216,40 +1221,40 @@ wrote again unchanged. Capacitances and leakage do not depend on the load.
      - domand2 tt
      - domand2 ss
    * - CLK rise to X rise, delay
-     - 53.2 / 90.3 ps
-     - 82.9 / 140.7 ps
-     - 53.2 / 89.9 ps
-     - 83.0 / 140.1 ps
-     - 65.2 / 104.9 ps
-     - 102.6 / 164.2 ps
+     - 53.2 / 90.2 ps
+     - 82.9 / 140.4 ps
+     - 53.2 / 89.8 ps
+     - 83.0 / 139.8 ps
+     - 65.2 / 104.7 ps
+     - 102.6 / 164.1 ps
    * - CLK fall to X fall, delay
-     - 93.4 / 168.4 ps
-     - 145.7 / 270.4 ps
-     - 114.2 / 191.0 ps
-     - 178.9 / 306.3 ps
-     - 110.2 / 187.5 ps
-     - 171.8 / 300.1 ps
+     - 93.4 / 168.0 ps
+     - 145.6 / 269.9 ps
+     - 114.2 / 190.5 ps
+     - 178.9 / 305.8 ps
+     - 110.2 / 187.1 ps
+     - 171.7 / 299.5 ps
    * - Data rise to X rise, slower input, delay
-     - A: 46.9 / 84.0 ps
-     - A: 72.9 / 130.6 ps
-     - B: 46.4 / 83.0 ps
-     - B: 71.9 / 128.9 ps
+     - A: 46.9 / 83.9 ps
+     - A: 72.9 / 130.3 ps
+     - B: 46.4 / 82.9 ps
+     - B: 71.9 / 128.6 ps
      - B: 60.6 / 100.2 ps
-     - B: 95.4 / 157.1 ps
+     - B: 95.4 / 156.9 ps
    * - X rise transition (CLK arc)
-     - 14.3 / 58.7 ps
-     - 22.5 / 90.9 ps
-     - 14.0 / 58.2 ps
-     - 21.9 / 90.0 ps
-     - 16.0 / 60.5 ps
-     - 25.1 / 93.6 ps
+     - 14.3 / 58.9 ps
+     - 22.5 / 91.0 ps
+     - 13.9 / 58.3 ps
+     - 21.9 / 90.1 ps
+     - 16.0 / 60.7 ps
+     - 25.1 / 93.7 ps
    * - X fall transition (CLK arc)
      - 27.5 / 115.4 ps
      - 44.6 / 192.2 ps
-     - 29.7 / 116.4 ps
+     - 29.6 / 116.4 ps
      - 48.0 / 193.8 ps
      - 29.6 / 117.6 ps
-     - 47.9 / 195.7 ps
+     - 47.9 / 195.8 ps
    * - Internal energy, evaluate plus precharge, at 1 fF
      - 22.4 fJ
      - 18.2 fJ
@@ -1268,9 +1273,9 @@ wrote again unchanged. Capacitances and leakage do not depend on the load.
      - 4.43 / 4.27 fF
      - 4.30 / 4.13 fF
      - 4.47 / 4.31 fF
-     - 4.30 / 4.13 fF
-     - 4.44 / 4.29 fF
-     - 4.27 / 4.11 fF
+     - 4.31 / 4.13 fF
+     - 4.45 / 4.28 fF
+     - 4.28 / 4.11 fF
    * - Leakage, lowest / highest state
      - 145.8 / 207.3 pW
      - 509.3 / 1171.2 pW
@@ -1290,8 +1295,7 @@ tt), so B is now the OR2's larger data input. The shared ``dyn`` island moved
 no other figure of the table by more than 1%.
 
 The figures of the two carry-merge cells at the same slew are given in the
-table below, from the Liberty of run CI-11, in which the three cells above
-came out unchanged. Run CI-13 wrote it again unchanged.
+table below, from the Liberty of run CI-14.
 
 .. list-table::
    :header-rows: 1
@@ -1302,34 +1306,34 @@ came out unchanged. Run CI-13 wrote it again unchanged.
      - domao21u tt
      - domao21u ss
    * - CLK rise to X rise, delay
-     - 73.4 / 115.0 ps
-     - 116.8 / 181.9 ps
+     - 73.4 / 114.9 ps
+     - 116.8 / 181.8 ps
      - none
      - none
    * - Precharge edge to X fall, delay
-     - CLK: 131.9 / 210.8 ps
-     - CLK: 206.4 / 337.0 ps
-     - CLK2: 100.4 / 176.9 ps
-     - CLK2: 156.2 / 282.6 ps
+     - CLK: 131.8 / 210.4 ps
+     - CLK: 206.4 / 336.4 ps
+     - CLK2: 100.4 / 176.6 ps
+     - CLK2: 156.2 / 282.2 ps
    * - Other clock's fall to X fall, delay
      - none
      - none
-     - CLK: 95.3 / 171.9 ps
-     - CLK: 148.5 / 275.1 ps
+     - CLK: 95.3 / 171.6 ps
+     - CLK: 148.5 / 274.7 ps
    * - Data rise to X rise, slower input, delay
-     - A2: 68.2 / 109.8 ps
-     - A2: 108.7 / 173.8 ps
-     - A2: 92.1 / 140.1 ps
-     - A2: 151.6 / 227.5 ps
+     - A2: 68.2 / 109.7 ps
+     - A2: 108.7 / 173.7 ps
+     - A2: 92.1 / 139.8 ps
+     - A2: 151.6 / 227.1 ps
    * - X rise transition (CLK arc, or the slower data arc)
-     - 17.4 / 61.6 ps
-     - 27.5 / 95.4 ps
-     - 22.7 / 66.0 ps
-     - 36.3 / 102.7 ps
+     - 17.4 / 61.7 ps
+     - 27.5 / 95.6 ps
+     - 22.7 / 66.2 ps
+     - 36.3 / 102.8 ps
    * - X fall transition (precharge edge)
-     - 31.8 / 118.0 ps
+     - 31.8 / 118.1 ps
      - 51.3 / 196.2 ps
-     - 28.9 / 116.0 ps
+     - 28.9 / 116.1 ps
      - 46.6 / 192.8 ps
    * - Internal energy, evaluate plus precharge, at 1 fF
      - 31.6 fJ
@@ -1342,8 +1346,8 @@ came out unchanged. Run CI-13 wrote it again unchanged.
      - B1: 2.57 / 2.05 fF
      - B1: 2.50 / 1.99 fF
    * - Capacitance of the clocks, rise / fall
-     - CLK: 4.48 / 4.34 fF
-     - CLK: 4.31 / 4.16 fF
+     - CLK: 4.48 / 4.33 fF
+     - CLK: 4.32 / 4.16 fF
      - CLK: 2.40 / 2.40 fF, CLK2: 3.29 / 3.29 fF
      - CLK: 2.34 / 2.34 fF, CLK2: 3.19 / 3.19 fF
    * - Leakage, lowest / highest state
@@ -1370,8 +1374,9 @@ review N10), and
 the item stays on the pending list with a reason that starts with "tool:".
 
 The figures of pindo_domao22_1 at the same slew are given in the table
-below, from the Liberty of run CI-13 (section 7), in which the five cells
-above came out unchanged.
+below, from the Liberty of run CI-14. The screen of its evaluate arc at tt
+now keeps the B1 and B2 branch (section 5), which is 0.7 ps slower at 1 fF
+and 0.6 ps faster at 23.4 fF than the A1 and A2 branch tabled by run CI-13.
 
 .. list-table::
    :header-rows: 1
@@ -1380,17 +1385,17 @@ above came out unchanged.
      - domao22 tt
      - domao22 ss
    * - CLK rise to X rise, delay
-     - 83.7 / 135.6 ps
-     - 134.4 / 217.1 ps
+     - 84.4 / 135.0 ps
+     - 134.4 / 216.8 ps
    * - CLK fall to X fall, delay
-     - 98.3 / 174.2 ps
-     - 153.9 / 279.6 ps
+     - 98.3 / 173.8 ps
+     - 153.9 / 279.1 ps
    * - Data rise to X rise, slower input, delay
-     - B2: 77.5 / 130.1 ps
-     - B2: 124.6 / 208.3 ps
+     - B2: 77.5 / 129.9 ps
+     - B2: 124.6 / 208.0 ps
    * - X rise transition (CLK arc)
-     - 22.7 / 67.3 ps
-     - 36.5 / 105.2 ps
+     - 22.4 / 67.0 ps
+     - 36.5 / 105.4 ps
    * - X fall transition (CLK arc)
      - 28.5 / 115.2 ps
      - 46.3 / 191.6 ps
@@ -1401,17 +1406,17 @@ above came out unchanged.
      - A1: 2.61 / 2.62 fF
      - A1: 2.60 / 2.60 fF
    * - Capacitance of CLK, rise / fall
-     - 5.95 / 5.80 fF
-     - 5.74 / 5.58 fF
+     - 5.96 / 5.80 fF
+     - 5.75 / 5.58 fF
    * - Leakage, lowest / highest state
      - 166.9 / 452.3 pW
      - 915.9 / 1839.8 pW
 
 The lower inputs A2 and B2 are the slower data inputs, as A2 is in the AO21.
-The evaluate arc is slower than the AO21's (83.7 against 73.4 ps at 1 fF and
+The evaluate arc is slower than the AO21's (84.4 against 73.4 ps at 1 fF and
 tt), because ``dyn`` now discharges a precharged stack node as well. CLK
 carries 1.5 fF more than in the AO21, most of it the gates of MP3 and MP4.
-The precharge arc is faster (98.3 against 131.9 ps). It keeps the data high,
+The precharge arc is faster (98.3 against 131.8 ps). It keeps the data high,
 so n1 and the foot precharge with ``dyn``, and in this cell MP3
 charges n1 directly, where the AO21's precharge PMOS charges n1 and the foot
 through A1 and A2.
@@ -2262,12 +2267,14 @@ calculation in the same file.
 ------------
 
 CI must finish within 60 minutes on a two-core machine. The split planned in
-section 9 of the pindo specification and the measured one are given in the
-table below. The measured column is run CI-13: ``bash .ci/run`` on a fresh
-clone of commit c2b61f6 with an empty HOME and a copy of the shared lock
-beside it, held to two cores of the build machine by ``taskset -c 0,1``. It
-exited 0 after 3236 s (53.9 minutes). It built, characterised and benched
-the six release 1 cells, so the rows for parts not built yet are empty.
+section 9 of the pindo specification and the measured ones are given in the
+table below. Run CI-14 is ``bash .ci/run`` on a fresh clone of commit
+73fd3bf with an empty HOME and a copy of the shared lock beside it, held to
+two cores of the build machine by ``taskset -c 0,1``, and with pytest
+uninstalled first so that ``make`` had to install it. It exited 0 after
+891 s (14.9 minutes). Run CI-13, with every transient at a fixed 1 ps step,
+took 3236 s on the same kind of set-up. Both built and benched the six
+release 1 cells, so the rows for parts not built yet are empty.
 
 .. list-table::
    :header-rows: 1
@@ -2275,107 +2282,123 @@ the six release 1 cells, so the rows for parts not built yet are empty.
    * - Step
      - Count
      - Planned minutes
-     - Measured in CI-13
-   * - Python dependencies, generation, rule deck
+     - CI-13
+     - CI-14
+   * - Python packages, generation, rule deck
      - 6 cells
-     - 2
-     - 30 s for 6 cells: the 2526 s build step less characterisation. No rule deck yet
+     - 1
+     - 30 s
+     - 21 s (the 323 s build step less characterisation). No rule deck yet
    * - Characterise
-     - 27 arcs × 2 corners × 49 points = 2,646 transients, one process per arc and corner
-     - 20
-     - 2496 s for 6 cells (27 arcs × 2 corners)
+     - 27 arcs × 2 corners × 49 points, one process per arc and corner
+     - 10
+     - 2496 s
+     - 302 s
+   * - Step study and between-points check
+     - three arcs of pindo_domao21_1 at ss at 1 ps
+     - 4
+     -
+     - 85 s. No between-points check yet
    * - Block place and route
-     - about 150 instances
-     - 5
+     - about 150 instances each for pindo_hc8 and its kit twin
+     - 6
+     -
      - not built yet
    * - pytest and own benches at ff and fh
-     - 1280 tests, hold at fh on 6 cells, taper study, droop on 3 cells, switch point of 6 cells, sharing study, precharge arcs of pindo_domao21u_1
-     - 3
-     - 210 s for pytest, 31 s for the precharge arcs and about 20 s for the droop, switch-point and sharing runs, the others not timed on their own
+     - 1355 tests in CI-14, hold at fh on 6 cells, taper study, droop on 3 cells, switch point of 6 cells, sharing study, precharge arcs of pindo_domao21u_1
+     - 4
+     - 261 s
+     - 208 s: 142 s for pytest and 66 s for the benches
    * - signoff's own checks and the project benches inside it
      - drawn and models checks, 17 benches at 2 corners on 6 cells
      - 9
-     - about 450 s for the whole ``signoff run``, the fh benches and the taper study (the 708 s ``make check`` step less pytest, the precharge arcs and the droop, switch-point and sharing runs)
+     - about 450 s
+     - 271 s for the whole ``signoff run`` and the kit table
    * - Upset bench
-     - about 1,840 transients
+     - about 1,500 transients
      - 14
+     -
      - not built yet
-   * - Block, extracted, 20 vectors at ss
+   * - Block, extracted critical slice, 20 vectors at ss
      - one run
-     - 3
+     - 4
+     -
      - not built yet
    * - Faults
      - 3
      - 1
-     - 12 s for keeper_gate_cut and no_internal_precharge
+     - 12 s
+     - 8 s for keeper_gate_cut and no_internal_precharge, inside signoff
    * - Margin
      -
-     - 3
+     - 7
+     -
      -
    * - Total
      -
      - 60
      - 3236 s
+     - 891 s
 
-The characterisation time of each cell in CI-13 is listed in the table
-below, with the layout step as the build prints it (Magic's devices and
-klayout.db's placement).
+The steps of ``make check`` after pytest print no time of their own, so the
+benches, the step study and signoff are split by the times of their files
+in build/. The characterisation time of each cell in CI-14 is listed in the
+table below, as the characteriser prints it, with the seconds per arc and
+corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Arcs
-     - Generation
-     - Characterisation at tt
-     - Characterisation at ss
+     - tt
+     - ss
+     - Per arc and corner
    * - pindo_dombuf_1
      - 3
-     - 0.5 s
-     - 111.4 s
-     - 106.7 s
+     - 12.2 s
+     - 13.2 s
+     - 4.2 s
    * - pindo_domor2_1
      - 4
-     - 0.6 s
-     - 159.9 s
-     - 164.0 s
+     - 18.4 s
+     - 18.4 s
+     - 4.6 s
    * - pindo_domand2_1
      - 4
-     - 0.6 s
-     - 169.6 s
-     - 130.6 s
+     - 16.6 s
+     - 16.9 s
+     - 4.2 s
    * - pindo_domao21_1
      - 5
-     - 0.6 s
-     - 269.6 s
-     - 221.1 s
+     - 28.6 s
+     - 30.1 s
+     - 5.9 s
    * - pindo_domao21u_1
      - 5
-     - 0.9 s
-     - 281.0 s
-     - 238.4 s
+     - 32.5 s
+     - 30.7 s
+     - 6.3 s
    * - pindo_domao22_1
      - 6
-     - 1.0 s
-     - 322.9 s
-     - 321.1 s
+     - 42.1 s
+     - 42.5 s
+     - 7.1 s
+   * - All
+     - 27
+     - 150.4 s
+     - 151.8 s
+     - 5.6 s
 
-Characterisation dominates the run. Each arc is one ngspice process of 49
-grid points, two run at a time, and a cell with more than one candidate
-side state first runs each candidate at one grid point to pick the slowest.
-CI-13 spent 46.2 s an arc on two cores, against 39.6 s in CI-11 and 44 s in
-CI-12, the run before it on the same tree (a fault patch failed to apply
-there, section 8). The figures and the Liberty were the same in both runs,
-so the rate varies with the load on the machine by about 10%.
-pindo_domao22_1 costs the most, with four data inputs whose side states are
-screened first. Characterisation now takes 41.6 minutes against the 20
-planned, and the whole run 53.9 minutes. The upset bench is planned at 14
-minutes and the block at 8, so the issue that adds the upset bench must
-coarsen the characterisation grid (5 × 5 instead of 7 × 7 roughly halves
-it) or the upset resolution, never a check, a window or a limit, and write
-the change in this section.
+Characterisation took 302 s, 5.6 s an arc and corner on two cores against
+46.2 s in CI-13. That is 12% of CI-13's time, but the two runs differ in
+more than the step, because the fixed 1 ps runs of run STEP-1 (section 5)
+took 1510.9 s on this machine against CI-13's 2496 s. The ratio measured
+side by side, 20.1% in STEP-1, is the figure that holds characterisation to
+a quarter of its 1 ps time. Cells with more than one candidate side state
+still first run each candidate at one grid point.
 
-signoff ran its checks side by side in CI-13. The times it reported for each
+signoff ran its checks side by side in CI-14. The times it reported for each
 check are listed in the table below.
 
 .. list-table::
@@ -2385,25 +2408,25 @@ check are listed in the table below.
      - Seconds
      - Work
    * - drc
-     - 21
+     - 25
      - kit deck on the six cells
    * - abutment
-     - 73
+     - 42
      - side-by-side junctions of the six cells with each other and three kit cells, every pair and flip
    * - logic
-     - 148
+     - 102
      - 25 items at tt and ss, pindo_domao21u_1 on a sample of its vectors with its ``legal`` expression
    * - arcs
-     - 344
+     - 227
      - 202 items: table entries, capacitances and leakage states at tt and ss
    * - spec
-     - 393
+     - 263
      - fmax, hold and droop on six cells and the five kit decks at tt and ss
    * - faults
-     - 12
+     - 8
      - keeper_gate_cut and no_internal_precharge: layout rebuilt from the patched recipe, extracted, the failing row at tt and ss
    * - lvs, pex, lef, original, rebuilt, liberty, lock
-     - 3 or less each
+     - 2 or less each
      -
    * - routed
      - 0
@@ -2414,9 +2437,11 @@ The checks overlap, so their seconds add up to more than the whole run.
 8 Sign-off state
 ----------------
 
-In run CI-13 signoff ended with SIGNOFF OPEN. lock, drc, abutment, lvs, pex,
-lef, original, rebuilt, logic, liberty, arcs and faults passed for the six
-release 1 cells, and their 26 binding spec rows passed at tt and ss. Every
+In run CI-14 signoff ended with SIGNOFF OPEN, as in CI-13. lock, drc,
+abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and faults
+passed for the six release 1 cells, and their 26 binding spec rows passed at
+tt and ss. The arcs check passed all 202 items on the Liberty of the
+per-point steps. Every
 other item that failed is on the pending list (signoff/pending). The open
 checks are listed in the table below.
 
@@ -2424,7 +2449,7 @@ checks are listed in the table below.
    :header-rows: 1
 
    * - Check
-     - State in CI-13
+     - State in CI-14
      - Reason
    * - spec
      - open, 26 of 47 rows pass
@@ -2439,7 +2464,7 @@ checks are listed in the table below.
 The arcs check passes pindo_domao21u_1 without simulating its two precharge
 arcs or the energy of X, because no input sequence that its precharge rule
 allows shows them (section 5). The project's own re-check of those tables
-passed in CI-13, and the item stays on the pending list with a reason that
+passed in CI-14, and the item stays on the pending list with a reason that
 starts with "tool:" (design review, N10).
 
 Run CI-12, on commit 9a9a062 with the same figures, ended with exit 2,

@@ -644,10 +644,22 @@ def test_arc_deck_takes_a_fixed_step():
     assert "compose steps values 1e-12 1e-12 1e-12 0" in lines
 
 
-@pytest.mark.parametrize("steps", [[1e-12] * 2, [1e-12] * 4, [1e-12, 0.0, 1e-12], [1e-12, -1e-12, 1e-12]])
-def test_arc_deck_refuses_bad_steps(steps):
+@pytest.mark.parametrize("steps", [[1e-12] * 2, [1e-12] * 4])
+def test_arc_deck_refuses_a_step_count_other_than_the_points(steps):
     with pytest.raises(ArcError, match="steps for 3 points"):
         grid_deck(steps)
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-12, float("inf"), float("nan")])
+def test_arc_deck_refuses_a_step_that_is_no_time(step):
+    with pytest.raises(ArcError, match="not all positive times"):
+        grid_deck([1e-12, step, 1e-12])
+
+
+def test_each_point_reads_its_own_step():
+    lines = grid_deck().splitlines()
+    loop = lines.index("let k = 0")
+    assert "    let hmax = steps[k]" in lines[loop:]
 
 
 def test_load_charge_is_measured_on_its_own_source():
@@ -777,19 +789,22 @@ def test_bad_unfooted_capacitance_fails(monkeypatch, tmp_path, pin, line, messag
 # unfooted cell through the whole sweep, with stand-in runs
 # ---------------------------------------------------------------------------
 
-def stand_in_sweep(monkeypatch, delay_of):
-    """Runs every arc with delays from delay_of(arc, side) and records the
-    side states that reach a deck."""
+def stand_in_sweep(monkeypatch, delay_of, steps=None, edge=1e-9):
+    """Runs every arc with delays from delay_of(arc, side) and output edges
+    of edge seconds, and records the side states that reach a deck and the
+    steps they are given. The 1 ns default is slower than the step rule
+    assumes at any load."""
     simulated = []
 
-    def run_arc(definition, arc, side, chosen, netlist, points, folder, steps=None):
+    def run_arc(definition, arc, side, chosen, netlist, points, folder, given=None):
         side = dict(side)
         simulated.append((arc, side))
+        if steps is not None:
+            steps.append(given)
         delay = delay_of(arc, side)
         end = 1.2 if arc.output_edge == "rise" else 0.0
-        # a 1 ns edge is slower than the step rule assumes at any load
         return [{"tin": 1e-9, "tout": 1e-9 + delay, "tfirst": 1e-9 + 0.5 * delay,
-                 "tsecond": 2e-9 + 0.5 * delay, "charge": -1e-13, "qload": 0.0, "vend": end}
+                 "tsecond": 1e-9 + 0.5 * delay + edge, "charge": -1e-13, "qload": 0.0, "vend": end}
                 for _ in points]
 
     def run_leakage(definition, chosen, netlist, folder):
@@ -842,6 +857,64 @@ def test_unfooted_sweep_simulates_only_legal_states(monkeypatch, tmp_path):
     for arc, side in simulated:
         for levels in deck.stages(definition, arc, side):
             assert definition.is_legal(levels), (arc.name, levels)
+
+
+def test_rule_sweep_runs_each_point_at_its_own_step(monkeypatch, tmp_path):
+    steps = []
+    stand_in_sweep(monkeypatch, lambda arc, side: 1e-10, steps)
+    result = sweep.characterise(read_definition(DOMBUF), corner("tt"), SCHEMATIC, tmp_path / "run", workers=1)
+    assert result["step"] == "per point"
+    assert steps == [None] * 3
+
+
+def test_fixed_sweep_runs_every_point_at_its_step(monkeypatch, tmp_path):
+    steps = []
+    stand_in_sweep(monkeypatch, lambda arc, side: 1e-10, steps)
+    result = sweep.characterise(unfooted(), corner("tt"), UNFOOTED_SCHEMATIC, tmp_path / "run", workers=1,
+                                fixed_step=1e-12)
+    assert result["step"] == "fixed 1 ps"
+
+    # 21 screens of one point and 5 full grids
+    assert sorted(map(len, steps)) == [1] * 21 + [49] * 5
+    assert all(step == 1e-12 for run in steps for step in run)
+
+
+@pytest.mark.parametrize("fixed_step, passes", [(None, False), (1e-12, True)])
+def test_fast_edge_stops_only_a_rule_sweep(monkeypatch, tmp_path, fixed_step, passes):
+    # 20 ps edges, below the 580 ps that the rule assumes at 300 fF
+    stand_in_sweep(monkeypatch, lambda arc, side: 1e-10, edge=20e-12)
+    run = lambda: sweep.characterise(read_definition(DOMBUF), corner("tt"), SCHEMATIC, tmp_path / "run",
+                                     workers=1, fixed_step=fixed_step)
+    if passes:
+        run()
+    else:
+        with pytest.raises(SimulationError, match="faster than"):
+            run()
+
+
+def test_fast_edge_in_a_screen_stops_a_rule_sweep(monkeypatch, tmp_path):
+    # 100 ps edges pass the grid stand-in only below 64.8 fF, the screen's load
+    stand_in_sweep(monkeypatch, lambda arc, side: 1e-10, edge=100e-12)
+    monkeypatch.setattr(sweep, "grid_points", lambda: [deck.Point(0.0186, 0.001)])
+    with pytest.raises(SimulationError, match="screen 0 point 0: output edge 100.00 ps"):
+        sweep.characterise(unfooted(), corner("tt"), UNFOOTED_SCHEMATIC, tmp_path / "run", workers=1)
+
+
+@pytest.mark.parametrize("arguments, step", [([], None), (["--fixed-step-ps", "1"], 1e-12),
+                                             (["--fixed-step-ps", "2.5"], 2.5e-12)])
+def test_command_passes_the_fixed_step_in_seconds(monkeypatch, tmp_path, arguments, step):
+    seen = []
+
+    def characterise(definition, chosen, netlist, run_dir, workers, fixed_step):
+        seen.append(fixed_step)
+        return {"seconds": 1.0}
+
+    monkeypatch.setattr("pindo.characterise.__main__.characterise", characterise)
+    monkeypatch.setattr("pindo.characterise.__main__.write_result", lambda result, path: path)
+    assert main(["pindo_dombuf_1", "--corner", "tt", "--build", str(tmp_path), "--cells", str(CELLS),
+                 "--workers", "1", *arguments]) == 0
+    assert seen == [step]
+    assert step is None or seen[0] == pytest.approx(step)
 
 
 def test_footed_result_has_no_when(monkeypatch, tmp_path):

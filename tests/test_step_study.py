@@ -10,7 +10,9 @@ import pytest
 
 from pindo import tech
 from pindo.characterise import step_study
+from pindo.characterise.corners import corner
 from pindo.characterise.step_study import StudyError, bound, compare, largest, main
+from pindo.definition import read_definition
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELLS      = REPOSITORY / "cells"
@@ -91,6 +93,12 @@ def test_entry_just_past_each_bound(figure, reference, difference, passes):
     assert (entry.slew_ns, entry.load_pf) == (tech.GRID_SLEWS_NS[3], tech.GRID_LOADS_PF[4])
 
 
+def test_difference_exactly_at_its_bound_passes():
+    entry = step_study.Largest(ARC, "delay", 0.0186, 0.001, 0.1, 0.001, 0.001)
+    assert entry.passes is True
+    assert step_study.Largest(ARC, "delay", 0.0186, 0.001, 0.1, -0.001, 0.001).passes is True
+
+
 def test_equal_tables_pass():
     entries = compare(result(), result(), [ARC])
     assert [entry.figure for entry in entries] == ["delay", "transition", "energy"]
@@ -118,15 +126,27 @@ def test_largest_is_picked_in_either_order(first, second, picked):
     assert (entry.slew_ns, entry.load_pf) == (tech.GRID_SLEWS_NS[picked[0]], tech.GRID_LOADS_PF[picked[1]])
 
 
-def test_largest_goes_by_the_share_of_its_bound():
-    # 0.6 ps on 20 ps uses more of its 0.5 ps floor than 0.9 ps of a 1 ps bound on 100 ps
+@pytest.mark.parametrize("small, picked, passes", [
+    # 0.6 ps on 20 ps uses 1.2 of its 0.5 ps floor, more than 0.9 ps uses of a 1 ps bound on 100 ps
+    (0.0206, (0, 0), False),
+    # 0.4 ps on 20 ps is 2% of its value but only 0.8 of its floor, so 0.9 ps on 100 ps is kept
+    (0.0204, (6, 6), True),
+])
+def test_largest_goes_by_the_share_of_its_bound(small, picked, passes):
     reference = result()
     reference["arcs"][0]["delay"][0][0] = 0.02
-    rule = moved("delay", 0, 0, 0.0206, reference)
+    rule = moved("delay", 0, 0, small, reference)
     rule = moved("delay", 6, 6, 0.1009, rule)
     entry = only(compare(rule, reference, [ARC]), "delay")
+    assert (entry.slew_ns, entry.load_pf) == (tech.GRID_SLEWS_NS[picked[0]], tech.GRID_LOADS_PF[picked[1]])
+    assert entry.passes is passes
+
+
+def test_first_of_two_equal_differences_is_kept():
+    rule = moved("delay", 0, 0, 0.1006)
+    rule = moved("delay", 6, 6, 0.1006, rule)
+    entry = only(compare(rule, result(), [ARC]), "delay")
     assert (entry.slew_ns, entry.load_pf) == (tech.GRID_SLEWS_NS[0], tech.GRID_LOADS_PF[0])
-    assert entry.passes is False
 
 
 def test_largest_of_two_arcs_is_kept_per_arc():
@@ -175,6 +195,9 @@ def short_row():
     (result(), result(), [], "no arc to compare"),
     (result(arcs=[arc(side={"A": 0})]), result(), [ARC], "side states .* differ"),
     ({**result(), "loads": [0.001] * 7}, result(), [ARC], "the loads of the two results differ"),
+    (result(), {**result(), "cell": "pindo_domor2_1"}, [ARC], "the cell of the two results differ"),
+    (result(), {**result(), "corner": "tt"}, [ARC], "the corner of the two results differ"),
+    (result(), result(), [ARC, ARC], "arc CLK_rise_X_rise named twice"),
 ])
 def test_bad_results_fail(rule, reference, names, message):
     with pytest.raises(StudyError, match=message):
@@ -244,6 +267,7 @@ def test_command_takes_every_arc(tmp_path, capsys):
     ({**result(), "corner": "tt"}, result(step="fixed 1 ps"), "holds pindo_dombuf_1 at tt"),
     (result(), result(), "was run at step 'per point', not 1 ps"),
     (result(), result(step="fixed 2 ps"), "not 1 ps"),
+    (result(), {**result(step="fixed 1 ps"), "corner": "tt"}, "the corner of the two results differ"),
 ])
 def test_command_fails_on_bad_input(tmp_path, capsys, rule, reference, message):
     folder = tmp_path / "build" / "char" / "ss"
@@ -267,9 +291,7 @@ def test_command_fails_without_a_netlist(tmp_path, capsys):
 # the reference run, with a stand-in simulation
 # ---------------------------------------------------------------------------
 
-def test_reference_runs_the_sides_of_the_result_at_1_ps(tmp_path, monkeypatch):
-    calls = []
-
+def stand_in_reference(monkeypatch, calls):
     def run_arc(definition, arc_, side, chosen, netlist, points, folder, steps=None):
         calls.append((arc_.name, side, steps))
         rising = arc_.output_edge == "rise"
@@ -278,15 +300,22 @@ def test_reference_runs_the_sides_of_the_result_at_1_ps(tmp_path, monkeypatch):
                 for point in points]
 
     monkeypatch.setattr(step_study, "run_arc", run_arc)
-    from pindo.definition import read_definition
-    from pindo.characterise.corners import corner
+
+
+def stand_in_netlist(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text("* stand-in\n")
+    return netlist
+
+
+def test_reference_runs_the_sides_of_the_result_at_1_ps(tmp_path, monkeypatch):
+    calls = []
+    stand_in_reference(monkeypatch, calls)
     definition = read_definition(CELLS / "pindo_dombuf_1" / "definition.toml")
     rule = result(arcs=[arc(), arc(pin="CLK", pin_edge="fall", edge="fall")])
     rule["leakage"] = [{"levels": {"A": 1, "CLK": 0}, "output": 0, "power": 100.0},
                        {"levels": {"A": 1, "CLK": 1}, "output": 1, "power": 300.0}]
-    netlist = tmp_path / "x.spice"
-    netlist.write_text("* stand-in\n")
-    reference = step_study.reference_result(definition, corner("ss"), netlist, rule,
+    reference = step_study.reference_result(definition, corner("ss"), stand_in_netlist(tmp_path), rule,
                                             ["CLK_fall_X_fall"], tmp_path / "run", 1)
     assert calls == [("CLK_fall_X_fall", (("A", 1),), [1e-12] * ROWS * COLUMNS)]
     table = reference["arcs"][0]
@@ -299,12 +328,30 @@ def test_reference_runs_the_sides_of_the_result_at_1_ps(tmp_path, monkeypatch):
     assert table["energy"][0][0] == pytest.approx(0.0216 - 200e-12 * window * 1e12)
 
 
-def test_reference_of_an_unknown_arc_fails(tmp_path):
-    from pindo.definition import read_definition
-    from pindo.characterise.corners import corner
+def test_reference_takes_the_side_from_the_result_not_the_arc(tmp_path, monkeypatch):
+    # the evaluate arc of pindo_domao21_1 has five candidates; the result holds the fourth
+    calls = []
+    stand_in_reference(monkeypatch, calls)
+    definition = read_definition(CELLS / "pindo_domao21_1" / "definition.toml")
+    side = {"A1": 1, "A2": 1, "B1": 0}
+    rule = result(arcs=[arc(side=side)])
+    rule["leakage"] = [{"levels": {**side, "CLK": clock}, "output": clock, "power": 100.0} for clock in (0, 1)]
+    step_study.reference_result(definition, corner("ss"), stand_in_netlist(tmp_path), rule,
+                                ["CLK_rise_X_rise"], tmp_path / "run", 1)
+    assert calls[0][1] == tuple(sorted(side.items()))
+
+
+@pytest.mark.parametrize("names, message", [
+    (["CLK_fall_X_fall", "B_rise_X_rise"], "has no arc B_rise_X_rise"),
+    (["CLK_fall_X_fall", "CLK_fall_X_fall"], "named twice"),
+    ([], "no arc to compare"),
+])
+def test_reference_refuses_bad_names_before_any_run(tmp_path, monkeypatch, names, message):
+    calls = []
+    stand_in_reference(monkeypatch, calls)
     definition = read_definition(CELLS / "pindo_dombuf_1" / "definition.toml")
-    netlist = tmp_path / "x.spice"
-    netlist.write_text("* stand-in\n")
-    with pytest.raises(StudyError, match="has no arc B_rise_X_rise"):
-        step_study.reference_result(definition, corner("ss"), netlist, result(),
-                                    ["B_rise_X_rise"], tmp_path / "run", 1)
+    rule = result(arcs=[arc(), arc(pin="CLK", pin_edge="fall", edge="fall")])
+    with pytest.raises(StudyError, match=message):
+        step_study.reference_result(definition, corner("ss"), stand_in_netlist(tmp_path), rule, names,
+                                    tmp_path / "run", 1)
+    assert calls == []

@@ -21,7 +21,7 @@ DYN_PCT       = 90          # dyn rises to this share in the precharge window
 LOW_PCT       = 10          # and X falls to this one
 CYCLES        = 3           # evaluate and precharge windows judged at each rate
 TIME_STEP     = 1e-12
-MAX_STEP      = 1e-12       # as the characteriser's arc decks
+MAX_STEP      = 1e-12       # converged delays at the bench's 10 fF
 
 WAVE_FILE = "waves.txt"
 

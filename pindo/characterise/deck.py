@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import itertools
+import math
 from dataclasses import dataclass
 
 from pindo import tech
@@ -248,8 +249,10 @@ def arc_deck(definition, arc, side, corner, netlist, points, steps=None):
     """One deck for the points of an arc. steps holds a maximum step for
     each point, by default max_step of the point."""
     steps = [max_step(point) for point in points] if steps is None else list(steps)
-    if len(steps) != len(points) or any(not step > 0 for step in steps):
+    if len(steps) != len(points):
         raise ArcError(f"{definition.name} {arc.name}: {len(steps)} steps for {len(points)} points")
+    if any(not (math.isfinite(step) and step > 0) for step in steps):
+        raise ArcError(f"{definition.name} {arc.name}: steps {steps} are not all positive times")
     starts = sweep_values(arc_start(arc, point) for point in points)
     ramps = sweep_values(point.ramp for point in points)
     loads = sweep_values(point.load for point in points)
@@ -340,7 +343,7 @@ def capacitance_deck(definition, pin, corner, netlist):
         lines.append(f"V{other} {other} 0 {wave}")
     lines += instance(definition)
     stop = fall_at + ramp + CAP_WINDOW
-    # X swings unloaded here, the fastest edge of any deck
+    # no load on X, so the rule's 1 ps floor
     step = max_step(Point(tech.GRID_SLEWS_NS[0], 0.0))
     lines += [
         ".control",

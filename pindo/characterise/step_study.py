@@ -11,13 +11,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pindo import tech
-from pindo.characterise.arcs import ArcError, arc_states, cell_arcs
+from pindo.characterise.arcs import ArcError, cell_arcs
 from pindo.characterise.corners import CornerError, corner
 from pindo.characterise.ngspice import SimulationError
-from pindo.characterise.sweep import arc_figures, grid_points, leakage_of, run_arc, table, worker_count
+from pindo.characterise.sweep import arc_entry, grid_points, run_arc, worker_count
 from pindo.definition import DefinitionError, read_definition
 from pindo.tech import KitError
-from pindo.views.liberty import LibertyError, read_result
+from pindo.views.liberty import LibertyError, finite, read_result
 
 COMMAND = "python3 -m pindo.characterise.step_study"
 
@@ -90,7 +90,7 @@ def largest(name, figure, rule_table, reference_table, slews, loads):
         for column in range(columns):
             rule, reference = rule_table[row][column], reference_table[row][column]
             for value in (rule, reference):
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                if not finite(value):
                     raise StudyError(f"{name} {figure}: entry {value!r} is not a number")
             entry = Largest(name, figure, slews[row], loads[column], reference, rule - reference,
                             bound(figure, reference))
@@ -105,14 +105,22 @@ def used(entry):
     return abs(entry.difference) / entry.bound
 
 
-def compare(rule, reference, names):
-    """Largest difference of each table of the named arcs. Both results
-    must hold the same grid and side state, so that only the step differs."""
-    for key in ("slews", "loads"):
-        if rule.get(key) != reference.get(key):
-            raise StudyError(f"the {key} of the two results differ")
+def check_names(names):
     if not names:
         raise StudyError("no arc to compare")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise StudyError(f"arc {', '.join(repeated)} named twice")
+
+
+def compare(rule, reference, names):
+    """Largest difference of each table of the named arcs. Both results
+    must hold the same cell, corner, grid and side state, so that only the
+    step differs."""
+    for key in ("cell", "corner", "slews", "loads"):
+        if rule.get(key) != reference.get(key):
+            raise StudyError(f"the {key} of the two results differ")
+    check_names(names)
     found = []
     for name in names:
         mine, theirs = arc_table(rule, name, "per-point result"), arc_table(reference, name, "1 ps result")
@@ -138,25 +146,21 @@ def reference_result(definition, chosen, netlist, rule, names, run_dir, workers)
     for key, values in (("slews", tech.GRID_SLEWS_NS), ("loads", tech.GRID_LOADS_PF)):
         if tuple(rule[key]) != values:
             raise StudyError(f"the per-point result's {key} are not the characterisation grid")
-    tables = []
+    check_names(names)
+    sides = {}
+    for name in names:
+        if name not in arcs:
+            raise StudyError(f"{definition.name} has no arc {name}")
+        sides[name] = tuple(sorted(arc_table(rule, name, "per-point result")["side"].items()))
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {}
-        for name in names:
-            if name not in arcs:
-                raise StudyError(f"{definition.name} has no arc {name}")
-            side = tuple(sorted(arc_table(rule, name, "per-point result")["side"].items()))
-            jobs[name] = (side, pool.submit(run_arc, definition, arcs[name], side, chosen, netlist, points,
-                                            Path(run_dir) / name, [REFERENCE_STEP] * len(points)))
-        for name in names:
-            arc, (side, job) = arcs[name], jobs[name]
-            powers = [leakage_of(rule["leakage"], levels)
-                      for levels in arc_states(arc, side, definition.clocks[0])]
-            figures = [arc_figures(arc, point, row, chosen.vdd, powers, f"{definition.name} {name} point {index}")
-                       for index, (point, row) in enumerate(zip(points, job.result()))]
-            tables.append({"pin": arc.pin, "pin_edge": arc.pin_edge, "output": arc.output,
-                           "output_edge": arc.output_edge, "side": dict(side),
-                           **{figure: table(figures, figure) for figure in FIGURES}})
-    return {"slews": list(tech.GRID_SLEWS_NS), "loads": list(tech.GRID_LOADS_PF), "arcs": tables}
+        jobs = {name: pool.submit(run_arc, definition, arcs[name], sides[name], chosen, netlist, points,
+                                  Path(run_dir) / name, [REFERENCE_STEP] * len(points))
+                for name in names}
+        tables = [arc_entry(definition, arcs[name], sides[name], chosen, points, jobs[name].result(),
+                            rule["leakage"], False) for name in names]
+    return {"cell": definition.name, "corner": chosen.name, "slews": list(tech.GRID_SLEWS_NS),
+            "loads": list(tech.GRID_LOADS_PF), "arcs": tables}
 
 
 # ---------------------------------------------------------------------------

@@ -150,6 +150,9 @@ def characterise(definition, corner, netlist, run_dir, workers=None, fixed_step=
             delays = []
             for index in range(len(arc.candidates)):
                 row = jobs[(arc.name, index)].result()[0]
+                if fixed_step is None:
+                    check_edges([{"transition": (row["tsecond"] - row["tfirst"]) * 1e9}], screen,
+                                f"{definition.name} {arc.name} screen {index}")
                 delays.append(row["tout"] - row["tin"])
             sides[arc.name] = arc.candidates[slowest(delays)]
 
@@ -167,23 +170,9 @@ def characterise(definition, corner, netlist, run_dir, workers=None, fixed_step=
         arc_tables = []
         for arc in arcs:
             rows, seconds = timed[arc.name].result()
-            side = sides[arc.name]
-            powers = [leakage_of(leakage_states, levels) for levels in arc_states(arc, side, definition.clocks[0])]
-            figures = [arc_figures(arc, point, row, corner.vdd, powers,
-                                   f"{definition.name} {arc.name} point {index}")
-                       for index, (point, row) in enumerate(zip(points, rows))]
-            if fixed_step is None:
-                check_edges(figures, points, f"{definition.name} {arc.name}")
-            entry = {
-                "kind": arc.kind,
-                "pin": arc.pin,
-                "pin_edge": arc.pin_edge,
-                "output": arc.output,
-                "output_edge": arc.output_edge,
-                "side": dict(sides[arc.name]),
-                "seconds": round(seconds, 2),
-                **{name: table(figures, name) for name in ("delay", "transition", "energy")},
-            }
+            entry = arc_entry(definition, arc, sides[arc.name], corner, points, rows, leakage_states,
+                              fixed_step is None)
+            entry["seconds"] = round(seconds, 2)
             if arc.when:
                 entry["when"] = arc.when
             arc_tables.append(entry)
@@ -202,6 +191,25 @@ def characterise(definition, corner, netlist, run_dir, workers=None, fixed_step=
             "seconds": round(time.monotonic() - started, 2),
         }
     return result
+
+
+def arc_entry(definition, arc, side, corner, points, rows, leakage_states, per_point):
+    """Tables of one arc from its printed rows. Where each point ran at its
+    own step, every output edge is held to the edge that the step assumed."""
+    powers = [leakage_of(leakage_states, levels) for levels in arc_states(arc, side, definition.clocks[0])]
+    figures = [arc_figures(arc, point, row, corner.vdd, powers, f"{definition.name} {arc.name} point {index}")
+               for index, (point, row) in enumerate(zip(points, rows))]
+    if per_point:
+        check_edges(figures, points, f"{definition.name} {arc.name}")
+    return {
+        "kind": arc.kind,
+        "pin": arc.pin,
+        "pin_edge": arc.pin_edge,
+        "output": arc.output,
+        "output_edge": arc.output_edge,
+        "side": dict(side),
+        **{name: table(figures, name) for name in ("delay", "transition", "energy")},
+    }
 
 
 def timed_call(function, *arguments):

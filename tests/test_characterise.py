@@ -879,6 +879,15 @@ def test_fixed_sweep_runs_every_point_at_its_step(monkeypatch, tmp_path):
     assert all(step == 1e-12 for run in steps for step in run)
 
 
+@pytest.mark.parametrize("step", [0.0, -1e-12, float("inf")])
+def test_fixed_sweep_refuses_a_step_that_is_no_time(monkeypatch, tmp_path, step):
+    simulated = stand_in_sweep(monkeypatch, lambda arc, side: 1e-10)
+    with pytest.raises(ArcError, match="fixed step: steps .* are not all positive times"):
+        sweep.characterise(read_definition(DOMBUF), corner("tt"), SCHEMATIC, tmp_path / "run", workers=1,
+                           fixed_step=step)
+    assert simulated == []
+
+
 @pytest.mark.parametrize("fixed_step, passes", [(None, False), (1e-12, True)])
 def test_fast_edge_stops_only_a_rule_sweep(monkeypatch, tmp_path, fixed_step, passes):
     # 20 ps edges, below the 580 ps that the rule assumes at 300 fF

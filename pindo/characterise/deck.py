@@ -77,6 +77,11 @@ def max_step(point):
     return max(MIN_STEP, fastest_edge(point) / STEPS_PER_EDGE)
 
 
+def check_steps(steps, where):
+    if any(not (math.isfinite(step) and step > 0) for step in steps):
+        raise ArcError(f"{where}: steps {steps} are not all positive times")
+
+
 def settle_time(load_pf):
     return SETTLE_BASE + SETTLE_PER_PF * load_pf
 
@@ -251,8 +256,7 @@ def arc_deck(definition, arc, side, corner, netlist, points, steps=None):
     steps = [max_step(point) for point in points] if steps is None else list(steps)
     if len(steps) != len(points):
         raise ArcError(f"{definition.name} {arc.name}: {len(steps)} steps for {len(points)} points")
-    if any(not (math.isfinite(step) and step > 0) for step in steps):
-        raise ArcError(f"{definition.name} {arc.name}: steps {steps} are not all positive times")
+    check_steps(steps, f"{definition.name} {arc.name}")
     starts = sweep_values(arc_start(arc, point) for point in points)
     ramps = sweep_values(point.ramp for point in points)
     loads = sweep_values(point.load for point in points)

@@ -126,8 +126,8 @@ def characterise(definition, corner, netlist, run_dir, workers=None, fixed_step=
     arcs = cell_arcs(definition)
     points = grid_points()
     screen = [deck.Point(tech.GRID_SLEWS_NS[SCREEN_POINT[0]], tech.GRID_LOADS_PF[SCREEN_POINT[1]])]
-    if fixed_step is not None and not fixed_step > 0:
-        raise ValueError(f"fixed step {fixed_step!r} is not a positive time")
+    if fixed_step is not None:
+        deck.check_steps([fixed_step], f"{definition.name} fixed step")
     grid_steps = None if fixed_step is None else [fixed_step] * len(points)
     screen_steps = None if fixed_step is None else [fixed_step]
     started = time.monotonic()

@@ -12,11 +12,12 @@ N1 to N3 were found while drawing and benching the first cell, N4 to N6
 while adding pindo_domor2_1 and pindo_domand2_1, N7 and N8 in a review
 of those three cells with decks and a place-and-route run outside the
 project, N9 while drawing pindo_domao21u_1, N10 in its sign-off and N11
-while benching pindo_domao22_1. C1 to
-C3 are the cases of a second review. B1 and D3 come from a review of the six
-release 1 cells and of the repairs filed after it, which measured run CI-13. "The thesis" is *Clock
-Logic Domino Circuits for High-Speed and Energy Efficient Microprocessor
-Pipelines*. The findings are listed in the table below.
+while benching pindo_domao22_1. C1 to C3 are the cases of a second review.
+B1 and D3 come from a review of the six release 1 cells and of the repairs
+filed after it, which measured run CI-13, and D4 from a probe of the held
+state on the extracted cells at fh. "The thesis" is *Clock Logic Domino
+Circuits for High-Speed and Energy Efficient Microprocessor Pipelines*. The
+findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -460,3 +461,10 @@ Pipelines*. The findings are listed in the table below.
      - fixed. The largest energy difference against 1 ps in run STEP-1 is
        0.97%, in a precharge arc. At 300 fF it is 0.82%, and 0.41% in the
        rising arcs, whose load draws its charge from VDD
+   * - D4
+     - low
+     - Section 2 of *pindo library* set no bound on the held high output,
+       which leakage into the floating ``dyn`` loses within 1 us at fh.
+     - Bounded to the 20 ns of part high.
+     - Hold bench, part high
+     - fixed

@@ -108,8 +108,14 @@ and precharges only while CLK and CLK2 are both low.
 The carry-merge cells use the kit's pin names, so the Han-Carlson merge
 G = Gh + Ph·Gl maps to B1 = Gh, A1 = Ph and A2 = Gl. pindo_domao22_1 also
 precharges its internal stack nodes against charge sharing. An evaluated high
-output is held when the inputs fall while CLK is still high, and the Verilog
-models keep that state.
+output is held when the inputs fall while CLK is still high, for the 20 ns
+that part high of the hold bench checks (section 6.1). The held state is
+dynamic, because ``dyn`` then floats low under the half keeper and leakage
+charges it. It is lost when CLK, or CLK2 in the hold state of
+pindo_domao21u_1 (CLK low, CLK2 high), stays high much longer, as with a
+stopped or slow clock. At fh it does not last the 1 us for which part low of
+the hold bench keeps CLK high. The Verilog models keep the state without a
+time limit.
 
 Release 2 adds the CL-domino clocking variants (AND-evaluate and
 OR-precharge), full keepers, the 5:1 domino shifter multiplexer and the PSUM

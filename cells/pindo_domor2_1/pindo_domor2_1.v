@@ -13,10 +13,11 @@ module pindo_domor2_1 (X, A, B, CLK);
   reg state;
 
   // Precharge clears the state and the function sets it. Falling inputs
-  // never clear it, because an evaluated dyn keeps its charge and floats
-  // low with nothing to pull it back up (the half keeper holds only a
-  // high dyn). Unknown clocks or inputs give x unless every resolution
-  // leaves the state alone.
+  // never clear it, because an evaluated dyn floats low (the half keeper
+  // holds only a high dyn). In the cell leakage charges that dyn, so the
+  // state is lost if precharge stays off far longer than a clock cycle,
+  // which this model does not show. Unknown clocks or inputs give x
+  // unless every resolution leaves the state alone.
   always @(A or B or CLK)
     case (~CLK)
       1'b1:

@@ -16,10 +16,10 @@ module pindo_domao22_1 (X, A1, A2, B1, B2, CLK);
 
   // Precharge clears the state and the function sets it. Falling inputs
   // never clear it, because an evaluated dyn floats low (the half keeper
-  // holds only a high dyn). In the cell leakage charges that dyn, so the
-  // state is lost if precharge stays off far longer than a clock cycle,
-  // which this model does not show. Unknown clocks or inputs give x
-  // unless every resolution leaves the state alone.
+  // holds only a high dyn). The cell keeps that state for a limited time
+  // only (pindo library, section 2), and this model keeps it for ever.
+  // Unknown clocks or inputs give x unless every resolution leaves the
+  // state alone.
   always @(A1 or A2 or B1 or B2 or CLK)
     case (~CLK)
       1'b1:
